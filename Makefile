@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIG := signoff/ebenor.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sp noise power mode_tran
+
+.PHONY: all setup build typical sizing signoff test pending check clean
+
+all: build
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build:
+	mkdir -p build
+	$(PYTHON) -m compileall -q measure sizing
+	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+typical: build
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+sizing:
+	$(PYTHON) sizing/size_input.py --out build/sizing
+
+signoff: build
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check:
+	status=0; $(MAKE) signoff || status=1; $(MAKE) test || status=1; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+* application circuit around the IP: external coils, reference current, mode driver
+
+.param lg = 6.75n
+.param ls = 0.65n
+.param ld = 3n
+
+.subckt board rfport rfout drive mode vdd src_return vss
+xlg rfport rfin coil_q10 l={lg}
+xls src src_return coil_q10 l={ls}
+xld ld vdd coil_q10 l={ld}
+iref vdd iref dc 100u
+xdriver mode drive vdd vss sg13g2_inv_1
+xdut rfin src ld rfout mode iref vdd vss ebenor_lna
+.ends board

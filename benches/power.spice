@@ -1,0 +1,23 @@
+* ebenor supply power in high gain
+
+.include ../spice/coil_q10.spice
+.include ../spice/ebenor_lna.spice
+.include board.spice
+
+vsupply vdd 0 pwl(0 0 100n {vdd})
+vdrive drive 0 dc 0
+vsense return 0 dc 0
+rsource in 0 50
+cmixer rfout 0 250f
+rload rfout 0 50
+xboard in rfout drive mode vdd return 0 board
+
+* the gate bias settles through rb and cin with tau near 200 ns, so idle is read after 7 tau
+.tran 1n 1.5u
+.meas tran supply_current avg i(vsupply) from=1.4u to=1.5u
+.meas tran input_current avg i(vsense) from=1.4u to=1.5u
+.meas tran power_hg_mw param='-vdd*supply_current*1e3'
+.meas tran i_m1_ma param='input_current*1e3'
+.meas tran i_m4_ma param='(-supply_current-input_current-100e-6)*1e3'
+
+.end

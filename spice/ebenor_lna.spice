@@ -1,0 +1,22 @@
+* Ebenor 2.4 GHz low-noise amplifier
+
+.include lna_input.spice
+.include lna_cascode.spice
+.include lna_gain_step.spice
+.include lna_bias.spice
+.include lna_load_follower.spice
+
+.subckt ebenor_lna rfin src ld rfout mode iref vdd vss
+xinput rfin g x src vss lna_input
+xcascode x ld vdd vss lna_cascode
+xstep x ld mode vdd vss lna_gain_step
+xbias iref g nbias vss lna_bias
+xload ld rfout nbias vdd vss lna_load_follower
+
+* estimated wire loads, until the core is drawn
+xwg g vss cparasitic c=15f
+xwx x vss cparasitic c=25f
+xwld ld vss cparasitic c=30f
+xwsrc src vss cparasitic c=15f
+xwbias nbias vss cparasitic c=10f
+.ends ebenor_lna
