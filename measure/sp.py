@@ -1,0 +1,137 @@
+import numpy as np
+import skrf
+
+from measure import wrdata
+from measure.cli import MeasureError, Parser, main_wrapper, run_dir
+
+BAND_START = 2.400e9
+BAND_STOP = 2.4835e9
+CENTRE = 2.44e9
+POINT_TOLERANCE = 1e3
+MAX_STEP = 0.5e6
+WIDE_START = 0.1e9
+WIDE_STOP = 10e9
+WIDE_TOLERANCE = 1e-6
+Z0 = 50.0
+MODES = ("hg", "lg")
+
+
+def check_increasing(freq, source):
+    if len(freq) < 2:
+        raise MeasureError(f"{source}: a sweep needs at least two points, found {len(freq)}")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{source}: frequency does not rise monotonically")
+
+
+def point_index(freq, target, source):
+    index = int(np.argmin(np.abs(freq - target)))
+    if abs(freq[index] - target) > POINT_TOLERANCE:
+        raise MeasureError(f"{source}: no point within 1 kHz of {target / 1e9:.4f} GHz")
+    return index
+
+
+def check_band(freq, source="band sweep"):
+    check_increasing(freq, source)
+    for target in (BAND_START, CENTRE, BAND_STOP):
+        point_index(freq, target, source)
+
+    # ngspice prints nine digits, so a 0.5 MHz step can read a few hertz long
+    step = float(np.max(np.diff(freq)))
+    if step > MAX_STEP * (1 + 1e-4):
+        raise MeasureError(f"{source}: step of {step / 1e6:.4g} MHz is coarser than 0.5 MHz")
+
+
+def check_wide(freq, source="wide sweep"):
+    check_increasing(freq, source)
+    if freq[0] > WIDE_START * (1 + WIDE_TOLERANCE):
+        raise MeasureError(f"{source}: starts at {freq[0] / 1e9:.6g} GHz, above 0.1 GHz")
+    if freq[-1] < WIDE_STOP * (1 - WIDE_TOLERANCE):
+        raise MeasureError(f"{source}: stops at {freq[-1] / 1e9:.6g} GHz, short of 10 GHz")
+
+
+def read_network(path):
+    table = wrdata.read(path)
+    if table.scale_name != "frequency":
+        raise MeasureError(f"{path}: scale is {table.scale_name}, not frequency")
+
+    s = np.empty((len(table), 2, 2), dtype=complex)
+    for row in range(2):
+        for column in range(2):
+            s[:, row, column] = table.require(f"s_{row + 1}_{column + 1}", "complex")
+
+    frequency = skrf.Frequency.from_f(table.scale, unit="Hz")
+    return skrf.Network(frequency=frequency, s=s, z0=Z0, name=str(path))
+
+
+def magnitude_db(values, what):
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"{what} is exactly zero, so it has no value in dB")
+    return 20 * np.log10(magnitude)
+
+
+def band_figures(network):
+    freq = network.f
+    centre = point_index(freq, CENTRE, network.name)
+    in_band = (freq >= BAND_START - POINT_TOLERANCE) & (freq <= BAND_STOP + POINT_TOLERANCE)
+    s21_db = float(magnitude_db(network.s[centre, 1, 0], f"{network.name}: S21 at 2.44 GHz"))
+    s11_max_db = float(np.max(magnitude_db(network.s[in_band, 0, 0], f"{network.name}: S11")))
+    return s21_db, s11_max_db
+
+
+def determinant_magnitude(network):
+    s = network.s
+    return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+
+
+def stability_figures(networks):
+    k = np.concatenate([network.stability for network in networks])
+    delta = np.concatenate([determinant_magnitude(network) for network in networks])
+
+    # skrf reads K as infinite where S12 S21 vanishes; such points bound nothing
+    finite = np.isfinite(k)
+    if not np.any(finite):
+        raise MeasureError("Rollett K is infinite at every point (S12 S21 is zero)")
+    return float(np.min(k[finite])), float(np.max(delta))
+
+
+def mode_figures(folder, mode):
+    band = read_network(folder / f"sp_{mode}_band.txt")
+    wide = read_network(folder / f"sp_{mode}_wide.txt")
+    check_band(band.f, band.name)
+    check_wide(wide.f, wide.name)
+
+    s21_db, s11_max_db = band_figures(band)
+    k_min, delta_max = stability_figures([wide, band])
+    return {"s21": s21_db, "s11_max": s11_max_db, "k_min": k_min, "delta_max": delta_max}
+
+
+def figures(folder):
+    modes = {mode: mode_figures(folder, mode) for mode in MODES}
+    hg, lg = modes["hg"], modes["lg"]
+    return {
+        "s21_hg_db": hg["s21"],
+        "s21_lg_db": lg["s21"],
+        "gain_step_db": hg["s21"] - lg["s21"],
+        "s11_hg_max_db": hg["s11_max"],
+        "s11_lg_max_db": lg["s11_max"],
+        "k_hg_min": hg["k_min"],
+        "k_lg_min": lg["k_min"],
+        "delta_hg_max": hg["delta_max"],
+        "delta_lg_max": lg["delta_max"],
+    }
+
+
+def body(argv):
+    parser = Parser(prog="measure.sp")
+    parser.add_argument("folder", nargs="?")
+    args = parser.parse_args(argv)
+    return figures(run_dir(args.folder))
+
+
+def main(argv=None):
+    return main_wrapper("measure.sp", body, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
