@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build typical sizing signoff test pending check clean
+.PHONY: all setup build typical sizing signoff datasheet test pending check clean
 
 all: build
 
@@ -23,6 +23,9 @@ sizing:
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --config $(CONFIG) --run build/signoff/ebenor --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before design against the requirements alone. Each finding below gives the failing case that was shown, its severity, the fix taken into the design and the run that covers it. Where the covering part is not built yet, the row says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Qs, Gm and the S21 budget taken with Cgs alone. At 400 um and 4 mA the Miller term doubles Cgd, and S21 falls to 10.1 dB at ss_hot.
+     - high
+     - Sizing and matching use C_in = Cgs + (1 + gm1/gm_cascode) Cgd. The load is set for about 13 dB at tt.
+     - The sizing script prints C_in with and without the Miller term (doc/sizing.rst). The sp bench gives S21 of 13.28 dB at ss_hot on the schematic.
+   * - 2
+     - Noise budget without the Lg loss, Rb, the output stages and the 85 C source. NF at ss_hot reaches 3.6 to 4.4 dB.
+     - high
+     - Qs optimised with coil loss at ss_hot, Cin of 6 pF, Rb of 30 kOhm.
+     - The noise bench gives 2.37 dB at ss_hot on the schematic. The width sweep with coil loss is in doc/sizing.rst.
+   * - 3
+     - ngspice sources and ports add no noise in ``.noise``, so subtracting a source share reads far too low.
+     - medium
+     - Plain voltage source with an explicit noisy 50 ohm resistor, output load ``noisy=0``, source share rescaled to 290 K.
+     - Measurement test: a matched 3 dB pad at 358 K reads 3.49 dB, also through a real ngspice run.
+   * - 4
+     - A 0.1 to 10 GHz log sweep misses 2.44 GHz and the band edges.
+     - medium
+     - A linear sweep per mode from 2.400 to 2.4835 GHz in 0.5 MHz steps, the log sweep kept for K and Delta.
+     - Measurement tests: a sweep without 2.44 GHz, without a band edge, too coarse or truncated is refused.
+   * - 5
+     - IIP3 budget worked at tt with a 0 dBm input stage. At ff_cold it falls to -11 to -14.7 dBm.
+     - high
+     - M1's g3 against gate voltage at every corner, with the current density chosen with IIP3 in view. Follower at 3.0 to 3.5 mA (3.38 mA at tt).
+     - The g3 table is in doc/sizing.rst. The model bench at ff_cold and the transistor two-tone are not built yet.
+   * - 6
+     - The default card has no gate resistance or NQS charge.
+     - medium
+     - ``rfmode=1`` on M1, M2, Msl, Msd and M3, and on the mirror devices that copy them. The RF card's 40 ohm gate offset is applied once per instance, so every RF device is written as single fingers in parallel, as the drawn core will be extracted (doc/failures.rst).
+     - Netlist reading of every block. The noise summary at tt shows the gate resistance of M1 at 1.4 ohm.
+   * - 7
+     - The mirror currents follow the drain voltages of M1 and M4 over supply and temperature.
+     - medium
+     - I(M1) and I(M4) printed at every corner. The planned cascode bias from a diode stack does not fit under 1.08 V at ss_cold and was not built.
+     - The power bench and the stretch rows ``mirror_m1`` and ``mirror_m4``. At ss_cold both currents fall 15.8% and 15.9% below tt, which is outside the 15% bound and stays open. Every binding row holds there.
+   * - 8
+     - Cout of 2 pF costs 0.86 dB of S21.
+     - medium
+     - Cout of 4 pF.
+     - The sp bench at ss_hot on the schematic.
+   * - 9
+     - A cubic fitted through the 1 dB point misstates IM3.
+     - medium
+     - Complex cubic with its sign, fitted below 0.3 dB of gain change, and a transistor two-tone at tt and ff_cold.
+     - Not covered yet. The model and its fit are not built, and the fit test with a planted cubic waits for them. The two-tone measurement itself has its planted-cubic test.
+   * - 10
+     - CI time counted on the schematic. The extracted core has several hundred PSP instances.
+     - medium
+     - Time one extracted mode_tran and one model run at tt before the bench list is fixed.
+     - Not covered yet. No layout exists. On the schematic a whole ``signoff run`` takes 18 s on 8 cores.
+   * - 11
+     - Extraction sets ``pre_layout=0`` and removes 20 to 30% of the overlap capacitance, which moves the input match.
+     - medium
+     - Print M1's capacitance from schematic and extraction side by side, and match Lg and Ls again on the drawn core.
+     - Not covered yet. No layout exists.
+
+The reviewers found the mode toggle, stability, S11 on the schematic at every corner, the gain step under mismatch and the power at tt sound. The runs agree. The settle figure is 0.006 dB at worst, K is at least 33.6, S11 is at most -18.5 dB, the step over 20 mismatch samples runs from 9.81 to 10.07 dB, and power at tt is 8.74 mW.

@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each failure met while the schematic was brought up is listed with its cause and fix. Figures come from ``signoff sim signoff/ebenor.toml BENCH --corner tt`` on the schematic unless another corner is named.
+
+Bias block left the reference port open
+---------------------------------------
+
+The first sp run gave S21 of -65.8 dB. The mirror diode had its drain and gate on an inner node while the ``iref`` port of ``lna_bias`` went nowhere, so the gate of M1 sat at 51 mV and M1 was off. The diode is now placed on ``iref`` itself, Rb runs from ``iref`` to the gate of M1, and the sink gate ``nbias`` is taken from ``iref`` through its own RC filter.
+
+Gate resistance of the RF card on a many-finger device
+------------------------------------------------------
+
+With M1 written as one instance of ``ng=80`` on the RF card, the noise figure was 4.37 dB at tt. The ``.noise`` summary showed the gate resistance of M1 alone adding 0.76 to F - 1. The RF card sets ``rgo = 40`` ohm, and PSP adds it once per instance without dividing it by the number of fingers. A direct check at 2.44 GHz gave a real gate impedance of 41.3 ohm for ``ng=80`` against 1.36 ohm for the same width written as ``m=80`` single fingers. The drawn core is extracted one device per finger, so every RF device is now written as single fingers in parallel (``m`` on the kit device) with the diffusion areas of a shared-diffusion layout. The noise figure fell to 1.88 dB, and S21 rose by 2.3 dB because the gate loss was gone.
+
+Input match moved with the gate resistance
+------------------------------------------
+
+With the 40 ohm gate resistance, Re(Zin) stayed near 65 to 78 ohm whatever Ls was. Once the fingers were written singly it fell to 30 ohm with Ls of 0.25 nH. Ls was raised to 0.65 nH and Lg lowered to 6.75 nH, which gives S11 of -29 dB in high gain and -24 dB in low gain at 2.44 GHz.
+
+Load tuned below the band
+-------------------------
+
+The first load put the S21 peak at 2.29 GHz, because the device and wire capacitance at ``ld`` was about 0.19 pF more than the estimate. Ct was cut from 1.05 pF (26.5 um square) to 0.86 pF (24 um square), and the peak moved into the band.
+
+Coil model would not evaluate
+-----------------------------
+
+ngspice did not know ``pi`` inside a subcircuit parameter, so the coil's series resistance was undefined and every run stopped. The constant is now written out in ``coil_q10``.
+
+Slow transient with tight tolerances
+------------------------------------
+
+With ``method=gear reltol=1e-4`` for every run, mode_tran took 2.5 minutes at tt and averaged about 1 ps a step. A 100 ns slice with the default options agreed within 0.02 dB in every 5 ns window and ran 13 times faster, so the configuration now uses ngspice's defaults.
+
+Mirror currents at the slow cold corner
+---------------------------------------
+
+The power bench gives I(M1) 3.20 mA and I(M4) 2.84 mA at ss_cold, 15.8% and 15.9% under their tt values of 3.80 mA and 3.38 mA. The mirror diode sits at Vds = Vgs while M1 sits at Vx = vdd - Vgs(M2), which falls with the supply. The planned remedy, cascode gates biased from a stack of two diodes, needs about 1.1 to 1.2 V for the stack at ss_cold. The supply there is 1.08 V, so the stack cannot be built. Every binding row still holds at ss_cold (S21 14.16 dB, NF 1.59 dB). The stretch rows ``mirror_m1`` and ``mirror_m4`` print the miss, and the item stays open.

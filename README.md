@@ -1,0 +1,87 @@
+# Ebenor
+
+Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and IEEE 802.11 receiver on IHP SG13G2. It is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C), has a high-gain mode and a low-gain step of about 10 dB selected by a CMOS mode pin, and drives a mixer input of 250 fF. The input device is inductively degenerated and sized by the Lee-Shaeffer power-constrained noise optimisation. The gain step diverts part of the signal current to the supply through a steering pair split from the cascode, so the current and the input impedance of the input device do not change between modes. The coils Lg, Ls and Ld are part of the application circuit, modelled with Q = 10 at 2.44 GHz. All figures are untrimmed.
+
+## Block diagram
+
+```
+ rfin port -- Lg --+-- Cin --+-- g -- M1 --+-- x --+-- M2  (gate vdd) -------+-- ld -- Ld -- vdd
+                            |        |    |       +-- Msl (gate mode) ------+    |
+        iref -- MB -- Rb ---+       src   |       +-- Msd (gate mode_b) -- vdd  Ct, Rq to vdd
+                  |                  |                                         |
+                  +-- nbias          Ls -- vss                          M3 follower -- s -- Cout -- rfout
+                                                                               |
+                                                                        M4 sink (gate nbias) -- vss
+```
+
+| block | file | devices |
+|---|---|---|
+| input device | spice/lna_input.spice | M1, Cin |
+| main cascode | spice/lna_cascode.spice | M2 |
+| gain step and mode driver | spice/lna_gain_step.spice | Msl, Msd, two inverters, gate bypass |
+| current-mirror bias | spice/lna_bias.spice | MB, Rb (rppd), sink gate filter |
+| tuned load and follower | spice/lna_load_follower.spice | Ct, Rq (rppd), M3, M4, Cout |
+| top | spice/ebenor_lna.spice | the five blocks and estimated wire loads |
+| application coil | spice/coil_q10.spice | L with its Q = 10 series loss, outside the IP |
+
+| port | use |
+|---|---|
+| rfin | RF input after the external Lg |
+| src | source of M1, to the external Ls |
+| ld | load node, to the external Ld |
+| rfout | AC-coupled output to the mixer |
+| mode | 1 selects high gain |
+| iref | 100 uA reference current, sunk by the mirror diode |
+| vdd, vss | supply and ground |
+
+## Results at tt
+
+Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 V, 27 C), on the schematic with estimated wire loads. The worst corner and the rows of every corner are in doc/results.rst, which `make datasheet` writes from that run.
+
+| figure | limit | tt | source |
+|---|---|---|---|
+| NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.97 dB | schematic |
+| S21 at 2.44 GHz, high gain | at least 11 dB | 13.41 dB | schematic |
+| gain step at 2.44 GHz | 8 to 12 dB | 9.95 dB | schematic |
+| gain step, 20 mismatch samples | 8 to 12 dB | 9.81 to 10.07 dB | schematic |
+| worst S11 in band, high gain | at most -8 dB | -25.4 dB | schematic |
+| worst S11 in band, low gain | at most -8 dB | -20.1 dB | schematic |
+| least K, 0.1 to 10 GHz, high and low gain | above 1 | 33.6 and 412 | schematic |
+| largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.985 | schematic |
+| power in high gain | at most 10 mW | 8.74 mW | schematic |
+| transient gain, high gain | at least 11 dB | 13.41 dB | schematic |
+| transient gain step | 8 to 12 dB | 9.94 dB | schematic |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.004 dB | schematic |
+| IIP3, high gain | at least -12 dBm | not measured | model not built |
+| model S21 against transistors | within 0.5 dB | not measured | model not built |
+
+Nothing is drawn yet, so no figure comes from an extracted layout. The Verilog-A model is not built. Both stand in signoff/pending, with every other open item.
+
+## Use
+
+```
+make setup       # Python packages of requirements.txt
+make typical     # sp, noise, power and mode_tran at tt
+make check       # signoff run on every configuration in signoff/, the tests, and the pending list
+```
+
+`make test` runs the measurement tests alone, `make sizing` reruns the sizing of M1 (doc/sizing.rst), and `make datasheet` writes doc/results.rst and the plots in doc/figures/ from the last `signoff run`. `.ci/run` installs what it needs and then runs `make build` and `make check`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: runs every bench at every corner and mismatch sample and holds each figure to the specification; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 | every bench, with the kit's OSDI models |
+| IHP SG13G2 PDK under PDK_ROOT | sg13_lv devices, rppd, cap_cmim and the sg13g2_inv_1 standard cell that drives the mode pin in the benches |
+| Python 3.11 with numpy, scikit-rf, matplotlib and pytest | the measurement package, the sizing script and the datasheet |
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
+| doc/results.rst | every row at its worst corner, generated from the last sign-off run |
+| doc/measurement.rst | the measurement package and the data files that the benches write |
+| doc/design_review.rst | the review of the plan, with the fix and coverage of each finding |
+| doc/failures.rst | design failures met so far, with cause and fix |
