@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build typical sizing signoff datasheet test pending check clean
+.PHONY: all setup build typical sizing crossings twotone signoff datasheet test pending check clean
 
 all: build
 
@@ -20,6 +20,15 @@ typical: build
 
 sizing:
 	$(PYTHON) sizing/size_input.py --out build/sizing
+
+CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives ss_cold_high
+
+crossings: build
+	for corner in $(CROSSINGS); do for bench in sp noise power; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+twotone: build
+	for corner in tt ff_cold; do signoff sim benches/crossings.toml twotone --corner $$corner --samples 0 || exit 1; done
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,7 +1,12 @@
-Crossings of the ranges
-=======================
+Runs outside CI
+===============
 
-The locked corners pair slow transistors with the low supply and fast transistors with the high supply and the cold end. The crossings below were run once outside CI with ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``, on the schematic. ``benches/crossings.toml`` includes the project's configuration and adds the four corners.
+These runs are made once with ``make crossings`` and ``make twotone``, not in CI. Their configuration ``benches/crossings.toml`` includes the project's configuration and adds four corners and the two-tone bench. Every figure comes from the schematic.
+
+Crossings of the ranges
+-----------------------
+
+The locked corners pair slow transistors with the low supply and fast transistors with the high supply and the cold end. The crossings below were run with ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +87,26 @@ The locked corners pair slow transistors with the low supply and fast transistor
      - 3.69, 3.26
 
 Every binding row holds at the crossings. The least margin is S21 at ss_hot_fast_passives, 0.39 dB above the 11 dB limit, where the low rppd sheet resistance lowers Rq while the slow devices lose gm at 85 C. The power row is stated at tt only. At ff_cold_slow_passives the supply draws 10.40 mW, as it does at ff_cold. The mode_tran bench was not run at the crossings.
+
+Two-tone intercept on transistors
+---------------------------------
+
+The specification's IIP3 row is measured on the behavioural model, which is not built yet. As the reference for its fit, the transistors were driven with two tones of equal available power at 2.440 and 2.441 GHz through 50 ohm, in high gain, for 1.05 us with a 10 ps step. ``measure.twotone`` read the last beat period (``signoff sim benches/crossings.toml twotone --corner NAME --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power per tone
+     - IIP3
+   * - tt
+     - -35 dBm
+     - -7.27 dBm
+   * - tt
+     - -40 dBm
+     - -7.19 dBm
+   * - ff_cold
+     - -35 dBm
+     - -6.53 dBm
+
+The two drive levels at tt agree within 0.1 dB, so the products follow the third-order slope there.

@@ -52,7 +52,7 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 | transient gain, high gain | at least 11 dB | 13.41 dB | schematic |
 | transient gain step | 8 to 12 dB | 9.94 dB | schematic |
 | settling 100 ns after a toggle | 0.5 dB stretch | 0.004 dB | schematic |
-| IIP3, high gain | at least -12 dBm | not measured | model not built |
+| IIP3, high gain | at least -12 dBm | not measured on the model; -7.27 dBm from a transistor two-tone outside CI | model not built; two-tone on the schematic |
 | model S21 against transistors | within 0.5 dB | not measured | model not built |
 
 Nothing is drawn yet, so no figure comes from an extracted layout. The Verilog-A model is not built. Both stand in signoff/pending, with every other open item.
@@ -83,5 +83,6 @@ make check       # signoff run on every configuration in signoff/, the tests, an
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
 | doc/results.rst | every row at its worst corner, generated from the last sign-off run |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
+| doc/outside_ci.rst | crossings of the ranges and the transistor two-tone, run once outside CI |
 | doc/design_review.rst | the review of the plan, with the fix and coverage of each finding |
 | doc/failures.rst | design failures met so far, with cause and fix |
