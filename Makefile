@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build typical sizing crossings twotone signoff datasheet test pending check clean
+.PHONY: all setup build typical sizing crossings twotone budget signoff datasheet test pending check clean
 
 all: build
 
@@ -25,10 +25,14 @@ CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives ss_cold_high
 
 crossings: build
 	for corner in $(CROSSINGS); do for bench in sp noise power; do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+	  signoff sim benches/outside_ci.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 twotone: build
-	for corner in tt ff_cold; do signoff sim benches/crossings.toml twotone --corner $$corner --samples 0 || exit 1; done
+	for corner in tt ff_cold; do signoff sim benches/outside_ci.toml twotone --corner $$corner --samples 0 || exit 1; done
+
+budget: build
+	for corner in tt ss_hot ss_cold ff_cold; do for bench in operating_point noise_budget; do \
+	  signoff sim benches/outside_ci.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

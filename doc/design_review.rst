@@ -41,7 +41,7 @@ The plan was reviewed before design against the requirements alone. Each finding
      - The default card has no gate resistance or NQS charge.
      - medium
      - ``rfmode=1`` on M1, M2, Msl, Msd and M3, and on the mirror devices that copy them. The RF card's 40 ohm gate offset is applied once per instance, so every RF device is written as single fingers in parallel, as the drawn core will be extracted (doc/failures.rst).
-     - Netlist reading of every block. The noise summary at tt shows the gate resistance of M1 at 1.4 ohm.
+     - Netlist reading of every block. A check at 2.44 GHz gives a real gate impedance of 1.36 ohm for 80 single fingers against 41.3 ohm for one instance of 80 fingers. The noise budget (doc/design.rst) puts the gate resistance of M1 at 0.018 of F - 1 at tt.
    * - 7
      - The mirror currents follow the drain voltages of M1 and M4 over supply and temperature.
      - medium

@@ -37,3 +37,8 @@ Mirror currents at the slow cold corner
 ---------------------------------------
 
 The power bench gives I(M1) 3.20 mA and I(M4) 2.84 mA at ss_cold, 15.8% and 15.9% under their tt values of 3.80 mA and 3.38 mA. The mirror diode sits at Vds = Vgs while M1 sits at Vx = vdd - Vgs(M2), which falls with the supply. The planned remedy, cascode gates biased from a stack of two diodes, needs about 1.1 to 1.2 V for the stack at ss_cold. The supply there is 1.08 V, so the stack cannot be built. Every binding row still holds at ss_cold (S21 14.16 dB, NF 1.59 dB). The stretch rows ``mirror_m1`` and ``mirror_m4`` print the miss, and the item stays open.
+
+Instance temperature on a resistor in .noise
+--------------------------------------------
+
+The first noise budget held its source resistor at 290 K with ``temp=16.85`` and gave F - 1 of 0.525 at tt, against 0.574 from the noise bench. The resistor's noise corresponded to 317 K, the circuit temperature plus 16.85 K, so ngspice applied the instance temperature as an offset. The budget now takes the 290 K reference as 4 k 290 K Rs times the squared gain from the source, read from the same run, and its total agrees with the noise bench at tt and ss_hot.

@@ -1,12 +1,12 @@
 Runs outside CI
 ===============
 
-These runs are made once with ``make crossings`` and ``make twotone``, not in CI. Their configuration ``benches/crossings.toml`` includes the project's configuration and adds four corners and the two-tone bench. Every figure comes from the schematic.
+These runs are made once with ``make crossings``, ``make twotone`` and ``make budget``, not in CI. Their configuration ``benches/outside_ci.toml`` includes the project's configuration and adds four corners and the two-tone, operating-point and noise-budget benches. The last two are reported in doc/design.rst. Every figure comes from the schematic.
 
 Crossings of the ranges
 -----------------------
 
-The locked corners pair slow transistors with the low supply and fast transistors with the high supply and the cold end. The crossings below were run with ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``.
+The locked corners pair slow transistors with the low supply and fast transistors with the high supply and the cold end. The crossings below were run with ``signoff sim benches/outside_ci.toml BENCH --corner NAME --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ Every binding row holds at the crossings. The least margin is S21 at ss_hot_fast
 Two-tone intercept on transistors
 ---------------------------------
 
-The specification's IIP3 row is measured on the behavioural model, which is not built yet. As the reference for its fit, the transistors were driven with two tones of equal available power at 2.440 and 2.441 GHz through 50 ohm, in high gain, for 1.05 us with a 10 ps step. ``measure.twotone`` read the last beat period (``signoff sim benches/crossings.toml twotone --corner NAME --samples 0``).
+The specification's IIP3 row is measured on the behavioural model, which is not built yet. As the reference for its fit, the transistors were driven with two tones of equal available power at 2.440 and 2.441 GHz through 50 ohm, in high gain, for 1.05 us with a 10 ps step. ``measure.twotone`` read the last beat period (``signoff sim benches/outside_ci.toml twotone --corner NAME --samples 0``).
 
 .. list-table::
    :header-rows: 1

@@ -7,12 +7,10 @@ xmsl ld gate_load x vss sg13_lv_nmos w=4u l=0.13u m=27 as=0.76p ad=0.76p ps=4.38
 xmsd vdd gate_dump x vss sg13_lv_nmos w=4u l=0.13u m=27 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; same as msl, so node x sees 39 fingers in both modes
 
 * mode driver
-xmn1 mode_b mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp1 mode_b mode vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn2 gate_load mode_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 2 kOhm against the 2 pF bypass, tau near 4 ns
-xmp2 gate_load mode_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds the on gate at vdd
-xmn3 gate_dump mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp3 gate_dump mode vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmn1 gate_dump mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 2 kOhm against the 2 pF bypass, tau near 4 ns
+xmp1 gate_dump mode vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds the on gate at vdd
+xmn2 gate_load gate_dump vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp2 gate_load gate_dump vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * gate bypass
 xcbl gate_load vss cap_cmim w=36.5u l=36.5u ; 2 pF, RF ground for the on device's gate

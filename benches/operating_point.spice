@@ -1,0 +1,47 @@
+* ebenor operating point in both modes
+
+.include ../spice/coil_q10.spice
+.include ../spice/ebenor_lna.spice
+.include board.spice
+
+.csparam supply = {vdd}
+
+vsupply vdd 0 dc {vdd}
+vdrive drive 0 dc 0
+rsource in 0 50
+cmixer rfout 0 250f
+rload rfout 0 50
+xboard in rfout drive mode vdd 0 0 board
+
+.control
+op
+let supply_ma = -i(vsupply)*1e3
+let v_gate = v(xboard.xdut.g)
+let v_x = v(xboard.xdut.x)
+let v_ld = v(xboard.ld)
+let v_follower = v(xboard.xdut.xload.s)
+let v_iref = v(xboard.iref)
+let id_m1_ma = @n.xboard.xdut.xinput.xm1.nsg13_lv_nmos[ids]*1e3
+let id_m2_ma = @n.xboard.xdut.xcascode.xm2.nsg13_lv_nmos[ids]*1e3
+let id_msl_ma = @n.xboard.xdut.xstep.xmsl.nsg13_lv_nmos[ids]*1e3
+let id_msd_ma = @n.xboard.xdut.xstep.xmsd.nsg13_lv_nmos[ids]*1e3
+let id_m3_ma = @n.xboard.xdut.xload.xm3.nsg13_lv_nmos[ids]*1e3
+let id_m4_ma = @n.xboard.xdut.xload.xm4.nsg13_lv_nmos[ids]*1e3
+let gm_m1_ms = @n.xboard.xdut.xinput.xm1.nsg13_lv_nmos[gm]*1e3
+let gm_m3_ms = @n.xboard.xdut.xload.xm3.nsg13_lv_nmos[gm]*1e3
+let vdsat_m1 = @n.xboard.xdut.xinput.xm1.nsg13_lv_nmos[vdss]
+let vdsat_m4 = @n.xboard.xdut.xload.xm4.nsg13_lv_nmos[vdss]
+print supply_ma v_gate v_x v_ld v_follower v_iref id_m1_ma id_m2_ma id_msl_ma id_msd_ma id_m3_ma id_m4_ma gm_m1_ms gm_m3_ms vdsat_m1 vdsat_m4
+
+alter vdrive dc = supply
+op
+let lg_supply_ma = -i(vsupply)*1e3
+let lg_v_x = v(xboard.xdut.x)
+let lg_id_m1_ma = @n.xboard.xdut.xinput.xm1.nsg13_lv_nmos[ids]*1e3
+let lg_id_m2_ma = @n.xboard.xdut.xcascode.xm2.nsg13_lv_nmos[ids]*1e3
+let lg_id_msl_ma = @n.xboard.xdut.xstep.xmsl.nsg13_lv_nmos[ids]*1e3
+let lg_id_msd_ma = @n.xboard.xdut.xstep.xmsd.nsg13_lv_nmos[ids]*1e3
+print lg_supply_ma lg_v_x lg_id_m1_ma lg_id_m2_ma lg_id_msl_ma lg_id_msd_ma
+.endc
+
+.end

@@ -80,6 +80,7 @@ make check       # signoff run on every configuration in signoff/, the tests, an
 
 | document | contents |
 |---|---|
+| doc/design.rst | devices and their reasons, the application circuit, the operating point and the noise budget |
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
 | doc/results.rst | every row at its worst corner, generated from the last sign-off run |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
