@@ -51,7 +51,7 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 | power in high gain | at most 10 mW | 8.74 mW | schematic |
 | transient gain, high gain | at least 11 dB | 13.41 dB | schematic |
 | transient gain step | 8 to 12 dB | 9.94 dB | schematic |
-| settling 100 ns after a toggle | 0.5 dB stretch | 0.004 dB | schematic |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.006 dB | schematic |
 | IIP3, high gain | at least -12 dBm | not measured on the model; -7.27 dBm from a transistor two-tone outside CI | model not built; two-tone on the schematic |
 | model S21 against transistors | within 0.5 dB | not measured | model not built |
 
