@@ -222,3 +222,8 @@ From ``signoff sim benches/outside_ci.toml noise_budget --corner NAME --samples 
      - 2.37 dB
 
 The loss of Lg is the largest share, as the sizing predicted. The cascode and steering devices add 0.066 at tt, because the capacitance at node x lets part of their channel noise reach the load, and the rppd load adds 0.078.
+
+Stability
+---------
+
+Rollett K is at least 33.6 from 0.1 to 10 GHz in high gain and 412 in low gain, from ``signoff run signoff/ebenor.toml`` on the schematic. Its least value lies near 2.6 GHz, where the gain peaks. abs(Delta) peaks at the bottom of the sweep, 0.985 at tt and 0.988 at ff_cold at 0.1 GHz. There both ports are blocked by Cin and Cout, so abs(S11) is 0.997 and abs(S22) 0.988 to 0.991 while abs(S12 S21) is 3.6e-8. abs(Delta) is then the product of two passive reflections and stays below 1 with a margin set by the coil and capacitor losses rather than by the devices.
