@@ -5,13 +5,21 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 ## Block diagram
 
 ```
- rfin port -- Lg --+-- Cin --+-- g -- M1 --+-- x --+-- M2  (gate vdd) -------+-- ld -- Ld -- vdd
-                            |        |    |       +-- Msl (gate mode) ------+    |
-        iref -- MB -- Rb ---+       src   |       +-- Msd (gate mode_b) -- vdd  Ct, Rq to vdd
-                  |                  |                                         |
-                  +-- nbias          Ls -- vss                          M3 follower -- s -- Cout -- rfout
-                                                                               |
-                                                                        M4 sink (gate nbias) -- vss
+ RF port --- Lg* --- rfin ---||--- g --- M1 gate          M1: drain x, source src --- Ls* --- vss
+                            Cin    |
+ iref --+-- Rb 30k ----------------+
+        +-- MB diode to vss
+        +-- 5k, 2 pF filter --- nbias
+
+ x --+-- M2  (gate vdd) --------+
+     +-- Msl (gate = mode) -----+-- ld --- Ld* --- vdd      Ct and Rq from ld to vdd
+     +-- Msd (gate = not mode) ---- vdd
+
+ ld --- M3 follower (drain vdd) --- s ---||--- rfout --- mixer, 250 fF
+                                    |   Cout
+                                    M4 sink (gate nbias) --- vss
+
+ * external coil, Q = 10 at 2.44 GHz
 ```
 
 | block | file | devices |
