@@ -68,4 +68,4 @@ The plan was reviewed before design against the requirements alone. Each finding
      - Print M1's capacitance from schematic and extraction side by side, and match Lg and Ls again on the drawn core.
      - Not covered yet. No layout exists.
 
-The review found the mode toggle, stability, S11 on the schematic at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. The settle figure is 0.008 dB at worst, K is at least 33.6, S11 is at most -18.5 dB, the step over 20 mismatch samples runs from 9.81 to 10.07 dB, and power at tt is 8.74 mW.
+The review found the mode toggle, stability, S11 on the schematic at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. The settle figure is 0.008 dB at worst, K is at least 33.6, S11 is at most -18.5 dB, the step over 20 mismatch samples runs from 9.81 to 10.06 dB, and power at tt is 8.74 mW.

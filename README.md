@@ -51,7 +51,7 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 | NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.97 dB | schematic |
 | S21 at 2.44 GHz, high gain | at least 11 dB | 13.41 dB | schematic |
 | gain step at 2.44 GHz | 8 to 12 dB | 9.95 dB | schematic |
-| gain step, 20 mismatch samples | 8 to 12 dB | 9.81 to 10.07 dB | schematic |
+| gain step, 20 mismatch samples | 8 to 12 dB | 9.81 to 10.06 dB | schematic |
 | worst S11 in band, high gain | at most -8 dB | -25.4 dB | schematic |
 | worst S11 in band, low gain | at most -8 dB | -20.1 dB | schematic |
 | least K, 0.1 to 10 GHz, high and low gain | above 1 | 33.6 and 412 | schematic |
