@@ -3,17 +3,32 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build typical sizing crossings twotone budget signoff datasheet test pending check clean
+.PHONY: all setup build layout layout-plot rules sim typical sizing crossings twotone budget signoff datasheet test pending check clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build:
+build: layout
 	mkdir -p build
 	$(PYTHON) -m compileall -q measure sizing
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+layout:
+	$(PYTHON) layout/ebenor_lna.py --out build/gds/ebenor_lna.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/ebenor_lna.gds doc/figures/layout.png
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/ebenor_lna.gds
+
+BENCH ?= sp
+CORNER ?= tt
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 typical: build
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done

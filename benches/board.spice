@@ -3,12 +3,13 @@
 .param lg = 6.75n
 .param ls = 0.65n
 .param ld = 3n
+.param iref_start = 100u
 
 .subckt board rfport rfout drive mode vdd src_return vss
 xlg rfport rfin coil_q10 l={lg}
 xls src src_return coil_q10 l={ls}
 xld ld vdd coil_q10 l={ld}
-iref vdd iref dc 100u
+iref vdd iref pwl(0 {iref_start} 100n 100u)
 xdriver mode drive vdd vss sg13g2_inv_1
 xdut rfin src ld rfout mode iref vdd vss ebenor_lna
 .ends board

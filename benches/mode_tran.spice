@@ -7,6 +7,7 @@
 .param tone = 6.325m
 
 vsupply vdd 0 dc {vdd}
+* the board's inverter drives mode, so low gain runs from 50 ns to 170 ns while drive is high
 vdrive drive 0 pulse(0 {vdd} 50n 100p 100p 120n 1)
 vsource vs 0 dc 0 sin(0 {tone} 2.44e9)
 rsource vs in 50

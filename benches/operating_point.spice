@@ -14,6 +14,7 @@ rload rfout 0 50
 xboard in rfout drive mode vdd 0 0 board
 
 .control
+* high gain
 op
 let supply_ma = -i(vsupply)*1e3
 let v_gate = v(xboard.xdut.g)
@@ -33,6 +34,7 @@ let vdsat_m1 = @n.xboard.xdut.xinput.xm1.nsg13_lv_nmos[vdss]
 let vdsat_m4 = @n.xboard.xdut.xload.xm4.nsg13_lv_nmos[vdss]
 print supply_ma v_gate v_x v_ld v_follower v_iref id_m1_ma id_m2_ma id_msl_ma id_msd_ma id_m3_ma id_m4_ma gm_m1_ms gm_m3_ms vdsat_m1 vdsat_m4
 
+* low gain
 alter vdrive dc = supply
 op
 let lg_supply_ma = -i(vsupply)*1e3

@@ -36,7 +36,14 @@ With ``method=gear reltol=1e-4`` for every run, mode_tran took 2.5 minutes at tt
 Mirror currents at the slow cold corner
 ---------------------------------------
 
-The power bench gives I(M1) 3.20 mA and I(M4) 2.84 mA at ss_cold, 15.8% and 15.9% under their tt values of 3.80 mA and 3.38 mA. The mirror diode sits at Vds = Vgs while M1 sits at Vx = vdd - Vgs(M2), which falls with the supply. The planned remedy, cascode gates biased from a stack of two diodes, needs about 1.1 to 1.2 V for the stack at ss_cold. The supply there is 1.08 V, so the stack cannot be built. Every binding row still holds at ss_cold (S21 14.16 dB, NF 1.59 dB). The stretch rows ``mirror_m1`` and ``mirror_m4`` print the miss, and the item stays open.
+The power bench gave I(M1) 3.20 mA and I(M4) 2.84 mA at ss_cold, 15.8% and 15.9% under their tt values of 3.80 mA and 3.38 mA. The mirror diode sat at Vds = Vgs while M1 sits at Vx = vdd - Vgs(M2), which falls with the supply. A stack of two diodes for the cascode gates needs about 1.1 to 1.2 V at ss_cold and cannot be built from 1.08 V.
+
+One replica of the cascode was then tried: a single 4 um finger (``xmr``) with its gate at vdd, its drain on iref and its source on the drain of MB, whose gate stays on iref. It carries the 100 uA at the current density of M2, so the drain of MB sits near node x at every corner. With ``signoff sim signoff/ebenor.toml power`` on the schematic, I(M1) is 4.00 mA at tt, 3.82 mA at ss_cold and 4.21 mA at ff_cold (-4.5% and +5.2%), and I(M4) is 3.57, 3.42 and 3.73 mA. The mirror ratio at tt is now the drawn 40, so I(M1) rose from 3.80 mA to 4.00 mA and the power at tt from 8.74 mW to 9.21 mW. The replica is kept, and the stretch rows ``mirror_m1`` and ``mirror_m4`` now hold each current within 9% of its new typical value.
+
+Reference current ahead of the supply
+-------------------------------------
+
+With the replica in place, the power bench first read I(M1) of 5.02 mA at ss_cold against 3.82 mA from an operating point. The bench ramps the supply from zero while the ideal 100 uA reference was already flowing. At zero supply the replica is off, so the reference charged iref, and the gate of M1 through Rb, to about 8 V, and the gate had not come back down when the current was read at 1.4 us. The bench reference now rises with the supply (``iref_start`` in ``benches/board.spice``, zero in the power bench), as one fed from vdd would, and the idle current is read from 2.9 to 3.0 us. The slowest settling is at ss_cold, where the gate approaches its final value with a time constant near 240 ns.
 
 Instance temperature on a resistor in .noise
 --------------------------------------------

@@ -10,7 +10,7 @@
 xinput rfin g x src vss lna_input
 xcascode x ld vdd vss lna_cascode
 xstep x ld mode vdd vss lna_gain_step
-xbias iref g nbias vss lna_bias
+xbias iref g nbias vdd vss lna_bias
 xload ld rfout nbias vdd vss lna_load_follower
 
 * estimated wire loads, until the core is drawn

@@ -32,15 +32,16 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 | top | spice/ebenor_lna.spice | the five blocks and estimated wire loads |
 | application coil | spice/coil_q10.spice | L with its Q = 10 series loss, outside the IP |
 
-| port | use |
-|---|---|
-| rfin | RF input after the external Lg |
-| src | source of M1, to the external Ls |
-| ld | load node, to the external Ld |
-| rfout | AC-coupled output to the mixer |
-| mode | 1 selects high gain |
-| iref | 100 uA reference current, sunk by the mirror diode |
-| vdd, vss | supply and ground |
+| port | direction | level | use |
+|---|---|---|---|
+| rfin | input | AC, biased inside at about 0.55 V | RF input after the external Lg |
+| src | return | 0 V through Ls | source of M1, to the external Ls |
+| ld | output | vdd through Ld | load node, to the external Ld |
+| rfout | output | AC-coupled | drives 50 ohm and the mixer's 250 fF |
+| mode | input | CMOS, 0 to vdd | vdd selects high gain, 0 the low-gain step |
+| iref | input | sinks 100 uA, about 0.55 V | reference current for the mirror |
+| vdd | supply | 1.08 to 1.32 V | supply |
+| vss | supply | 0 V | ground and substrate |
 
 ## Results at tt
 
