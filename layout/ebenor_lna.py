@@ -92,12 +92,723 @@ def write(layout, top, path):
     layout.write(path)
 
 
+DUMMY_GAP = 0.6
+TIE_HEIGHT = 1.0
+
+
+def active_width(fingers):
+    return fingers * PITCH + 0.30
+
+
+def row_span(fingers):
+    return 2 * (active_width(1) + DUMMY_GAP) + active_width(fingers)
+
+
+def via_rows(height):
+    return max(1, int((height - 0.1 + 0.22) / 0.41))
+
+
+def tie(cell, x1, x2, y):
+    put(cell, device(cell.layout(), "ptap1", w=f"{round(x2 - x1, 3)}u", l=f"{TIE_HEIGHT}u"), x1, y)
+    return rect(cell, "Metal1", x1, y + 0.03, x2, y + 0.97)
+
+
+def dummy(cell, x, y, width, below, above):
+    # own diffusion, gate and both columns tied to the ptap rows
+    gates, columns = finger_row(cell, x, y, width, 1)
+    gate_bar(cell, gates, y, up=False)
+    rect(cell, "Metal1", columns[0] - 0.08, below, columns[1] + 0.08, y)
+    rect(cell, "Metal1", columns[0] - 0.08, y + width, columns[1] + 0.08, above)
+
+
+def gate_strap(cell, gates, y_edge, up, left):
+    """Gate bar with a Metal2 band running left to x = left; returns the band."""
+    sign = 1 if up else -1
+    gate_bar(cell, gates, y_edge, up)
+    rect(cell, "Metal1", gates[0] - 0.13, y_edge + sign * 0.225, gates[-1] + 0.13, y_edge + sign * 0.95)
+    length = gates[-1] - gates[0]
+    via(cell, (gates[0] + gates[-1]) / 2, y_edge + sign * 0.65, "Metal1", "Metal2", max(1, int(length / 0.41)), 1)
+    return rect(cell, "Metal2", left, y_edge + sign * 0.35, gates[-1] + 0.13, y_edge + sign * 0.95)
+
+
+def row(cell, x, y, width, fingers, below, above):
+    """Fingers between two dummies; returns gate and column x lists."""
+    dummy(cell, x, y, width, below, above)
+    gates, columns = finger_row(cell, x + active_width(1) + DUMMY_GAP, y, width, fingers)
+    dummy(cell, x + row_span(fingers) - active_width(1), y, width, below, above)
+    return gates, columns
+
+
+def draw_load(layout, tank_side=22.5, load_width=10.0, load_length=5.5,
+              follower_fingers=32, follower_width=10.0,
+              sink_fingers=64, sink_width=4.0, output_side=51.6):
+    cell = layout.create_cell("lna_load_follower")
+
+    # left column: ld spine, Rq below, Ct above
+    spine = 3.0
+    rq_x = spine + 1.2
+    left_width = max(tank_side + 1.2, rq_x + load_width + 0.4)
+
+    # middle column: rows right-aligned, nbias and ld bars to their left
+    nbias_x = left_width + 1.6
+    ld_x = nbias_x + 2.2
+    right = ld_x + 1.8 + max(row_span(sink_fingers), row_span(follower_fingers))
+    sink_x = right - row_span(sink_fingers)
+    follower_x = right - row_span(follower_fingers)
+    s_x = right + 1.0
+
+    # vertical levels
+    bottom_tie = 0.6
+    sink_y = bottom_tie + TIE_HEIGHT + 1.0
+    middle_tie = sink_y + sink_width + 1.4
+    follower_y = middle_tie + TIE_HEIGHT + 1.3
+    top_tie = follower_y + follower_width + 1.3
+    ld_y = middle_tie + TIE_HEIGHT / 2
+
+    # ptap rows
+    bottom = tie(cell, sink_x, right, bottom_tie)
+    middle = tie(cell, min(sink_x, follower_x), right, middle_tie)
+    top = tie(cell, follower_x, right, top_tie)
+
+    # M4 sink: source columns down to the ptap, drains on one s strap
+    gates, columns = row(cell, sink_x, sink_y, sink_width, sink_fingers, bottom.top, middle.bottom)
+    for x in columns[0::2]:
+        rect(cell, "Metal1", x - 0.08, sink_y - 0.6, x + 0.08, sink_y)
+    rect(cell, "Metal1", columns[0] - 0.08, bottom.top - 0.1, columns[-1] + 0.08, sink_y - 0.6)
+    for x in columns[1::2]:
+        via(cell, x, sink_y + sink_width / 2, "Metal1", "Metal2", 1, via_rows(sink_width - 0.6))
+    s_straps = [rect(cell, "Metal2", columns[1] - 0.1, sink_y + 0.3, s_x + 2.0, sink_y + sink_width - 0.3)]
+    nbias = gate_strap(cell, gates, sink_y + sink_width, True, nbias_x - 0.6)
+
+    # M3 follower: bands of s straps and vdd stacks, gates strapped at both ends
+    gates, columns = row(cell, follower_x, follower_y, follower_width, follower_fingers, middle.top, top.bottom)
+    bands = max(2, 2 * round(follower_width / 5))
+    band = follower_width / bands
+    for index in range(bands):
+        low = follower_y + index * band
+        rows = via_rows(band - 0.6)
+        if index % 2 == 0:
+            for x in columns[1::2]:
+                via(cell, x, low + band / 2, "Metal1", "Metal2", 1, rows)
+            s_straps.append(rect(cell, "Metal2", columns[1] - 0.1, low + 0.3, s_x + 2.0, low + band - 0.3))
+        else:
+            for x in columns[0::2]:
+                via(cell, x, low + band / 2, "Metal1", "Metal5", 1, rows)
+    ld_bands = [gate_strap(cell, gates, follower_y, False, ld_x - 0.6),
+                gate_strap(cell, gates, follower_y + follower_width, True, ld_x - 0.6)]
+
+    # vss rail on Metal2 and Metal3 over the bottom ptap
+    rail = db.DBox(sink_x, 0.2, right, 1.9)
+    for name in ("Metal2", "Metal3"):
+        rect(cell, name, rail.left, rail.bottom, rail.right, rail.top)
+    via(cell, rail.center().x, bottom_tie + 0.5, "Metal1", "Metal3", int((rail.width() - 0.4) / 0.41), 2)
+
+    # nbias down to the bottom edge on Metal3
+    rect(cell, "Metal3", nbias_x - 0.6, 0, nbias_x + 0.6, nbias.top)
+    via(cell, nbias_x, nbias.center().y, "Metal2", "Metal3", 2, 1)
+
+    # ld bar joining both gate bands, dropped from TopMetal1 below the vdd plane
+    rect(cell, "Metal3", ld_x - 0.6, ld_y - 0.9, ld_x + 0.6, ld_bands[1].top)
+    for band_box in ld_bands:
+        via(cell, ld_x, band_box.center().y, "Metal2", "Metal3", 2, 1)
+    via(cell, ld_x, ld_y, "Metal3", "TopMetal1", 2, 2)
+
+    # s bar on Metal3 and the link to Cout's top plate
+    rect(cell, "Metal3", s_x, s_straps[0].bottom, s_x + 2.0, s_straps[-1].top)
+    for strap in s_straps:
+        via(cell, s_x + 1.0, strap.center().y, "Metal2", "Metal3", 4, via_rows(strap.height()))
+    s_y = s_straps[0].center().y
+    via(cell, s_x + 1.0, s_y, "Metal3", "TopMetal1", 4, 4)
+    output_x = s_x + 4.0
+    rect(cell, "TopMetal1", s_x + 0.2, s_y - 1.2, output_x + 3.0, s_y + 1.2)
+
+    # Cout with rfout strip on its right
+    put(cell, device(layout, "cmim", w=f"{output_side}u", l=f"{output_side}u"), output_x + 0.6, 0.6)
+    plate_right = output_x + output_side + 1.2
+    rfout_metal5 = rect(cell, "Metal5", plate_right - 0.1, 0, plate_right + 6.0, output_side + 1.2)
+    rfout_top = rect(cell, "TopMetal1", plate_right + 1.2, 0, plate_right + 6.0, output_side + 1.2)
+    for index in range(int((output_side + 1.2 - 1.0) / 4.0) + 1):
+        via(cell, rfout_top.center().x, 1.0 + 4.0 * index, "Metal5", "TopMetal1", 4, 2)
+
+    # Rq with ld at the bottom and vdd at the top
+    rq_y = 2.0
+    put(cell, device(layout, "rppd", w=f"{load_width}u", l=f"{load_length}u"), rq_x, rq_y)
+    rq_center = rq_x + load_width / 2
+    rq_vias = max(1, int((load_width - 0.6) / 0.41))
+    rect(cell, "Metal1", rq_x + 0.02, rq_y - 1.4, rq_x + load_width - 0.02, rq_y - 0.13)
+    rect(cell, "Metal1", rq_x + 0.02, rq_y + load_length + 0.13, rq_x + load_width - 0.02, rq_y + load_length + 1.4)
+    via(cell, rq_center, rq_y - 0.8, "Metal1", "TopMetal1", rq_vias, 2)
+    rq_top = via(cell, rq_center, rq_y + load_length + 0.8, "Metal1", "Metal5", rq_vias, 2)
+
+    # Ct above Rq and the ld link, plate on the vdd plane
+    tank_y = max(rq_top.top + 1.0, ld_y + 2.4)
+    put(cell, device(layout, "cmim", w=f"{tank_side}u", l=f"{tank_side}u"), 0.6, tank_y + 0.6)
+    rect(cell, "Metal5", rq_top.left, rq_top.bottom, rq_top.right, tank_y + 1.0)
+
+    # vdd plane over the follower and the tank
+    # kept under 30 um in one direction, since wider Metal5 needs slits (Slt.c.M5)
+    height = max(output_side + 1.2, tank_y + tank_side + 1.2, top_tie + TIE_HEIGHT + 0.5)
+    plane = rect(cell, "Metal5", 0, follower_y, right, min(height, follower_y + 25.0))
+
+    # ld on TopMetal1: spine, Rq terminal, link to the ld bar
+    rect(cell, "TopMetal1", 0, 0, spine, tank_y + 0.6 + tank_side / 2)
+    rect(cell, "TopMetal1", 0, 0.2, rq_x + load_width, rq_y - 0.8 + 1.0)
+    rect(cell, "TopMetal1", 0, ld_y - 1.0, ld_x + 0.82, ld_y + 1.0)
+
+    width = plate_right + 6.0
+    ports = {
+        "ld": [("TopMetal1", db.DBox(0, 0, spine, rq_y + load_length))],
+        "rfout": [("TopMetal1", rfout_top), ("Metal5", rfout_metal5)],
+        "nbias": [("Metal3", db.DBox(nbias_x - 0.6, 0, nbias_x + 0.6, 2.0))],
+        "vdd": [("Metal5", db.DBox(ld_x + 1.0, follower_y, right, plane.top))],
+        "vss": [("Metal2", rail), ("Metal3", rail)],
+    }
+    assert cell.dbbox().left >= -0.3 and cell.dbbox().right <= width + 0.01
+    return cell, ports
+
+
+def via_field(cell, box, bottom, top, margin=0.3):
+    """A via array filling a box, for plates drawn on two metals."""
+    # large arrays take a wider via pitch, so shrink until the stack fits
+    columns = max(1, int((box.width() - 2 * margin + 0.22) / 0.41))
+    rows = max(1, int((box.height() - 2 * margin + 0.22) / 0.41))
+    while True:
+        stack = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
+        extent = stack.dbbox()
+        too_wide = extent.width() > box.width() - 2 * margin + 0.1
+        too_tall = extent.height() > box.height() - 2 * margin + 0.1
+        if not (too_wide or too_tall):
+            break
+        columns = columns - 1 if too_wide and columns > 1 else columns
+        rows = rows - 1 if too_tall and rows > 1 else rows
+    center = box.center()
+    put(cell, stack, center.x, center.y)
+    return extent.moved(center.x, center.y)
+
+
+def landed(cell, x, y, bottom, top):
+    """A single via stack with its inner metals padded to the minimum area."""
+    for name in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+        rect(cell, name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    return via(cell, x, y, bottom, top)
+
+
+def placed(layout, cell, child, x, y):
+    """Put a PCell and return its Metal1 terminals in cell coordinates."""
+    instance = put(cell, child, x, y)
+    index = layout.find_layer(8, 0)
+    terminals = db.Region(child.begin_shapes_rec(index)).merged().transformed(instance.cplx_trans)
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in terminals.each()), key=lambda box: box.bottom)
+
+
+def draw_input(layout, fingers=80, finger_width=4.0, cin_side=63.2, bias_fingers=2,
+               rb_length=57.7, rn_length=9.6, resistor_width=0.5, cb_side=36.5):
+    cell = layout.create_cell("lna_input")
+    half = fingers // 2
+    w = finger_width
+    single = active_width(1)
+
+    # Cin with the rfin strip along the left edge
+    cin_x, cin_y = 3.6, 0.6
+    put(cell, device(layout, "cmim", w=f"{cin_side}u", l=f"{cin_side}u"), cin_x, cin_y)
+    plate_right = cin_x + cin_side + 0.6
+    height = cin_side + 1.2
+    rfin_metal5 = rect(cell, "Metal5", 0, 0, cin_x - 0.5, height)
+    rfin_top = rect(cell, "TopMetal1", 0, 0, 2.0, height)
+    for index in range(int((height - 2.0) / 4.0) + 1):
+        via(cell, 1.0, 1.0 + 4.0 * index, "Metal5", "TopMetal1", 1, 1)
+
+    # vertical levels, x band at the top edge
+    row_y = height - 3.5 - 1.3 - w
+    top_tie = row_y + w + 1.3
+    bottom_tie = row_y - 1.3 - TIE_HEIGHT
+    # the collector stays 0.6 below the g band, because wide Metal2 needs that space (M2.f)
+    collector_top = row_y - 1.6
+    collector_bottom = collector_top - 4.0
+
+    # horizontal plan
+    rb_x = plate_right + 0.8
+    left = plate_right + 3.6
+    g_x = left - 1.0
+    bias_x = left + row_span(half) + DUMMY_GAP
+    middle_x = bias_x + active_width(bias_fingers) + DUMMY_GAP
+    replica_x = middle_x + single + DUMMY_GAP
+    right_row_x = replica_x + single + DUMMY_GAP
+    right = right_row_x + row_span(half)
+    width = right + 2.8
+
+    # ptap rows, joined on the right by the vss bar
+    bottom = tie(cell, left - 1.5, width, bottom_tie)
+    top = tie(cell, left, width, top_tie)
+    rail = db.DBox(right + 0.8, bottom_tie, width, top_tie + TIE_HEIGHT)
+    for name in ("Metal1", "Metal2", "Metal3"):
+        rect(cell, name, rail.left, rail.bottom + 0.03, rail.right, rail.top - 0.03)
+    via_field(cell, rail, "Metal1", "Metal3", 0.2)
+
+    # M1 halves with the bias pair between them
+    halves = [row(cell, x, row_y, w, half, bottom.top, top.bottom) for x in (left, right_row_x)]
+    bias_gates, bias_columns = finger_row(cell, bias_x, row_y, w, bias_fingers)
+    dummy(cell, middle_x, row_y, w, bottom.top, top.bottom)
+    replica_gates, replica_columns = finger_row(cell, replica_x, row_y, w, 1)
+
+    # gate straps at both ends, joined over the end dummies and along the bottom
+    for gates, _ in halves:
+        gate_strap(cell, gates, row_y, False, left)
+    gate_strap(cell, halves[0][0], row_y + w, True, left)
+    gate_strap(cell, halves[1][0], row_y + w, True, halves[1][0][0] - 0.13)
+    rect(cell, "Metal2", halves[1][0][-1], row_y - 0.95, right, row_y - 0.35)
+    rect(cell, "Metal2", halves[1][0][-1], row_y + w + 0.35, right, row_y + w + 0.95)
+    rect(cell, "Metal2", g_x - 0.35, row_y - 0.95, left + single, row_y + w + 0.95)
+    rect(cell, "Metal2", right - single, row_y - 0.95, right, row_y + w + 0.95)
+
+    # src and x straps over each half
+    x_band = db.DBox(left, top_tie, right, height)
+    for _, columns in halves:
+        for x in columns[0::2]:
+            via(cell, x, row_y + 1.0, "Metal1", "Metal3", 1, 3)
+        for x in columns[1::2]:
+            via(cell, x, row_y + w - 1.0, "Metal1", "Metal3", 1, 3)
+        rect(cell, "Metal2", columns[0] - 0.1, row_y + 0.3, columns[-1] + 0.1, row_y + 1.7)
+        rect(cell, "Metal2", columns[1] - 0.1, row_y + w - 1.7, columns[-2] + 0.1, row_y + w - 0.3)
+        rect(cell, "Metal3", columns[0] - 0.1, collector_top - 0.1, columns[-1] + 0.1, row_y + 1.7)
+        rect(cell, "Metal3", columns[0] - 0.1, row_y + w - 1.7, columns[-1] + 0.1, height)
+
+    # x band on Metal2 and Metal3
+    for name in ("Metal2", "Metal3"):
+        rect(cell, name, x_band.left, x_band.bottom, x_band.right, x_band.top)
+    via_field(cell, x_band, "Metal2", "Metal3")
+
+    # src collector under the row and the stripe down to the bottom edge
+    cb_x = plate_right + 1.2
+    stripe_left = cb_x + cb_side + 0.6 + 0.3
+    collector = db.DBox(left + 0.5, collector_bottom, right, collector_top)
+    stripe = db.DBox(stripe_left, 0, right, collector_bottom)
+    for box in (collector, stripe):
+        for name in ("Metal2", "Metal3"):
+            rect(cell, name, box.left, box.bottom, box.right, box.top)
+        via_field(cell, box, "Metal2", "Metal3")
+
+    # MB with its gate on top (iref) and sources down to the ptap
+    gate_bar(cell, bias_gates, row_y + w, True)
+    rect(cell, "Metal1", bias_gates[0] - 0.13, row_y + w + 0.225, bias_gates[-1] + 0.13, row_y + w + 0.95)
+    via(cell, bias_columns[1], row_y + w + 0.65, "Metal1", "Metal2")
+    for x in bias_columns[0::2]:
+        rect(cell, "Metal1", x - 0.08, bottom.top - 0.05, x + 0.08, row_y)
+    for x in bias_columns[1::2]:
+        via(cell, x, row_y + 1.0, "Metal1", "Metal2", 1, 3)
+
+    # MR with iref on the left column and its gate on top (vdd)
+    via(cell, replica_columns[0], row_y + w - 1.0, "Metal1", "Metal2", 1, 3)
+    via(cell, replica_columns[1], row_y + 1.0, "Metal1", "Metal2", 1, 3)
+    rect(cell, "Metal2", bias_columns[1] - 0.1, row_y + 0.6, replica_columns[1] + 0.1, row_y + 1.4)
+    gate_bar(cell, replica_gates, row_y + w, True)
+    vdd_x = replica_x + 0.95
+    rect(cell, "Metal1", replica_gates[0] - 0.13, row_y + w + 0.225, vdd_x + 0.25, row_y + w + 0.95)
+    landed(cell, vdd_x, row_y + w + 0.65, "Metal1", "Metal4")
+
+    # iref from MB's gate to MR's drain, then down on Metal4
+    iref_x = middle_x + 0.38
+    rect(cell, "Metal2", bias_columns[1] - 0.16, row_y + w + 0.45, replica_columns[0] + 0.1, row_y + w + 0.85)
+    rect(cell, "Metal2", replica_columns[0] - 0.1, row_y + w - 1.6, replica_columns[0] + 0.1, row_y + w + 0.85)
+    landed(cell, iref_x, row_y + w + 0.65, "Metal2", "Metal4")
+    rect(cell, "Metal4", iref_x - 0.3, 0.5, iref_x + 0.3, row_y + w + 0.85)
+    rect(cell, "Metal4", vdd_x - 0.3, 0, vdd_x + 0.3, row_y + w + 0.85)
+    vdd_port = rect(cell, "Metal4", vdd_x - 1.0, 0, vdd_x + 1.0, 2.5)
+
+    # Rb from g at the row's left end down to iref at the bottom edge
+    rb_y = row_y + 2.9 - rb_length
+    assert rb_y > 0.5, "Rb does not fit beside Cin"
+    rb_ends = placed(layout, cell, device(layout, "rppd", w=f"{resistor_width}u", l=f"{rb_length}u"), rb_x, rb_y)
+    low, high = rb_ends[0], rb_ends[-1]
+    rect(cell, "Metal1", high.left, high.bottom, g_x + 0.3, high.top)
+    via(cell, g_x, high.center().y, "Metal1", "Metal2")
+    landed(cell, low.center().x, low.center().y, "Metal1", "Metal3")
+    iref_port = rect(cell, "Metal3", rb_x - 0.2, 0, rb_x + 2.8, 2.5)
+    via(cell, rb_x + 1.8, 1.25, "Metal3", "Metal4", 2, 2)
+    rect(cell, "Metal4", rb_x - 0.2, 0.5, iref_x + 0.3, 2.0)
+
+    # Cin's top plate down to the g bar
+    rect(cell, "TopMetal1", plate_right - 1.0, row_y + 0.2, g_x + 0.82, row_y + 2.2)
+    via(cell, g_x, row_y + 1.2, "Metal2", "TopMetal1", 2, 2)
+
+    # Cb under the row, bottom plate on the ptap
+    cb_y = collector_bottom - 0.3 - 0.6 - cb_side
+    put(cell, device(layout, "cmim", w=f"{cb_side}u", l=f"{cb_side}u"), cb_x, cb_y)
+    vss_stack = via(cell, g_x, bottom_tie + TIE_HEIGHT / 2, "Metal1", "Metal5", 2, 2)
+    rect(cell, "Metal5", vss_stack.left, cb_y + cb_side, vss_stack.right, vss_stack.top)
+
+    # Rn and the nbias link to Cb's top plate
+    rn_x = bias_x - 3.0
+    rn_ends = placed(layout, cell, device(layout, "rppd", w=f"{resistor_width}u", l=f"{rn_length}u"), rn_x, 1.3)
+    low, high = rn_ends[0], rn_ends[-1]
+    assert high.top < cb_y - 1.0, "Rn does not fit under Cb"
+    landed(cell, low.center().x, low.center().y, "Metal1", "Metal4")
+    landed(cell, high.center().x, high.center().y, "Metal1", "Metal3")
+    nbias_x = stripe_left - 2.5
+    nbias_y = cb_y - 2.5
+    via(cell, nbias_x, nbias_y, "Metal3", "TopMetal1", 2, 2)
+    rect(cell, "TopMetal1", nbias_x - 0.82, nbias_y, nbias_x + 0.82, cb_y + 1.0)
+    rect(cell, "Metal3", high.left - 0.1, min(nbias_y - 0.35, high.bottom - 0.1), nbias_x + 0.35, max(nbias_y + 0.35, high.top + 0.1))
+    nbias_port = rect(cell, "Metal3", nbias_x - 1.0, 0, nbias_x + 1.0, nbias_y)
+
+    src_port = db.DBox(stripe.left, 0, stripe.right, 4.0)
+    ports = {
+        "rfin": [("Metal5", rfin_metal5), ("TopMetal1", rfin_top)],
+        "x": [("Metal2", x_band), ("Metal3", x_band)],
+        "src": [("Metal2", src_port), ("Metal3", src_port)],
+        "iref": [("Metal3", iref_port)],
+        "nbias": [("Metal3", db.DBox(nbias_port.left, 0, nbias_port.right, 2.5))],
+        "vdd": [("Metal4", vdd_port)],
+        "vss": [("Metal2", rail), ("Metal3", rail)],
+    }
+    box = cell.dbbox()
+    assert box.left >= -0.3 and box.bottom >= -0.3 and box.right <= width + 0.05 and box.top <= height + 0.05
+    return cell, ports
+
+
+GATE_NETS = {"main": "vdd", "load": "gate_load", "dump": "gate_dump"}
+DRAIN_NETS = {"main": "ld", "load": "ld", "dump": "vdd"}
+
+# gate tracks above the row, from the active edge upwards
+TRACKS = ["gate_load", "gate_dump", "vdd"]
+TRACK_PITCH = 0.9
+TRACK_HEIGHT = 0.5
+
+PLATE_MARGIN = 0.6
+CAP_Y = 3.0
+
+
+def snap(value):
+    return round(value * 100) / 100
+
+
+def lift(cell, x, y, bottom, top, rows=1, patch=0.4):
+    """Via stack with patches on the metals it passes, since a bare stack pad is under the minimum area."""
+    x, y = snap(x), snap(y)
+    box = via(cell, x, y, bottom, top, 1, rows)
+    names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    height = max(patch, 0.41 * rows - 0.12)
+    for name in names[names.index(bottom) + 1:names.index(top) if top in names else None]:
+        rect(cell, name, x - patch / 2, y - height / 2, x + patch / 2, y + height / 2)
+    return box
+
+
+def spread(count, slots):
+    return [int((index + 0.5) * slots / count) for index in range(count)]
+
+
+def finger_pattern(main, steer):
+    """Finger kinds from left to right, mirrored about the centre of the row."""
+    assert main % 2 == 0 and steer % 4 == 2, "main must be even and steer / 2 odd"
+    fingers = main + 2 * steer
+    half = fingers // 2
+    pairs = (half - 1) // 2
+    dump_pairs = (steer // 2 - 1) // 2
+    assert dump_pairs <= pairs
+
+    # half row from the outer end inwards, an end finger and then drain-sharing pairs
+    units = ["ld"] * pairs
+    for index in spread(dump_pairs, pairs):
+        units[index] = "dump"
+    kinds = ["dump"] + [unit for unit in units for _ in range(2)]
+    if half % 2 == 0:
+        kinds.append("ld")
+
+    slots = [index for index, kind in enumerate(kinds) if kind == "ld"]
+    assert len(slots) >= main // 2
+    chosen = set(spread(main // 2, len(slots)))
+    for count, index in enumerate(slots):
+        kinds[index] = "main" if count in chosen else "load"
+    pattern = kinds + kinds[::-1]
+
+    assert pattern == pattern[::-1]
+    assert pattern.count("main") == main
+    assert pattern.count("load") == steer and pattern.count("dump") == steer
+    for column in range(2, fingers, 2):
+        assert DRAIN_NETS[pattern[column - 1]] == DRAIN_NETS[pattern[column]]
+    return pattern
+
+
+def gate_runs(pattern):
+    runs = []
+    start = 0
+    for index in range(1, len(pattern) + 1):
+        if index == len(pattern) or GATE_NETS[pattern[index]] != GATE_NETS[pattern[start]]:
+            runs.append((GATE_NETS[pattern[start]], start, index))
+            start = index
+    return runs
+
+
+def drain_net(pattern, column):
+    finger = column if column < len(pattern) else column - 1
+    return DRAIN_NETS[pattern[finger]]
+
+
+def inverter(cell, x, nmos_y, pmos_y, middle):
+    layout = cell.layout()
+    put(cell, device(layout, "nmos", w="1u", l="0.13u", ng="1"), x, nmos_y)
+    put(cell, device(layout, "pmos", w="2u", l="0.13u", ng="1"), x, pmos_y)
+    rect(cell, "GatPoly", x + 0.34, nmos_y + 1.0, x + 0.47, pmos_y)
+    rect(cell, "GatPoly", x - 0.05, middle - 0.15, x + 0.47, middle + 0.15)
+    rect(cell, "Cont", x + 0.05, middle - 0.08, x + 0.21, middle + 0.08)
+    rect(cell, "Metal1", x - 0.25, middle - 0.13, x + 0.26, middle + 0.13)
+    rect(cell, "Metal1", x + 0.58, nmos_y, x + 0.74, pmos_y + 2.0)
+
+
+def draw_cascode(layout, finger_width=8.0, main=6, steer=14, bypass_side=36.5):
+    cell = layout.create_cell("lna_cascode_step")
+    pattern = finger_pattern(main, steer)
+    fingers = len(pattern)
+
+    # vertical levels of the cascode row
+    row_x = 0.3
+    tie_y = 0.6
+    row_y = tie_y + TIE_HEIGHT + 1.0
+    active_top = row_y + finger_width
+    band = snap(finger_width / 3)
+    track_y = {net: active_top + 0.7 + TRACK_PITCH * index for index, net in enumerate(TRACKS)}
+    ld_bottom = active_top + 3.0
+    ld_top = ld_bottom + 3.0
+    row_right = row_x + row_span(fingers)
+
+    # horizontal positions beside the row: inverters, then the two bypass caps
+    inverter_x = row_right + 1.8
+    second_x = inverter_x + 2.0
+    spine_left = inverter_x - 0.2
+    spine_right = inverter_x + 4.8
+    dump_link_x = inverter_x + 5.8
+    plate = bypass_side + 2 * PLATE_MARGIN
+    dump_cap_x = dump_link_x + 1.0
+    load_link_x = dump_cap_x + plate + 2.0
+    load_cap_x = load_link_x + 0.7
+    width = load_cap_x + plate
+    height = max(ld_top, CAP_Y + plate)
+
+    # ptap along the whole bottom edge
+    ties = tie(cell, row_x, width - 0.3, tie_y)
+
+    # cascode row between its dummies
+    gates, columns = row(cell, row_x, row_y, finger_width, fingers, ties.top, active_top + 0.2)
+    rows = via_rows(band - 0.6)
+    centres = {"x": row_y + band / 2, "vdd": row_y + 1.5 * band, "ld": row_y + 2.5 * band}
+    tops = {"x": "Metal2", "vdd": "Metal4", "ld": "Metal3"}
+    for index, x in enumerate(columns):
+        net = "x" if index % 2 else drain_net(pattern, index)
+        lift(cell, x, centres[net], "Metal1", tops[net], rows, patch=0.3)
+
+    # node x on a Metal2 plate and a Metal3 band along the bottom edge
+    rect(cell, "Metal2", 0, 0, row_right, row_y + band - 0.3)
+    x_band = rect(cell, "Metal3", 0, 0, row_right, 3.2)
+    via(cell, snap(row_right / 2), 1.6, "Metal2", "Metal3", int((row_right - 1.0) / 0.48), via_rows(2.6))
+
+    # vdd drains on Metal4 into the spine
+    # the plate runs up to the ld band, because in low gain it carries most of the signal current
+    rect(cell, "Metal4", row_x, row_y + band + 0.3, spine_left, ld_bottom - 0.5)
+
+    # ld plate up to the top band, doubled on TopMetal1
+    rect(cell, "Metal3", row_x, row_y + 2 * band + 0.3, row_right, ld_top)
+    ld_top_metal = rect(cell, "TopMetal1", row_x, ld_bottom, row_right, ld_top)
+    stacks = max(1, int((row_right - row_x - 2.0) / 3.0) + 1)
+    step = (row_right - row_x - 2.0) / max(1, stacks - 1)
+    for index in range(stacks):
+        via(cell, snap(row_x + 1.0 + step * index), (ld_bottom + ld_top) / 2, "Metal3", "TopMetal1", 2, 2)
+
+    # one poly bar per run of equal gate nets, each net on its own Metal2 track
+    track_left = {}
+    for net, start, end in gate_runs(pattern):
+        run = gates[start:end]
+        gate_bar(cell, run, active_top, up=True)
+        y = track_y[net]
+        rect(cell, "Metal1", run[0] - 0.13, active_top + 0.225, run[-1] + 0.13, y + 0.25)
+        centre = (run[0] + run[-1]) / 2
+        rect(cell, "Via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+        track_left[net] = min(track_left.get(net, centre), centre)
+    track_right = {"gate_load": load_link_x + 0.4, "gate_dump": dump_link_x + 0.4, "vdd": inverter_x + 0.6}
+    for net in TRACKS:
+        y = track_y[net]
+        rect(cell, "Metal2", track_left[net] - 0.3, y - TRACK_HEIGHT / 2, track_right[net], y + TRACK_HEIGHT / 2)
+
+    # mode driver, two inverters in series
+    nmos_y = row_y + 0.2
+    pmos_y = nmos_y + 2.4
+    middle = nmos_y + 1.7
+    for x in (inverter_x, second_x):
+        inverter(cell, x, nmos_y, pmos_y, middle)
+        rect(cell, "Metal1", x + 0.07, ties.top - 0.1, x + 0.23, nmos_y)
+        rect(cell, "Metal1", x + 0.07, pmos_y + 2.0, x + 0.23, pmos_y + 2.65)
+
+    # pmos sources and the ntap
+    ntap_x = second_x + 1.6
+    put(cell, device(layout, "ntap1", w="1.2u", l="2u"), ntap_x, pmos_y)
+    rect(cell, "Metal1", inverter_x + 0.07, pmos_y + 2.25, ntap_x + 1.02, pmos_y + 2.65)
+    rect(cell, "Metal1", ntap_x + 0.18, pmos_y, ntap_x + 1.02, pmos_y + 2.65)
+    rect(cell, "NWell", inverter_x - 0.31, pmos_y - 0.31, ntap_x + 1.44, pmos_y + 2.31)
+    lift(cell, ntap_x + 0.6, pmos_y + 1.0, "Metal1", "Metal4", 2)
+
+    # mode pad on the top edge, wired down to the first gate
+    rect(cell, "Metal1", inverter_x - 0.75, middle - 0.13, inverter_x, middle + 0.13)
+    lift(cell, inverter_x - 0.5, middle, "Metal1", "Metal3")
+    rect(cell, "Metal3", inverter_x - 0.75, middle - 0.3, inverter_x - 0.25, height)
+    rect(cell, "Metal3", inverter_x - 2.5, height - 2.2, inverter_x - 0.25, height)
+    mode_pad = db.DBox(inverter_x - 2.5, height - 2.2, inverter_x - 0.5, height)
+
+    # gate_dump from the first drain to the second gate, up to its track on Metal3
+    dump_x = inverter_x + 1.2
+    rect(cell, "Metal1", inverter_x + 0.58, middle - 0.13, second_x + 0.26, middle + 0.13)
+    lift(cell, dump_x, middle, "Metal1", "Metal3")
+    rect(cell, "Metal3", dump_x - 0.2, middle - 0.3, dump_x + 0.2, track_y["gate_dump"] + 0.25)
+    via(cell, dump_x, track_y["gate_dump"], "Metal2", "Metal3")
+
+    # gate_load up to the lowest track on Metal2
+    load_x = second_x + 1.1
+    rect(cell, "Metal1", second_x + 0.58, middle - 0.2, load_x + 0.25, middle + 0.2)
+    via(cell, load_x, middle, "Metal1", "Metal2")
+    rect(cell, "Metal2", load_x - 0.2, middle - 0.25, load_x + 0.2, track_y["gate_load"] + 0.25)
+
+    # vdd spine on Metal4 from the drain strap to the top edge
+    spine = rect(cell, "Metal4", spine_left, row_y + band + 0.3, spine_right, height)
+    lift(cell, inverter_x + 0.4, track_y["vdd"], "Metal2", "Metal4")
+
+    # vss rail over the ptap, to the right of node x
+    rail = db.DBox(row_right + 0.8, 0.2, width, 2.4)
+    for name in ("Metal2", "Metal3"):
+        rect(cell, name, rail.left, rail.bottom, rail.right, rail.top)
+    via(cell, snap((rail.left + spine.right) / 2), tie_y + 0.5, "Metal1", "Metal3",
+        int((spine.right - rail.left - 0.6) / 0.41), 2)
+
+    # bypass caps, bottom plates down to the rail
+    # gate_load reaches its cap on Metal2 under the gate_dump cap, since TopMetal1 cannot cross that plate
+    links = {"gate_dump": (dump_cap_x, dump_link_x), "gate_load": (load_cap_x, load_link_x)}
+    for net, (plate_x, link_x) in links.items():
+        put(cell, device(layout, "cmim", w=f"{bypass_side}u", l=f"{bypass_side}u"),
+            plate_x + PLATE_MARGIN, CAP_Y + PLATE_MARGIN)
+        y = track_y[net]
+        lift(cell, link_x, y, "Metal2", "TopMetal1", patch=0.7)
+        rect(cell, "TopMetal1", link_x - 0.82, y - 0.82, plate_x + PLATE_MARGIN + 1.0, y + 0.82)
+        rect(cell, "Metal5", plate_x + 1.0, 0.4, plate_x + plate - 1.0, CAP_Y + 1.0)
+        via(cell, snap(plate_x + plate / 2), tie_y + 0.5, "Metal1", "Metal5", int((plate - 3.0) / 0.41), 2)
+
+    ports = {
+        "x": [("Metal3", x_band), ("Metal2", db.DBox(0, 0, row_right, 3.2))],
+        "ld": [("Metal3", db.DBox(row_x, ld_bottom, row_right, ld_top)), ("TopMetal1", ld_top_metal)],
+        "mode": [("Metal3", mode_pad)],
+        "vdd": [("Metal4", db.DBox(spine.left, height - 3.0, spine.right, height))],
+        "vss": [("Metal3", rail), ("Metal2", rail)],
+    }
+    box = cell.dbbox()
+    assert box.left >= -0.3 and box.bottom >= -0.3
+    assert box.right <= width + 0.01 and box.top <= height + 0.01
+    return cell, ports
+
+
+def moved(box, x, y):
+    return box.moved(db.DVector(x, y))
+
+
+def port(ports, net, metal, x, y):
+    """A block's port box on one metal, in the top cell's coordinates."""
+    for name, box in ports[net]:
+        if name == metal:
+            return moved(box, x, y)
+    raise KeyError(f"{net} has no port on {metal}")
+
+
+def draw_top(layout):
+    top = layout.create_cell("ebenor_lna")
+    source, source_ports = draw_input(layout)
+    cascode, cascode_ports = draw_cascode(layout)
+    load, load_ports = draw_load(layout, follower_fingers=16, follower_width=20.0, sink_fingers=64, sink_width=4.0)
+
+    # input block at the origin, cascode row centred over M1's row, load to the right
+    x_input = port(source_ports, "x", "Metal3", 0, 0)
+    x_cascode = cascode_ports["x"][0][1]
+    cascode_x = round(x_input.center().x - x_cascode.center().x, 2)
+    cascode_y = round(x_input.top + 1.5, 2)
+    load_x = round(source.dbbox().right + 4.0, 2)
+    put(top, source, 0, 0)
+    put(top, cascode, cascode_x, cascode_y)
+    put(top, load, load_x, 0)
+
+    def at_cascode(net, metal):
+        return port(cascode_ports, net, metal, cascode_x, cascode_y)
+
+    def at_load(net, metal):
+        return port(load_ports, net, metal, load_x, 0)
+
+    # node x, bridged on Metal2 and Metal3 between the two bands
+    x_upper = at_cascode("x", "Metal3")
+    for name in ("Metal2", "Metal3"):
+        rect(top, name, max(x_input.left, x_upper.left), x_input.bottom, min(x_input.right, x_upper.right), x_upper.top)
+
+    # ld on TopMetal2 from the cascode's band to the tank's spine
+    ld_band = at_cascode("ld", "TopMetal1")
+    ld_spine = at_load("ld", "TopMetal1")
+    ld_y = ld_band.center().y
+    ld_x = ld_spine.center().x
+    via(top, ld_band.right - 1.5, ld_y, "TopMetal1", "TopMetal2")
+    rect(top, "TopMetal2", ld_band.right - 3.0, ld_y - 1.5, ld_x + 1.5, ld_y + 1.5)
+    rect(top, "TopMetal2", ld_x - 1.5, ld_spine.center().y, ld_x + 1.5, ld_y + 1.5)
+    via(top, ld_x, ld_spine.center().y, "TopMetal1", "TopMetal2")
+
+    # nbias on Metal4 under the blocks, from the filter to the sink's gate strap
+    nbias_from = port(source_ports, "nbias", "Metal3", 0, 0).center()
+    nbias_to = at_load("nbias", "Metal3").center()
+    for point in (nbias_from, nbias_to):
+        via(top, point.x, point.y, "Metal3", "Metal4")
+        rect(top, "Metal4", point.x - 0.5, -7.0, point.x + 0.5, point.y + 0.3)
+    rect(top, "Metal4", nbias_from.x - 0.5, -7.0, nbias_to.x + 0.5, -5.0)
+
+    # vss strip between the input and load blocks, joining all three rails
+    vss_left = source.dbbox().right + 0.6
+    vss_input = port(source_ports, "vss", "Metal3", 0, 0)
+    vss_cascode = at_cascode("vss", "Metal3")
+    vss_load = at_load("vss", "Metal3")
+    strip = rect(top, "Metal3", vss_left, -3.0, vss_left + 2.0, vss_cascode.top)
+    rect(top, "Metal3", vss_input.left, vss_input.bottom, strip.right, vss_input.top)
+    rect(top, "Metal3", strip.left, -3.0, vss_load.left + 2.0, -1.0)
+    rect(top, "Metal3", vss_load.left, -3.0, vss_load.left + 2.0, vss_load.top)
+
+    # vdd on a TopMetal2 trunk through the load's plane, with branches to the other blocks
+    plane = at_load("vdd", "Metal5")
+    spine = at_cascode("vdd", "Metal4")
+    gate_feed = port(source_ports, "vdd", "Metal4", 0, 0)
+    trunk_x = plane.center().x
+    top_y = spine.center().y
+    bottom_y = -10.5
+    rect(top, "TopMetal2", trunk_x - 1.5, bottom_y - 1.5, trunk_x + 1.5, top_y + 1.5)
+    via(top, trunk_x, plane.center().y, "Metal5", "TopMetal2")
+    rect(top, "TopMetal2", spine.center().x - 1.5, top_y - 1.5, trunk_x + 1.5, top_y + 1.5)
+    via(top, spine.center().x, top_y, "Metal4", "TopMetal2")
+    rect(top, "Metal4", gate_feed.left, bottom_y - 0.5, gate_feed.right, gate_feed.top)
+    rect(top, "TopMetal2", gate_feed.center().x - 1.5, bottom_y - 1.5, trunk_x + 1.5, bottom_y + 1.5)
+    via(top, gate_feed.center().x, bottom_y, "Metal4", "TopMetal2")
+
+    # port labels
+    pins = {
+        "rfin": port(source_ports, "rfin", "TopMetal1", 0, 0),
+        "src": port(source_ports, "src", "Metal3", 0, 0),
+        "iref": port(source_ports, "iref", "Metal3", 0, 0),
+        "ld": ld_band,
+        "rfout": at_load("rfout", "TopMetal1"),
+        "mode": at_cascode("mode", "Metal3"),
+        "vdd": spine,
+        "vss": strip,
+    }
+    metals = {"rfin": "TopMetal1", "ld": "TopMetal1", "rfout": "TopMetal1", "vdd": "Metal4"}
+    for net, box in pins.items():
+        label(top, metals.get(net, "Metal3"), box.center().x, box.center().y, net)
+
+    corner = top.dbbox().p1
+    top.transform(db.DTrans(db.DVector(-corner.x, -corner.y)))
+    return top
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds/ebenor_lna.gds")
     arguments = parser.parse_args()
     layout = new_layout()
-    top = layout.create_cell("ebenor_lna")
+    top = draw_top(layout)
     write(layout, top, arguments.out)
 
 

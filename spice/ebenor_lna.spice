@@ -13,10 +13,4 @@ xstep x ld mode vdd vss lna_gain_step
 xbias iref g nbias vdd vss lna_bias
 xload ld rfout nbias vdd vss lna_load_follower
 
-* estimated wire loads, until the core is drawn
-xwg g vss cparasitic c=15f
-xwx x vss cparasitic c=25f
-xwld ld vss cparasitic c=30f
-xwsrc src vss cparasitic c=15f
-xwbias nbias vss cparasitic c=10f
 .ends ebenor_lna

@@ -3,8 +3,8 @@
 .subckt lna_gain_step x ld mode vdd vss
 
 * steering pair
-xmsl ld gate_load x vss sg13_lv_nmos w=4u l=0.13u m=26 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; 26 fingers against 12 in the main cascode: 20 log(38/12) = 10.0 dB
-xmsd vdd gate_dump x vss sg13_lv_nmos w=4u l=0.13u m=26 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; same as msl, so node x sees 38 fingers in both modes
+xmsl ld gate_load x vss sg13_lv_nmos w=8u l=0.13u m=14 as=1.52p ad=1.52p ps=8.38u pd=8.38u rfmode=1 ; 14 fingers against 6 in the main cascode, 20 log(20/6) = 10.5 dB less the output load
+xmsd vdd gate_dump x vss sg13_lv_nmos w=8u l=0.13u m=14 as=1.52p ad=1.52p ps=8.38u pd=8.38u rfmode=1 ; same as msl, so node x sees 20 fingers in both modes
 
 * mode driver
 xmn1 gate_dump mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 2 kOhm against the 2 pF bypass, tau near 4 ns
