@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout layout-plot rules sim typical sizing crossings twotone budget signoff datasheet test pending check clean
+.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone budget signoff datasheet test pending check clean
 
 all: build
 
@@ -39,15 +39,21 @@ sizing:
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives ss_cold_high
 
 crossings: build
-	for corner in $(CROSSINGS); do for bench in sp noise power; do \
+	for corner in $(CROSSINGS); do for bench in sp noise power mode_tran; do \
 	  signoff sim benches/outside_ci.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 twotone: build
 	for corner in tt ff_cold; do signoff sim benches/outside_ci.toml twotone --corner $$corner --samples 0 || exit 1; done
 
+input-match: build
+	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0 --schematic
+	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0
+	for corner in tt ss_hot ss_cold ff_cold; do signoff sim benches/outside_ci.toml peak --corner $$corner --samples 0 || exit 1; done
+
+# device probes need the schematic, since the extraction renames and splits devices
 budget: build
 	for corner in tt ss_hot ss_cold ff_cold; do for bench in operating_point noise_budget; do \
-	  signoff sim benches/outside_ci.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+	  signoff sim benches/outside_ci.toml $$bench --corner $$corner --samples 0 --schematic || exit 1; done; done
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,6 +1,6 @@
 * application circuit around the IP: external coils, reference current, mode driver
 
-.param lg = 6.75n
+.param lg = 8.2n
 .param ls = 0.65n
 .param ld = 3n
 .param iref_start = 100u

@@ -3,7 +3,7 @@
 .subckt lna_load_follower ld rfout nbias vdd vss
 
 * tank
-xct ld vdd cap_cmim w=22.5u l=22.5u ; 1.05 pF with about 0.35 pF of device load tunes 3 nH to 2.44 GHz
+xct ld vdd cap_cmim w=24.9u l=24.9u ; 0.93 pF with about 0.49 pF of device and wiring load tunes 3 nH to 2.44 GHz on the extracted core
 xrq ld vdd vss rppd w=10u l=5.5u ; 112 ohm beside the coil's 460 ohm sets the load near 90 ohm
 
 * follower
