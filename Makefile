@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone budget signoff datasheet test pending check clean
+.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone budget signoff datasheet test pending check clean $(addprefix crossing-,$(CROSSINGS))
 
 all: build
 
@@ -38,9 +38,12 @@ sizing:
 
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives ss_cold_high
 
-crossings: build
-	for corner in $(CROSSINGS); do for bench in sp noise power mode_tran; do \
-	  signoff sim benches/outside_ci.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+# make -j4 crossings runs the four corners side by side
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: build
+	for bench in sp noise power mode_tran; do \
+	  signoff sim benches/outside_ci.toml $$bench --corner $* --samples 0 || exit 1; done
 
 twotone: build
 	for corner in tt ff_cold; do signoff sim benches/outside_ci.toml twotone --corner $$corner --samples 0 || exit 1; done

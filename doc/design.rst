@@ -24,12 +24,12 @@ Devices
      - 11 ohm at 2.44 GHz, bottom plate on rfin
    * - M2
      - lna_cascode
-     - 12 fingers of 4 um
+     - 6 fingers of 8 um
      - the share of the signal kept in low gain
    * - Msl, Msd
      - lna_gain_step
-     - 27 fingers of 4 um each
-     - 20 log(39/12) = 10.2 dB, 39 fingers at node x in both modes
+     - 14 fingers of 8 um each
+     - 20 log(20/6) = 10.5 dB, 20 fingers at node x in both modes, even counts for a symmetric array
    * - inverters
      - lna_gain_step
      - 1 um n, 2 um p
@@ -42,36 +42,40 @@ Devices
      - lna_bias
      - 2 fingers of 4 um
      - M1 / 40 with the same fingers and card
+   * - MR
+     - lna_bias
+     - 1 finger of 4 um, gate at vdd
+     - replica of the cascode, holds the drain of MB near node x
    * - Rb
      - lna_bias
      - rppd 0.5 um by 57.7 um, 30 kOhm
-     - adds under 0.01 to F - 1
+     - adds 0.008 to F - 1 at tt
    * - sink filter
      - lna_bias
      - rppd 5 kOhm and cap_cmim 2 pF
      - 16 MHz corner on the gate of M4
    * - Ct
      - lna_load_follower
-     - cap_cmim 24 um square, 0.86 pF
-     - tunes 3 nH with the device load to 2.44 GHz
+     - cap_cmim 24.9 um square, 0.93 pF
+     - centres the S21 peak of the extracted core on 2.44 GHz with 3 nH
    * - Rq
      - lna_load_follower
-     - rppd 10 um by 5.5 um
-     - sets S21 near 13.4 dB at tt
+     - rppd 10 um by 5.5 um, 112 ohm
+     - sets the load near 90 ohm beside the coil's 460 ohm
    * - M3
      - lna_load_follower
-     - 32 fingers of 10 um
-     - follower into 50 ohm and 250 fF
+     - 16 fingers of 20 um
+     - follower into 50 ohm and 250 fF, gm 45 mS at tt
    * - M4
      - lna_load_follower
-     - 64 fingers of 4 um
-     - 32 times MB, 3.4 mA at tt
+     - 64 fingers of 4 um, plain card
+     - 32 times MB, 3.57 mA at tt
    * - Cout
      - lna_load_follower
      - cap_cmim 51.6 um square, 4.0 pF
      - 16 ohm at 2.44 GHz
 
-The top cell adds estimated wire loads (``cparasitic``) of 15 fF on g and src, 25 fF on x, 30 fF on ld and 10 fF on nbias. They will be dropped once the core is drawn.
+The top cell carries no estimated wire loads, because every row is judged on the extracted core (doc/layout.rst). M4 is on the plain card, since its gate is at RF ground and the RF card's charge model only costs simulation time there. The DC currents on both cards agree to five digits at tt, ss_cold and ff_cold.
 
 Application circuit
 -------------------
@@ -82,7 +86,7 @@ Application circuit
    * - Part
      - Value
    * - Lg
-     - 6.75 nH, Q = 10 at 2.44 GHz
+     - 8.2 nH, Q = 10 at 2.44 GHz
    * - Ls
      - 0.65 nH, Q = 10
    * - Ld
@@ -94,17 +98,17 @@ Application circuit
    * - load
      - 250 fF and 50 ohm at rfout
 
-The coils are in ``benches/board.spice`` and ``spice/coil_q10.spice``. Lg and Ls were matched on the whole amplifier at tt.
+The coils are in ``benches/board.spice`` and ``spice/coil_q10.spice``. Lg and Ls were matched on the extracted core at tt (doc/failures.rst).
 
 Gain step
 ---------
 
-The three common-gate devices share node x. In high gain Msl conducts beside M2 and Msd is off. In low gain Msl is off and Msd dumps its share into vdd. The conducting width at x is 39 fingers in both modes, so the current of M1 and the input match are held. The operating point gives 3.802 mA in M1 in high gain and 3.804 mA in low gain at tt. In high gain M2 carries 1.170 mA and Msl 2.632 mA, which is the 12 to 27 split.
+The three common-gate devices share node x. In high gain Msl conducts beside M2 and Msd is off. In low gain Msl is off and Msd dumps its share into vdd. The conducting width at x is 20 fingers of 8 um in both modes, so the current of M1 and the input match are held. The operating point gives 4.059 mA in M1 in high gain and 4.061 mA in low gain at tt. In high gain M2 carries 1.218 mA and Msl 2.841 mA, which is the 6 to 14 split.
 
 Operating point
 ---------------
 
-From ``signoff sim benches/outside_ci.toml operating_point --corner NAME --samples 0``, schematic, high gain.
+From ``make budget`` (``signoff sim benches/outside_ci.toml operating_point --corner NAME --samples 0 --schematic``), schematic, high gain. The bench reads device probes, which only the schematic has.
 
 .. list-table::
    :header-rows: 1
@@ -115,62 +119,62 @@ From ``signoff sim benches/outside_ci.toml operating_point --corner NAME --sampl
      - ss_cold
      - ff_cold
    * - supply current (mA)
-     - 7.29
-     - 6.55
-     - 6.15
-     - 7.88
+     - 7.77
+     - 7.61
+     - 7.44
+     - 8.13
    * - gate of M1 (V)
-     - 0.542
-     - 0.565
-     - 0.627
-     - 0.524
+     - 0.546
+     - 0.578
+     - 0.641
+     - 0.526
    * - node x, Vds of M1 (V)
-     - 0.547
-     - 0.422
-     - 0.378
-     - 0.669
+     - 0.559
+     - 0.427
+     - 0.380
+     - 0.685
    * - Vdsat of M1 (V)
-     - 0.163
-     - 0.170
-     - 0.139
-     - 0.150
+     - 0.165
+     - 0.175
+     - 0.147
+     - 0.151
    * - follower source, Vds of M4 (V)
-     - 0.621
-     - 0.499
-     - 0.446
-     - 0.741
+     - 0.632
+     - 0.503
+     - 0.447
+     - 0.755
    * - Vdsat of M4 (V)
-     - 0.164
-     - 0.172
-     - 0.141
-     - 0.152
+     - 0.167
+     - 0.177
+     - 0.149
+     - 0.153
    * - I(M1) (mA)
-     - 3.80
-     - 3.41
-     - 3.20
-     - 4.13
+     - 4.06
+     - 3.96
+     - 3.88
+     - 4.26
    * - I(M4) (mA)
-     - 3.38
-     - 3.05
-     - 2.84
-     - 3.65
+     - 3.61
+     - 3.54
+     - 3.46
+     - 3.77
    * - gm of M1 (mS)
-     - 46.7
-     - 41.3
-     - 46.0
-     - 52.7
+     - 48.8
+     - 45.8
+     - 52.3
+     - 53.8
    * - gm of M3 (mS)
-     - 42.1
-     - 37.5
-     - 41.7
-     - 47.4
+     - 44.9
+     - 42.4
+     - 48.6
+     - 49.3
 
-The tightest headroom is at ss_cold, where M1 keeps 0.24 V and M4 0.30 V above Vdsat. The mirror currents follow the supply through the drain voltages of M1 and M4, which is discussed in doc/failures.rst.
+The tightest headroom is at ss_cold, where M1 keeps 0.23 V and M4 0.30 V above Vdsat. The mirror currents follow the supply through the drain voltages of M1 and M4, which is discussed in doc/failures.rst.
 
 Noise budget
 ------------
 
-From ``signoff sim benches/outside_ci.toml noise_budget --corner NAME --samples 0``, schematic, high gain, 2.44 GHz. Each share is that device's part of F - 1 against a 290 K source. The total is the same figure that the noise bench gives.
+From ``make budget`` (``signoff sim benches/outside_ci.toml noise_budget --corner NAME --samples 0 --schematic``), schematic with the application circuit matched to the extraction, high gain, 2.44 GHz. Each share is that device's part of F - 1 against a 290 K source. The total is the same figure that the noise bench gives on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -179,49 +183,49 @@ From ``signoff sim benches/outside_ci.toml noise_budget --corner NAME --samples 
      - tt
      - ss_hot
    * - Lg loss
-     - 0.214
-     - 0.256
+     - 0.260
+     - 0.311
    * - Ls loss
-     - 0.012
-     - 0.015
+     - 0.010
+     - 0.013
    * - Ld loss
-     - 0.025
-     - 0.035
+     - 0.024
+     - 0.031
    * - M1 channel
-     - 0.100
-     - 0.130
+     - 0.080
+     - 0.097
    * - M1 gate resistance
-     - 0.018
-     - 0.022
+     - 0.019
+     - 0.023
    * - M1 in all
-     - 0.120
-     - 0.154
+     - 0.101
+     - 0.122
    * - M2
-     - 0.020
-     - 0.029
+     - 0.023
+     - 0.030
    * - Msl
-     - 0.045
-     - 0.064
+     - 0.053
+     - 0.069
    * - Rb
-     - 0.008
-     - 0.009
+     - 0.011
+     - 0.012
    * - Rq
-     - 0.078
-     - 0.098
+     - 0.075
+     - 0.087
    * - M3
-     - 0.026
-     - 0.035
-   * - M4
-     - 0.021
      - 0.029
+     - 0.034
+   * - M4
+     - 0.020
+     - 0.025
    * - total F - 1
-     - 0.574
-     - 0.726
+     - 0.610
+     - 0.737
    * - NF
-     - 1.97 dB
-     - 2.37 dB
+     - 2.07 dB
+     - 2.40 dB
 
-The loss of Lg is the largest share, as the sizing predicted. The cascode and steering devices add 0.066 at tt, because the capacitance at node x lets part of their channel noise reach the load, and the rppd load adds 0.078.
+The loss of Lg is the largest share, as the sizing predicted. The cascode and steering devices add 0.076 at tt, because the capacitance at node x lets part of their channel noise reach the load, and the rppd load adds 0.075.
 
 Stability
 ---------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the schematic was brought up is listed with its cause and fix. Figures come from ``signoff sim signoff/ebenor.toml BENCH --corner tt`` on the schematic unless another corner is named.
+Each failure met while the schematic was brought up and the core was drawn is listed with its cause and fix. Figures come from ``signoff sim signoff/ebenor.toml BENCH --corner tt``, on the schematic until the core was drawn and on the extraction after, unless another corner or source is named.
 
 Bias block left the reference port open
 ---------------------------------------
@@ -21,7 +21,7 @@ With the 40 ohm gate resistance, Re(Zin) stayed near 65 to 78 ohm whatever Ls wa
 Load tuned below the band
 -------------------------
 
-The first load put the S21 peak at 2.29 GHz, because the device and wire capacitance at ``ld`` was about 0.19 pF more than the estimate. Ct was cut from 1.05 pF (26.5 um square) to 0.86 pF (24 um square), and the peak moved into the band.
+The first load put the S21 peak at 2.29 GHz, because the device and wire capacitance at ``ld`` was about 0.19 pF more than the estimate. Ct was cut to a 22.5 um square, and the peak moved to about 2.51 GHz, above the band.
 
 Coil model would not evaluate
 -----------------------------
@@ -49,3 +49,14 @@ Instance temperature on a resistor in .noise
 --------------------------------------------
 
 The first noise budget held its source resistor at 290 K with ``temp=16.85`` and gave F - 1 of 0.525 at tt, against 0.574 from the noise bench. The resistor's noise corresponded to 317 K, the circuit temperature plus 16.85 K, so ngspice applied the instance temperature as an offset. The budget now takes the 290 K reference as 4 k 290 K Rs times the squared gain from the source, read from the same run, and its total agrees with the noise bench at tt and ss_hot.
+
+Input match moved on the extracted core
+---------------------------------------
+
+The first sp run on the extraction gave S11 of -12.1 dB in high gain and -10.8 dB in low gain at tt, against -25.2 and -19.6 dB on the schematic. The extraction sets ``pre_layout=0`` on every finger, which removes part of the overlap capacitance, and the input capacitance of M1 (``benches/input_c.spice`` at tt) fell from 721 fF on the schematic to 623 fF. Lg was swept on the extraction at tt and raised from 6.75 nH to 8.2 nH, with Ls kept at 0.65 nH, which gives -22.7 dB in high gain and -22.5 dB in low gain.
+
+Tank tuned above the band on the extraction
+-------------------------------------------
+
+With Ct of 22.5 um square the S21 peak on the extraction sat at 2.566 GHz at tt (``benches/peak.spice``), since the extraction carries less device capacitance at ``ld`` than the schematic. Ct was raised to 24.9 um square (0.93 pF), which puts the peak at 2.446 GHz at tt, 2.400 GHz at ss_hot and 2.486 GHz at ff_cold, and raised S21 at 2.44 GHz from 14.7 to 15.3 dB at tt. Rq was left as drawn, because the extra gain goes to the weakest crossing of the ranges.
+

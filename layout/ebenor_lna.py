@@ -701,80 +701,82 @@ def draw_cascode(layout, finger_width=8.0, main=6, steer=14, bypass_side=36.5):
     return cell, ports
 
 
-def moved(box, x, y):
-    return box.moved(db.DVector(x, y))
+def placed_ports(ports, trans):
+    """A block's port boxes in the top cell's coordinates."""
+    return {net: {metal: trans * box for metal, box in pieces} for net, pieces in ports.items()}
 
 
-def port(ports, net, metal, x, y):
-    """A block's port box on one metal, in the top cell's coordinates."""
-    for name, box in ports[net]:
-        if name == metal:
-            return moved(box, x, y)
-    raise KeyError(f"{net} has no port on {metal}")
+def stub(cell, name, x, y1, y2, width=1.0):
+    return rect(cell, name, x - width / 2, y1, x + width / 2, y2)
 
 
 def draw_top(layout):
     top = layout.create_cell("ebenor_lna")
     source, source_ports = draw_input(layout)
     cascode, cascode_ports = draw_cascode(layout)
-    load, load_ports = draw_load(layout, tank_side=24.9, follower_fingers=16, follower_width=20.0, sink_fingers=64, sink_width=4.0)
+    load, load_ports = draw_load(layout, tank_side=24.9, follower_fingers=16, follower_width=20.0,
+                                 sink_fingers=64, sink_width=4.0)
 
-    # input block at the origin, cascode row centred over M1's row, load to the right
-    x_input = port(source_ports, "x", "Metal3", 0, 0)
+    # input block at the origin, cascode row mirrored and centred over M1's row
+    # the load is flipped so that its ld spine meets the cascode's ld band straight across
+    inputs = placed_ports(source_ports, db.DCplxTrans())
+    x_input = inputs["x"]["Metal3"]
     x_cascode = cascode_ports["x"][0][1]
-    cascode_x = round(x_input.center().x - x_cascode.center().x, 2)
-    cascode_y = round(x_input.top + 1.5, 2)
-    load_x = round(source.dbbox().right + 4.0, 2)
+    cascode_trans = db.DCplxTrans(1.0, 180, True, db.DVector(round(x_input.center().x + x_cascode.center().x, 2),
+                                                             round(x_input.top + 1.5, 2)))
+    cascodes = placed_ports(cascode_ports, cascode_trans)
+    ld_band = cascodes["ld"]["TopMetal1"]
+    load_trans = db.DCplxTrans(1.0, 0, True, db.DVector(round(source.dbbox().right + 4.0, 2), ld_band.top))
+    loads = placed_ports(load_ports, load_trans)
     put(top, source, 0, 0)
-    put(top, cascode, cascode_x, cascode_y)
-    put(top, load, load_x, 0)
-
-    def at_cascode(net, metal):
-        return port(cascode_ports, net, metal, cascode_x, cascode_y)
-
-    def at_load(net, metal):
-        return port(load_ports, net, metal, load_x, 0)
+    top.insert(db.DCellInstArray(cascode.cell_index(), cascode_trans))
+    top.insert(db.DCellInstArray(load.cell_index(), load_trans))
 
     # node x, bridged on Metal2 and Metal3 between the two bands
-    x_upper = at_cascode("x", "Metal3")
+    x_upper = cascodes["x"]["Metal3"]
     for name in ("Metal2", "Metal3"):
         rect(top, name, max(x_input.left, x_upper.left), x_input.bottom, min(x_input.right, x_upper.right), x_upper.top)
 
-    # ld on TopMetal2 from the cascode's band to the tank's spine
-    ld_band = at_cascode("ld", "TopMetal1")
-    ld_spine = at_load("ld", "TopMetal1")
-    ld_y = ld_band.center().y
-    ld_x = ld_spine.center().x
-    via(top, ld_band.right - 1.5, ld_y, "TopMetal1", "TopMetal2")
-    rect(top, "TopMetal2", ld_band.right - 3.0, ld_y - 1.5, ld_x + 1.5, ld_y + 1.5)
-    rect(top, "TopMetal2", ld_x - 1.5, ld_spine.center().y, ld_x + 1.5, ld_y + 1.5)
-    via(top, ld_x, ld_spine.center().y, "TopMetal1", "TopMetal2")
+    # ld straight across on TopMetal1
+    ld_spine = loads["ld"]["TopMetal1"]
+    rect(top, "TopMetal1", ld_band.right - 1.0, ld_band.bottom, ld_spine.right, ld_band.top)
 
-    # nbias on Metal4 under the blocks, from the filter to the sink's gate strap
-    nbias_from = port(source_ports, "nbias", "Metal3", 0, 0).center()
-    nbias_to = at_load("nbias", "Metal3").center()
-    for point in (nbias_from, nbias_to):
-        via(top, point.x, point.y, "Metal3", "Metal4")
-        rect(top, "Metal4", point.x - 0.5, -7.0, point.x + 0.5, point.y + 0.3)
-    rect(top, "Metal4", nbias_from.x - 0.5, -7.0, nbias_to.x + 0.5, -5.0)
-
-    # vss strip between the input and load blocks, joining all three rails
-    vss_left = source.dbbox().right + 0.6
-    vss_input = port(source_ports, "vss", "Metal3", 0, 0)
-    vss_cascode = at_cascode("vss", "Metal3")
-    vss_load = at_load("vss", "Metal3")
-    strip = rect(top, "Metal3", vss_left, -3.0, vss_left + 2.0, vss_cascode.top)
+    # vss: the cascode rail under the x bridge on Metal4, then a Metal3 strip past the load
+    gap = (x_input.top + x_upper.bottom) / 2
+    strip_x = source.dbbox().right + 0.6
+    vss_cascode = cascodes["vss"]["Metal3"]
+    vss_input = inputs["vss"]["Metal3"]
+    vss_load = loads["vss"]["Metal3"]
+    via(top, vss_cascode.right - 1.5, vss_cascode.center().y, "Metal3", "Metal4")
+    rect(top, "Metal4", vss_cascode.right - 2.0, gap - 0.4, strip_x + 1.0, vss_cascode.center().y + 0.3)
+    via(top, strip_x + 0.5, gap, "Metal3", "Metal4")
+    over = vss_load.top + 1.2
+    strip = rect(top, "Metal3", strip_x, vss_input.bottom, strip_x + 2.0, over + 1.5)
     rect(top, "Metal3", vss_input.left, vss_input.bottom, strip.right, vss_input.top)
-    rect(top, "Metal3", strip.left, -3.0, vss_load.left + 2.0, -1.0)
-    rect(top, "Metal3", vss_load.left, -3.0, vss_load.left + 2.0, vss_load.top)
+    rect(top, "Metal3", strip.left, over, vss_load.left + 2.0, over + 1.5)
+    rect(top, "Metal3", vss_load.left, vss_load.bottom, vss_load.left + 2.0, over + 1.5)
+
+    # nbias on Metal4, under the input block and over the load
+    nbias_from = inputs["nbias"]["Metal3"].center()
+    nbias_to = loads["nbias"]["Metal3"].center()
+    run_x = strip.right + 0.8
+    low = -3.0
+    high = over + 2.5
+    via(top, nbias_from.x, nbias_from.y, "Metal3", "Metal4")
+    via(top, nbias_to.x, nbias_to.y, "Metal3", "Metal4")
+    stub(top, "Metal4", nbias_from.x, low, nbias_from.y + 0.3)
+    rect(top, "Metal4", nbias_from.x - 0.5, low, run_x + 0.5, low + 1.0)
+    stub(top, "Metal4", run_x, low, high + 1.0)
+    rect(top, "Metal4", run_x - 0.5, high, nbias_to.x + 0.5, high + 1.0)
+    stub(top, "Metal4", nbias_to.x, nbias_to.y - 0.3, high + 1.0)
 
     # vdd on a TopMetal2 trunk through the load's plane, with branches to the other blocks
-    plane = at_load("vdd", "Metal5")
-    spine = at_cascode("vdd", "Metal4")
-    gate_feed = port(source_ports, "vdd", "Metal4", 0, 0)
+    plane = loads["vdd"]["Metal5"]
+    spine = cascodes["vdd"]["Metal4"]
+    gate_feed = inputs["vdd"]["Metal4"]
     trunk_x = plane.center().x
     top_y = spine.center().y
-    bottom_y = -10.5
+    bottom_y = low - 3.0
     rect(top, "TopMetal2", trunk_x - 1.5, bottom_y - 1.5, trunk_x + 1.5, top_y + 1.5)
     via(top, trunk_x, plane.center().y, "Metal5", "TopMetal2")
     rect(top, "TopMetal2", spine.center().x - 1.5, top_y - 1.5, trunk_x + 1.5, top_y + 1.5)
@@ -785,18 +787,17 @@ def draw_top(layout):
 
     # port labels
     pins = {
-        "rfin": port(source_ports, "rfin", "TopMetal1", 0, 0),
-        "src": port(source_ports, "src", "Metal3", 0, 0),
-        "iref": port(source_ports, "iref", "Metal3", 0, 0),
-        "ld": ld_band,
-        "rfout": at_load("rfout", "TopMetal1"),
-        "mode": at_cascode("mode", "Metal3"),
-        "vdd": spine,
-        "vss": strip,
+        "rfin": ("TopMetal1", inputs["rfin"]["TopMetal1"]),
+        "src": ("Metal3", inputs["src"]["Metal3"]),
+        "iref": ("Metal3", inputs["iref"]["Metal3"]),
+        "ld": ("TopMetal1", ld_band),
+        "rfout": ("TopMetal1", loads["rfout"]["TopMetal1"]),
+        "mode": ("Metal3", cascodes["mode"]["Metal3"]),
+        "vdd": ("Metal4", spine),
+        "vss": ("Metal3", strip),
     }
-    metals = {"rfin": "TopMetal1", "ld": "TopMetal1", "rfout": "TopMetal1", "vdd": "Metal4"}
-    for net, box in pins.items():
-        label(top, metals.get(net, "Metal3"), box.center().x, box.center().y, net)
+    for net, (metal, box) in pins.items():
+        label(top, metal, box.center().x, box.center().y, net)
 
     corner = top.dbbox().p1
     top.transform(db.DTrans(db.DVector(-corner.x, -corner.y)))
