@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone budget signoff datasheet test pending check clean $(addprefix crossing-,$(CROSSINGS))
+.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone budget signoff datasheet test pending check clean
 
 all: build
 
@@ -39,7 +39,7 @@ sizing:
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives ss_cold_high
 
 # make -j4 crossings runs the four corners side by side
-crossings: $(addprefix crossing-,$(CROSSINGS))
+crossings:
 
 crossing-%: build
 	for bench in sp noise power mode_tran; do \
