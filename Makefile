@@ -39,7 +39,7 @@ sizing:
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives ss_cold_high
 
 # make -j4 crossings runs the four corners side by side
-crossings:
+crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: build
 	for bench in sp noise power mode_tran; do \
