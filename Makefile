@@ -43,7 +43,7 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: build
 	for bench in sp noise power mode_tran; do \
-	  signoff sim benches/outside_ci.toml $$bench --corner $* --samples 0 || exit 1; done
+	  signoff sim benches/outside_ci.toml $$bench --corner $* --samples 0 --out build/signoff/crossing-$*-$$bench || exit 1; done
 
 twotone: build
 	for corner in tt ff_cold; do signoff sim benches/outside_ci.toml twotone --corner $$corner --samples 0 || exit 1; done

@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
@@ -81,13 +82,31 @@ def wide_space_violations(layout, cell):
     return count
 
 
+def check_netlist(path, layout, cell):
+    """The extracted netlist must be this GDS: same cell name and one MOS line per drawn gate."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error}") from error
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if cell.name not in names:
+        raise RuleError(f"{path} holds no subcircuit {cell.name}")
+    devices = sum(1 for line in lines if line[:1] in "Xx" and " sg13_lv_" in line)
+    gates = (region(layout, cell, GATPOLY) & region(layout, cell, ACTIV)).count()
+    if devices != gates:
+        raise RuleError(f"{path} has {devices} MOS devices but {cell.name} draws {gates} gates")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="the extraction of the same GDS, which must match it")
     arguments = parser.parse_args(argv)
     try:
         layout, cell = load(arguments.gds, arguments.cell)
+        if arguments.netlist:
+            check_netlist(arguments.netlist, layout, cell)
         area = far_from_ties_um2(layout, cell)
         violations = wide_space_violations(layout, cell)
     except RuleError as error:

@@ -8,7 +8,7 @@ db = pytest.importorskip("klayout.db")
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests/cases/rules").glob("*.txt"))
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "Metal3": (30, 0), "TopMetal2": (134, 0)}
 
 
@@ -31,8 +31,8 @@ def draw(case, path):
     return answer
 
 
-def measure(path):
-    result = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(path)],
+def measure(path, *options):
+    result = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(path), *options],
                             capture_output=True, text=True, timeout=60)
     figures = {}
     for line in result.stdout.splitlines():
@@ -68,4 +68,40 @@ def test_truncated_gds_fails(tmp_path):
     data = (tmp_path / "whole.gds").read_bytes()
     (tmp_path / "cut.gds").write_bytes(data[: len(data) // 2])
     code, figures = measure(tmp_path / "cut.gds")
+    assert code != 0 and not figures
+
+
+def two_gates(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("pair")
+    cell.shapes(layout.layer(*LAYERS["Activ"])).insert(db.DBox(0, 0, 2, 1))
+    for x in (0.5, 1.2):
+        cell.shapes(layout.layer(*LAYERS["GatPoly"])).insert(db.DBox(x, -0.2, x + 0.13, 1.2))
+    layout.write(str(path))
+
+
+NETLIST = """* pair
+.subckt {name} a b vss
+X0 a g b vss sg13_lv_nmos w=1u l=0.13u
+{second}.ends
+"""
+
+
+@pytest.mark.parametrize("name, second, passes", [
+    ("pair", "X1 b g a vss sg13_lv_nmos w=1u l=0.13u\n", True),
+    ("other", "X1 b g a vss sg13_lv_nmos w=1u l=0.13u\n", False),
+    ("pair", "", False),
+])
+def test_netlist_must_match(tmp_path, name, second, passes):
+    two_gates(tmp_path / "pair.gds")
+    (tmp_path / "pair.spice").write_text(NETLIST.format(name=name, second=second))
+    code, figures = measure(tmp_path / "pair.gds", "--netlist", str(tmp_path / "pair.spice"))
+    assert (code == 0) == passes
+    assert bool(figures) == passes
+
+
+def test_missing_netlist_fails(tmp_path):
+    two_gates(tmp_path / "pair.gds")
+    code, figures = measure(tmp_path / "pair.gds", "--netlist", str(tmp_path / "absent.spice"))
     assert code != 0 and not figures
