@@ -123,11 +123,11 @@ def plot_sp(folder, target):
 def plot_mode_tran(folder, target):
     table = wrdata.read(folder / "mode_tran.txt")
     time = table.scale
-    source, output = table.require("v(vs)", "real"), table.require("v(rfout)", "real")
+    drive, output = table.require("v(vs)", "real"), table.require("v(rfout)", "real")
     tone, cycles = 2.44e9, 12
     starts = np.arange(time[0], time[-1] - cycles / tone, 1e-9)
     gain = [20 * np.log10(2 * tran.tone_amplitude(time, output, start, tone, cycles)
-                          / tran.tone_amplitude(time, source, start, tone, cycles)) for start in starts]
+                          / tran.tone_amplitude(time, drive, start, tone, cycles)) for start in starts]
     figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
     axes.plot((starts + cycles / tone / 2) * 1e9, gain)
     axes.set_xlabel("time (ns)")

@@ -49,7 +49,7 @@ Devices
    * - Rb
      - lna_bias
      - rppd 0.5 um by 57.7 um, 30 kOhm
-     - adds 0.008 to F - 1 at tt
+     - adds 0.011 to F - 1 at tt
    * - sink filter
      - lna_bias
      - rppd 5 kOhm and cap_cmim 2 pF
@@ -230,4 +230,4 @@ The loss of Lg is the largest share, as the sizing predicted. The cascode and st
 Stability
 ---------
 
-Rollett K is at least 33.6 from 0.1 to 10 GHz in high gain and 412 in low gain, from ``signoff run signoff/ebenor.toml`` on the schematic. Its least value lies near 2.6 GHz, where the gain peaks. abs(Delta) peaks at the bottom of the sweep, 0.985 at tt and 0.988 at ff_cold at 0.1 GHz. There both ports are blocked by Cin and Cout, so abs(S11) is 0.997 and abs(S22) 0.988 to 0.991 while abs(S12 S21) is 3.6e-8. abs(Delta) is then the product of two passive reflections and stays below 1 with a margin set by the coil and capacitor losses rather than by the devices.
+Rollett K is at least 50.3 from 0.1 to 10 GHz in high gain and 550 in low gain, from ``signoff run signoff/ebenor.toml`` on the extraction. abs(Delta) peaks at the bottom of the sweep, 0.986 at tt and 0.988 at ff_cold. There both ports are blocked by Cin and Cout, so abs(Delta) is the product of two nearly total reflections and stays below 1 with a margin set by the coil and capacitor losses rather than by the devices.

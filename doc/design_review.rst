@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design against the requirements alone. Each finding below gives the failing case that was shown, its severity, the fix taken into the design and the run that covers it. Where the covering part is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design against the requirements alone, and a second time before the core was drawn. Each finding below gives the failing case that was shown, its severity, the fix taken into the design and the run that covers it. Where the covering part is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,11 +61,37 @@ The plan was reviewed before design against the requirements alone. Each finding
      - CI time counted on the schematic. The extracted core has several hundred PSP instances.
      - medium
      - Time one extracted mode_tran and one model run at tt before the bench list is fixed.
-     - Not covered yet. No layout exists. On the schematic a whole ``signoff run`` takes 18 s on 8 cores.
+     - One extracted mode_tran at tt took 376 s on one thread with the architecture's levers in place (M3 as 16 fingers of 20 um, the cascode group as 6, 14 and 14 fingers of 8 um, M4 on the plain card), against the 12.4 minutes measured finger by finger before them. The whole ``signoff run signoff/ebenor.toml`` took 605 s on 8 cores while four crossing runs shared the machine. The model run is not timed, since the model is not built.
    * - 11
      - Extraction sets ``pre_layout=0`` and removes 20 to 30% of the overlap capacitance, which moves the input match.
      - medium
      - Print M1's capacitance from schematic and extraction side by side, and match Lg and Ls again on the drawn core.
-     - Not covered yet. No layout exists.
+     - ``make input-match`` prints C_in of M1 from ``benches/input_c.spice``: 726 fF on the schematic and 632 fF on the extraction at tt. Lg was matched again on the extraction (8.2 nH), and the extracted S11 is at most -18.7 dB at the four corners.
 
-The review found the mode toggle, stability, S11 on the schematic at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. The settle figure is 0.008 dB at worst, K is at least 33.6, S11 is at most -18.5 dB, the step over 20 mismatch samples runs from 9.81 to 10.06 dB, and power at tt is 8.74 mW.
+   * - 12
+     - Once ebenor_lna has a layout key, a circuit fault patched into spice/ alone leaves the extraction unchanged, so the faults check fails.
+     - high
+     - The planted fault carries its slip into the layout script as well, and its entry rebuilds the GDS with ``build = "make layout"``.
+     - The faults check of ``signoff run signoff/ebenor.toml``: with Msd's drain on ld in the netlist and in the drawn array, gain_step fails on the extraction (a step of 0.006 dB at tt).
+   * - 13
+     - Extraction lowers C_in of M1, which moves the match, Qs and S21.
+     - medium
+     - C_in printed from both netlists, Lg matched again, Ct re-centred on the extraction, Rq kept.
+     - ``make input-match``: C_in of 726 fF on the schematic and 632 fF on the extraction, S21 peak at 2.448 GHz at tt on the extraction. The crossings were run again on the extraction (doc/outside_ci.rst), where S21 at ss_hot_fast_passives is 13.76 dB. The extracted two-tone is not run yet.
+   * - 14
+     - MB at the centre of M1's row cannot share its diffusion, and a dummy between different nets is an extra device that LVS keeps.
+     - medium
+     - MB and MR in their own diffusions, every dummy a one-finger device in its own diffusion with every terminal on vss.
+     - LVS of ``signoff run signoff/ebenor_core.toml`` matches the layout to the schematic.
+   * - 15
+     - Msd's drains are shared by Msd fingers alone, so an odd count leaves no symmetric pattern.
+     - medium
+     - Even steering counts (14 and 14 fingers of 8 um against 6 in M2), with the row starting and ending on an Msd drain on vdd.
+     - gain_step on the extraction from 10.13 to 10.24 dB at the four corners, and gain_step_mismatch from 10.13 to 10.36 dB over 20 samples.
+   * - 16
+     - A device probe raises an ngspice error on the flat, renumbered extraction and voids the run.
+     - medium
+     - Benches in CI read currents through sources. The operating-point and noise-budget benches stay on the schematic with ``--schematic``.
+     - The power bench on the extraction at every corner, and ``make budget`` on the schematic.
+
+The review found the mode toggle, stability, S11 at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. On the extraction the settle figure is 0.007 dB at worst, K is at least 50.3, S11 is at most -18.7 dB, the step over 20 mismatch samples runs from 10.13 to 10.36 dB, and power at tt is 9.32 mW.

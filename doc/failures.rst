@@ -60,3 +60,13 @@ Tank tuned above the band on the extraction
 
 With Ct of 22.5 um square the S21 peak on the extraction sat at 2.566 GHz at tt (``benches/peak.spice``), since the extraction carries less device capacitance at ``ld`` than the schematic. Ct was raised to 24.9 um square (0.93 pF), which puts the peak at 2.446 GHz at tt, 2.400 GHz at ss_hot and 2.486 GHz at ff_cold, and raised S21 at 2.44 GHz from 14.7 to 15.3 dB at tt. Rq was left as drawn, because the extra gain goes to the weakest crossing of the ranges.
 
+
+Planted fault missed on the drawn core
+--------------------------------------
+
+The first whole run on the drawn core reported that the planted fault (Msd's drain on ld) no longer failed gain_step. The patch carried the slip into the layout script, but the fault's entry had no build step, so the faulted copy was judged on the unchanged GDS and its extraction. The entry now rebuilds the layout with ``build = "make layout"``, and the faulted extraction gives a step of 0.006 dB at tt.
+
+Rule script not tied to the circuit
+-----------------------------------
+
+The first run of ``signoff/ebenor_core.toml`` refused the figures of ``layout/rules.py``, because the command read only the GDS and never the extracted netlist of the run. The script now takes the netlist with ``--netlist`` and fails unless it holds a subcircuit named like the GDS's top cell with one MOS device for each gate drawn (212 on the core), so its two figures belong to the circuit that the other rows judge.

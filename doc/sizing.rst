@@ -532,11 +532,12 @@ The drawn core is extracted one device per gate finger, so the schematic of the 
 kit device, with the diffusion areas of a shared-diffusion layout. Its gate resistance is
 then that of the extracted core, and the RF card's charge width is counted on every
 finger as it will be after extraction. Because C_in differs from the 4-finger form, the
-coils of the application circuit were matched again on the whole amplifier, at Lg =
-6.75 nH and Ls = 0.65 nH.
+coils of the application circuit were matched again on the whole amplifier, first on
+the schematic at Lg = 6.75 nH and then on the extracted core at Lg = 8.2 nH, with Ls =
+0.65 nH in both.
 
-On the whole amplifier the noise figure is 1.97 dB at tt and 2.37 dB at ss_hot, from
-``signoff run signoff/ebenor.toml`` on the schematic (doc/results.rst). The later
+On the extracted amplifier the noise figure is 1.83 dB at tt and 2.13 dB at ss_hot, from
+``signoff run signoff/ebenor.toml`` (doc/results.rst). The later
 stages and the rppd load, which the sizing bench leaves out, are counted there. The
 follower's share of the IIP3 row, a budget figure above, is replaced by a transistor
 two-tone of the whole amplifier outside CI, which gives -7.27 dBm at tt and -6.53 dBm

@@ -14,7 +14,6 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1000)
-    parser.add_argument("--height", type=int, default=800)
     arguments = parser.parse_args()
 
     view = lay.LayoutView()
@@ -24,7 +23,9 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(arguments.png, arguments.width, arguments.height)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = round(arguments.width * box.height() / box.width()) + 40
+    view.save_image(arguments.png, arguments.width, height)
 
 
 if __name__ == "__main__":

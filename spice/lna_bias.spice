@@ -3,7 +3,7 @@
 .subckt lna_bias iref g nbias vdd vss
 xmb mirror iref vss vss sg13_lv_nmos w=4u l=0.13u m=2 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; M1 / 40 with the same fingers and card, 100 uA in for 4 mA
 xmr iref vdd mirror vss sg13_lv_nmos w=4u l=0.13u m=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; replica of the cascode at the density of M2, so MB's drain sits near node x
-xrb iref g vss rppd w=0.5u l=57.7u ; 30 kOhm, 0.008 of F - 1 at tt
+xrb iref g vss rppd w=0.5u l=57.7u ; 30 kOhm, 0.011 of F - 1 at tt
 
 * sink gate filter
 xrn iref nbias vss rppd w=0.5u l=9.6u ; 5 kOhm

@@ -8,7 +8,7 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
  RF port --- Lg* --- rfin ---||--- g --- M1 gate          M1: drain x, source src --- Ls* --- vss
                             Cin    |
  iref --+-- Rb 30k ----------------+
-        +-- MB diode to vss
+        +-- MR replica (gate vdd) --- MB (gate iref) --- vss
         +-- 5k, 2 pF filter --- nbias
 
  x --+-- M2  (gate vdd) --------+
@@ -27,9 +27,10 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 | input device | spice/lna_input.spice | M1, Cin |
 | main cascode | spice/lna_cascode.spice | M2 |
 | gain step and mode driver | spice/lna_gain_step.spice | Msl, Msd, two inverters, gate bypass |
-| current-mirror bias | spice/lna_bias.spice | MB, Rb (rppd), sink gate filter |
+| current-mirror bias | spice/lna_bias.spice | MB, MR, Rb (rppd), sink gate filter |
 | tuned load and follower | spice/lna_load_follower.spice | Ct, Rq (rppd), M3, M4, Cout |
-| top | spice/ebenor_lna.spice | the five blocks and estimated wire loads |
+| top | spice/ebenor_lna.spice | the five blocks |
+| layout | layout/ebenor_lna.py | the drawn core, one function a block and a top function |
 | application coil | spice/coil_q10.spice | L with its Q = 10 series loss, outside the IP |
 
 | port | direction | level | use |
@@ -45,36 +46,42 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 
 ## Results at tt
 
-Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 V, 27 C), on the schematic with estimated wire loads. The worst corner and the rows of every corner are in doc/results.rst, which `make datasheet` writes from that run.
+Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 V, 27 C), on the extracted layout of the drawn core (capacitance only) with the application circuit of doc/design.rst. The worst corner and the rows of every corner are in doc/results.rst, which `make datasheet` writes from that run.
 
-| figure | limit | tt | source |
-|---|---|---|---|
-| NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.97 dB | schematic |
-| S21 at 2.44 GHz, high gain | at least 11 dB | 13.41 dB | schematic |
-| gain step at 2.44 GHz | 8 to 12 dB | 9.95 dB | schematic |
-| gain step, 20 mismatch samples | 8 to 12 dB | 9.81 to 10.06 dB | schematic |
-| worst S11 in band, high gain | at most -8 dB | -25.4 dB | schematic |
-| worst S11 in band, low gain | at most -8 dB | -20.1 dB | schematic |
-| least K, 0.1 to 10 GHz, high and low gain | above 1 | 33.6 and 412 | schematic |
-| largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.985 | schematic |
-| power in high gain | at most 10 mW | 8.74 mW | schematic |
-| transient gain, high gain | at least 11 dB | 13.41 dB | schematic |
-| transient gain step | 8 to 12 dB | 9.94 dB | schematic |
-| settling 100 ns after a toggle | 0.5 dB stretch | 0.006 dB | schematic |
-| IIP3, high gain | at least -12 dBm | not measured on the model; -7.27 dBm from a transistor two-tone outside CI | model not built; two-tone on the schematic |
-| model S21 against transistors | within 0.5 dB | not measured | model not built |
+| figure | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.83 dB | 2.13 dB, ss_hot | extracted |
+| S21 at 2.44 GHz, high gain | at least 11 dB | 15.28 dB | 14.99 dB, ff_cold | extracted |
+| gain step at 2.44 GHz | 8 to 12 dB | 10.21 dB | 10.24 dB, ff_cold | extracted |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.13 to 10.36 dB | | extracted |
+| worst S11 in band, high gain | at most -8 dB | -21.3 dB | -18.7 dB, ss_cold | extracted |
+| worst S11 in band, low gain | at most -8 dB | -23.4 dB | -21.9 dB, ss_hot | extracted |
+| least K, 0.1 to 10 GHz, high and low gain | above 1 | 50.3 and 550 | 50.3, tt | extracted |
+| largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.986 | 0.988, ff_cold | extracted |
+| power in high gain | at most 10 mW | 9.32 mW | stated at tt | extracted |
+| transient gain, high gain | at least 11 dB | 15.27 dB | stated at tt | extracted |
+| transient gain step | 8 to 12 dB | 10.19 dB | 10.22 dB, ff_cold | extracted |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | extracted |
+| IIP3, high gain | at least -12 dBm | not measured on the model; -7.27 dBm from a transistor two-tone outside CI | | model not built; two-tone on the schematic |
+| model S21 against transistors | within 0.5 dB | not measured | | model not built |
 
-Nothing is drawn yet, so no figure comes from an extracted layout. The Verilog-A model is not built. Both stand in signoff/pending, with every other open item.
+The drawn core, without the three coils, measures 261.5 by 114.1 um (29,834 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
+
+![layout of the core](doc/figures/layout.png)
+
+The Verilog-A model is not built. It stands in signoff/pending, with every other open item. One of them is a fault of the tool: `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic", so doc/results.rst takes each figure's source from the run's own cells.
 
 ## Use
 
 ```
-make setup       # Python packages of requirements.txt
-make typical     # sp, noise, power and mode_tran at tt
-make check       # signoff run on every configuration in signoff/, the tests, and the pending list
+make setup                    # Python packages of requirements.txt
+make build                    # draws build/gds/ebenor_lna.gds and checks the configurations
+make sim BENCH=sp CORNER=tt   # one bench at one corner, on the extraction
+make typical                  # sp, noise, power and mode_tran at tt
+make check                    # signoff run on every configuration in signoff/, the tests, and the pending list
 ```
 
-`make test` runs the measurement tests alone, `make sizing` reruns the sizing of M1 (doc/sizing.rst), and `make datasheet` writes doc/results.rst and the plots in doc/figures/ from the last `signoff run`. `.ci/run` installs what it needs and then runs `make build` and `make check`.
+`make test` runs the tests alone (the measurement package and the layout rule script). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/results.rst and the plots in doc/figures/ from the last `signoff run`. The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget` and `make sizing` (doc/outside_ci.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
 ## Tools
 
@@ -84,12 +91,14 @@ make check       # signoff run on every configuration in signoff/, the tests, an
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 PDK under PDK_ROOT | sg13_lv devices, rppd, cap_cmim and the sg13g2_inv_1 standard cell that drives the mode pin in the benches |
 | Python 3.11 with numpy, scikit-rf, matplotlib and pytest | the measurement package, the sizing script and the datasheet |
+| KLayout 0.30 Python module (klayout on PyPI) with the kit's PCell library | draws the layout, measures the project's two rules and plots the layout |
 
 ## Documents
 
 | document | contents |
 |---|---|
 | doc/design.rst | devices and their reasons, the application circuit, the operating point and the noise budget |
+| doc/layout.rst | floorplan, matching, wiring, ports, rule checks and extraction of the drawn core |
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
 | doc/results.rst | every row at its worst corner, generated from the last sign-off run |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
