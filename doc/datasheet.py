@@ -149,7 +149,15 @@ def main():
     config, run, out = Path(options.config), Path(options.run), Path(options.out)
     values = read_values(run / "spec" / "values.csv")
     command = f"signoff run {config}"
-    (out / "results.rst").write_text(results_table(rows(config), values, command, run))
+    plots = [
+        ("sp_tt.png", run / "spec" / "sp" / "tt", "S21 and S11 in both modes at tt, from the sp bench"),
+        ("mode_tran_tt.png", run / "spec" / "mode_tran" / "tt", "Gain through two mode toggles at tt, from the mode_tran bench"),
+    ]
+    figures = []
+    for name, folder, caption in plots:
+        figures += ["", f".. figure:: figures/{name}", "   :width: 100%", "",
+                    f"   {caption} of ``{command}`` ({source(folder)})."]
+    (out / "results.rst").write_text(results_table(rows(config), values, command, run) + "\n".join(figures) + "\n")
 
     (out / "figures").mkdir(exist_ok=True)
     plot_sp(run / "spec" / "sp" / "tt", out / "figures" / "sp_tt.png")
