@@ -69,7 +69,7 @@ Devices
    * - M4
      - lna_load_follower
      - 64 fingers of 4 um, plain card
-     - 32 times MB, 3.57 mA at tt
+     - 32 times MB, 3.61 mA at tt
    * - Cout
      - lna_load_follower
      - cap_cmim 51.6 um square, 4.0 pF
