@@ -21,9 +21,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 
 # finger geometry of the kit's nmos and pmos PCells
 PITCH = 0.51
-COLUMN = 0.16
 GATE_LENGTH = 0.13
-POLY_OVERHANG = 0.18
 
 
 def new_layout():
