@@ -11,8 +11,9 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 build: layout
-	mkdir -p build
-	$(PYTHON) -m compileall -q measure sizing
+	mkdir -p build/veriloga
+	openvaf veriloga/ebenor_lna.va -o build/veriloga/ebenor_lna.osdi
+	$(PYTHON) -m compileall -q measure sizing model
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 layout:
@@ -45,8 +46,11 @@ crossing-%: build
 	for bench in sp noise power mode_tran; do \
 	  signoff sim benches/outside_ci.toml $$bench --corner $* --samples 0 --out build/signoff/crossing-$*-$$bench || exit 1; done
 
-twotone: build
-	for corner in tt ff_cold; do signoff sim benches/outside_ci.toml twotone --corner $$corner --samples 0 || exit 1; done
+# make -j2 twotone runs both corners side by side
+twotone: twotone-tt twotone-ff_cold
+
+twotone-%: build
+	signoff sim benches/outside_ci.toml twotone --corner $* --samples 0 --out build/signoff/twotone-$*
 
 input-match: build
 	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0 --schematic

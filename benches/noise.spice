@@ -15,7 +15,7 @@ xboard in rfout drive mode vdd 0 0 board
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(rfout) vsource lin 1 2.44e9 2.44e9
+noise v(rfout) vsource lin 31 2.29e9 2.59e9
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 print inoise_spectrum onoise_spectrum

@@ -1,0 +1,235 @@
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import wrdata
+from measure.sp import read_network
+from measure.twotone import iip3_dbm
+from model import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ROOT / "build/veriloga/ebenor_lna.osdi"
+
+POINTS = (2.400e9, 2.4835e9)
+LEVELS_DBM = (-55, -50, -45, -40, -36, -33, -30, -27, -24, -21, -18)
+SEGMENT = 12e-9
+TONE_DBM = -35
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench from signoff")
+    return value
+
+
+def transistor_head(title):
+    return "\n".join([
+        f"* {title}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {STDCELLS}",
+        f".include {ROOT / 'spice/coil_q10.spice'}",
+        f".include {ROOT / 'benches/board.spice'}",
+        "vsupply vdd 0 dc {vdd}",
+        "",
+    ])
+
+
+def model_head(title, parameters):
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return "\n".join([
+        f"* {title}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".model lna ebenor_lna {values}",
+        "vsupply vdd 0 dc {vdd}",
+        "nlna rfport rfout mode vdd 0 lna",
+        "",
+    ])
+
+
+def control(*lines, osdi=False):
+    body = [".control", f"pre_osdi {OSDI}"] if osdi else [".control"]
+    return "\n".join(body + ["set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end", ""])
+
+
+def sp_lines(prefix, mode_on, mode_off):
+    lines = []
+    for mode, command in (("hg", mode_on), ("lg", mode_off)):
+        lines += [command,
+                  "sp lin 61 2.3e9 2.6e9",
+                  f"wrdata {prefix}_sp_{mode}.txt s_1_1 s_2_1 s_1_2 s_2_2",
+                  f"sp lin 2 {POINTS[0]:.6g} {POINTS[1]:.6g}",
+                  f"wrdata {prefix}_points_{mode}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
+    return lines
+
+
+def transistor_decks():
+    ports = "\n".join([
+        ".csparam supply = {vdd}",
+        "vdrive drive 0 dc 0",
+        "vport1 in 0 dc 0 ac 1 portnum 1 z0 50",
+        "vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
+        "cmixer rfout 0 250f",
+        "xboard in rfout drive mode vdd 0 0 board",
+    ])
+    # the board's inverter drives mode, so drive low selects high gain
+    sp = transistor_head("transistor s-parameters, 2.3 to 2.6 GHz") + ports + "\n" + control(
+        *sp_lines("transistor", "alter vdrive dc = 0", "alter vdrive dc = supply"))
+
+    noise = transistor_head("transistor output noise at 2.44 GHz") + "\n".join([
+        "vdrive drive 0 dc 0",
+        "vsource source 0 dc 0 ac 1",
+        "rsource source in 50",
+        "cmixer rfout 0 250f",
+        "rload rfout 0 50 noisy=0",
+        "xboard in rfout drive mode vdd 0 0 board",
+        "",
+    ]) + control("noise v(rfout) vsource lin 1 2.44e9 2.44e9", "setplot noise1",
+                 "wrdata transistor_noise.txt onoise_spectrum")
+
+    steps = []
+    for index, level in enumerate(LEVELS_DBM):
+        amplitude = fit.emf_amplitude(level)
+        steps += [f"{index * SEGMENT + (0.5e-9 if index else 0):.6g}", f"{amplitude:.6g}",
+                  f"{(index + 1) * SEGMENT:.6g}", f"{amplitude:.6g}"]
+    compression = transistor_head("transistor single-tone compression in high gain") + "\n".join([
+        "vdrive drive 0 dc 0",
+        f"vlevel level 0 pwl({' '.join(steps)})",
+        "bsource vs 0 v = v(level) * sin(2 * pi * 2.44e9 * time)",
+        "rsource vs in 50",
+        "cmixer rfout 0 250f",
+        "rload rfout 0 50",
+        "xboard in rfout drive mode vdd 0 0 board",
+        "",
+    ]) + control(f"tran 10p {len(LEVELS_DBM) * SEGMENT:.6g} 0 10p",
+                 "wrdata transistor_compression.txt v(vs) v(rfout)")
+    return {"transistor_sp": sp, "transistor_noise": noise, "transistor_compression": compression}
+
+
+def model_decks(parameters):
+    supply = environment("SIGNOFF_VDD")
+    sp = model_head("model s-parameters", parameters) + "\n".join([
+        f"vmode mode 0 dc {supply}",
+        "vport1 rfport 0 dc 0 ac 1 portnum 1 z0 50",
+        "vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
+        "cmixer rfout 0 250f",
+        "",
+    ]) + control(*sp_lines("model", f"alter vmode dc = {supply}", "alter vmode dc = 0"), osdi=True)
+
+    tone = fit.emf_amplitude(TONE_DBM) / 2
+    twotone = model_head("model two-tone in high gain", parameters) + "\n".join([
+        f"vmode mode 0 dc {supply}",
+        f"vlower vs upper dc 0 sin(0 {tone:.6g} 2.440e9)",
+        f"vupper upper 0 dc 0 sin(0 {tone:.6g} 2.441e9)",
+        "rsource vs rfport 50",
+        "cmixer rfout 0 250f",
+        "rload rfout 0 50",
+        "",
+    ]) + control("tran 10p 1.05u 0 10p", "wrdata model_twotone.txt v(vs) v(rfout)", osdi=True)
+    return {"model_sp": sp, "model_twotone": twotone}
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit code {result.returncode}"
+        raise BenchError(f"{deck.name}: {reason}; see {log}")
+
+
+def noise_density(path):
+    table = wrdata.read(path)
+    values = table.require("onoise_spectrum", "real")
+    if len(values) != 1:
+        raise BenchError(f"{path}: expected one noise point, found {len(values)}")
+    return float(values[0])
+
+
+def s21_points(folder, prefix, mode):
+    network = read_network(folder / f"{prefix}_points_{mode}.txt")
+    for target, found in zip(POINTS, network.f):
+        if abs(found - target) > 1e3:
+            raise BenchError(f"{prefix}_points_{mode}.txt: no point at {target / 1e9:.4f} GHz")
+    return 20 * np.log10(np.abs(network.s[:, 1, 0]))
+
+
+def run(folder):
+    temp_kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing; run make build")
+
+    for name, text in transistor_decks().items():
+        simulate(folder, name, text)
+
+    modes = {}
+    for mode in fit.MODES:
+        network = read_network(folder / f"transistor_sp_{mode}.txt")
+        s = network.s
+        params = fit.fit_input(network.f, s[:, 0, 0])
+        params.update(fit.fit_output(network.f, s[:, 1, 1]))
+        params.update(fit.fit_gain(network.f, s[:, 1, 0], params))
+        modes[mode] = params
+    onoise = noise_density(folder / "transistor_noise.txt")
+    for mode in fit.MODES:
+        modes[mode].update(fit.fit_noise(onoise, fit.F0, temp_kelvin, modes[mode]))
+
+    # the low-gain cubic is taken from high gain, since M1 and its input carry the same signal
+    record = wrdata.read(folder / "transistor_compression.txt")
+    gains = fit.compression_gains(record.scale, record.require("v(vs)", "real"),
+                                  record.require("v(rfout)", "real"), SEGMENT, len(LEVELS_DBM))
+    cubic = fit.fit_cubic([fit.emf_amplitude(level) for level in LEVELS_DBM], gains, modes["hg"])
+    for mode in fit.MODES:
+        modes[mode].update(cubic)
+
+    parameters = fit.model_parameters(modes)
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    for name, text in model_decks(parameters).items():
+        simulate(folder, name, text)
+
+    errors = []
+    for mode in fit.MODES:
+        errors += list(np.abs(s21_points(folder, "model", mode) - s21_points(folder, "transistor", mode)))
+    record = wrdata.read(folder / "model_twotone.txt")
+    iip3 = iip3_dbm(record.scale, record.require("v(vs)", "real"), record.require("v(rfout)", "real"),
+                    2.440e9, 2.441e9)
+    return {"s21_err_db": max(errors), "iip3_hg_dbm": iip3}
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        figures = run(folder)
+    except Exception as error:
+        reason = " ".join(str(error).split())
+        print(f"model bench: {type(error).__name__}: {reason}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model bench: {name} came out as {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -46,7 +46,7 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 
 ## Results at tt
 
-Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 V, 27 C), on the extracted layout of the drawn core (capacitance only) with the application circuit of doc/design.rst. The worst corner and the rows of every corner are in doc/results.rst, which `make datasheet` writes from that run.
+Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 V, 27 C), on the extracted layout of the drawn core (capacitance only) with the application circuit of doc/design.rst. The rows at every corner, the ports, the application circuit and the plots are in doc/datasheet.rst, which `make datasheet` writes from that run.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The drawn core, without the three coils, measures 261.5 by 114.1 um (29,834 um2)
 
 ![layout of the core](doc/figures/layout.png)
 
-The Verilog-A model is not built. It stands in signoff/pending, with every other open item. One of them is a fault of the tool: `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic", so doc/results.rst takes each figure's source from the run's own cells.
+The Verilog-A model is not built. It stands in signoff/pending, with every other open item. One of them is a fault of the tool: `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic", so doc/datasheet.rst takes each figure's source from the run's own cells.
 
 ## Use
 
@@ -81,7 +81,7 @@ make typical                  # sp, noise, power and mode_tran at tt
 make check                    # signoff run on every configuration in signoff/, the tests, and the pending list
 ```
 
-`make test` runs the tests alone (the measurement package and the layout rule script). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/results.rst and the plots in doc/figures/ from the last `signoff run`. The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget` and `make sizing` (doc/outside_ci.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
+`make test` runs the tests alone (the measurement package and the layout rule script). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget` and `make sizing` (doc/outside_ci.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
 ## Tools
 
@@ -100,7 +100,7 @@ make check                    # signoff run on every configuration in signoff/, 
 | doc/design.rst | devices and their reasons, the application circuit, the operating point and the noise budget |
 | doc/layout.rst | floorplan, matching, wiring, ports, rule checks and extraction of the drawn core |
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
-| doc/results.rst | every row at its worst corner, generated from the last sign-off run |
+| doc/datasheet.rst | every row at every corner, the ports, the application circuit and the plots, generated from the last sign-off run |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
 | doc/outside_ci.rst | crossings of the ranges and the transistor two-tone, run once outside CI |
 | doc/design_review.rst | the review of the plan, with the fix and coverage of each finding |
