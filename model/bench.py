@@ -89,6 +89,7 @@ def transistor_decks():
         *sp_lines("transistor", "alter vdrive dc = 0", "alter vdrive dc = supply"))
 
     noise = transistor_head("transistor output noise at 2.44 GHz") + "\n".join([
+        ".csparam supply = {vdd}",
         "vdrive drive 0 dc 0",
         "vsource source 0 dc 0 ac 1",
         "rsource source in 50",
@@ -96,8 +97,9 @@ def transistor_decks():
         "rload rfout 0 50 noisy=0",
         "xboard in rfout drive mode vdd 0 0 board",
         "",
-    ]) + control("noise v(rfout) vsource lin 1 2.44e9 2.44e9", "setplot noise1",
-                 "wrdata transistor_noise.txt onoise_spectrum")
+    ]) + control("noise v(rfout) vsource lin 1 2.44e9 2.44e9", "wrdata transistor_noise_hg.txt onoise_spectrum",
+                 "alter vdrive dc = supply",
+                 "noise v(rfout) vsource lin 1 2.44e9 2.44e9", "wrdata transistor_noise_lg.txt onoise_spectrum")
 
     steps = []
     for index, level in enumerate(LEVELS_DBM):
@@ -188,8 +190,8 @@ def run(folder):
         params.update(fit.fit_output(network.f, s[:, 1, 1]))
         params.update(fit.fit_gain(network.f, s[:, 1, 0], params))
         modes[mode] = params
-    onoise = noise_density(folder / "transistor_noise.txt")
     for mode in fit.MODES:
+        onoise = noise_density(folder / f"transistor_noise_{mode}.txt")
         modes[mode].update(fit.fit_noise(onoise, fit.F0, temp_kelvin, modes[mode]))
 
     # the low-gain cubic is taken from high gain, since M1 and its input carry the same signal
