@@ -712,8 +712,8 @@ def draw_top(layout):
     top = layout.create_cell("ebenor_lna")
     source, source_ports = draw_input(layout)
     cascode, cascode_ports = draw_cascode(layout)
-    load, load_ports = draw_load(layout, tank_side=24.9, follower_fingers=16, follower_width=20.0,
-                                 sink_fingers=64, sink_width=4.0)
+    load, load_ports = draw_load(layout, tank_side=24.8, load_length=4.8, follower_fingers=16,
+                                 follower_width=20.0, sink_fingers=64, sink_width=4.0)
 
     # input block at the origin, cascode row mirrored and centred over M1's row
     # the load is flipped so that its ld spine meets the cascode's ld band straight across
