@@ -171,6 +171,16 @@ def plot_sp(folder, target, command):
     plt.close(figure)
 
 
+def finish(figure, axes, xlabel, ylabel, title, target):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def plot_noise(folder, target, command, temp_kelvin):
     table = wrdata.read(folder / "noise.txt")
     freq = table.scale / 1e9
@@ -181,14 +191,8 @@ def plot_noise(folder, target, command, temp_kelvin):
     axes.plot(freq, figure_db, marker="o" if len(freq) == 1 else None, label="high gain")
     if len(freq) == 1:
         axes.set_xlim(2.29, 2.59)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("NF (dB)")
-    axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(f"noise figure at tt, {source(folder)}, {command}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    finish(figure, axes, "frequency (GHz)", "NF (dB)", f"noise figure at tt, {source(folder)}, {command}", target)
     return len(freq)
 
 
@@ -202,13 +206,8 @@ def plot_mode_tran(folder, target, command):
                           / tran.tone_amplitude(time, drive, start, tone, cycles)) for start in starts]
     figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
     axes.plot((starts + cycles / tone / 2) * 1e9, gain)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("gain (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.set_title(f"gain through two mode toggles at tt, {source(folder)}, {command}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    finish(figure, axes, "time (ns)", "gain (dB)",
+           f"gain through two mode toggles at tt, {source(folder)}, {command}", target)
 
 
 def model_files(folder):
@@ -225,14 +224,8 @@ def plot_model(folder, target, command):
             axes.plot(network.f[kept] / 1e9, 20 * np.log10(np.abs(network.s[kept, 1, 0])),
                       color=colour, linestyle=style, label=f"{kind} {label}")
     axes.set_xlim(2.3, 2.6)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("|S21| (dB)")
-    axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="center right")
-    axes.set_title(f"model against {origin} at tt, {command}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    finish(figure, axes, "frequency (GHz)", "|S21| (dB)", f"model against {origin} at tt, {command}", target)
 
 
 def write_plots(run, out, command, corners):

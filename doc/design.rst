@@ -56,12 +56,12 @@ Devices
      - 16 MHz corner on the gate of M4
    * - Ct
      - lna_load_follower
-     - cap_cmim 24.9 um square, 0.93 pF
+     - cap_cmim 24.8 um square, 0.92 pF
      - centres the S21 peak of the extracted core on 2.44 GHz with 3 nH
    * - Rq
      - lna_load_follower
-     - rppd 10 um by 5.5 um, 112 ohm
-     - sets the load near 90 ohm beside the coil's 460 ohm
+     - rppd 10 um by 4.8 um, 98 ohm
+     - sets the load near 81 ohm beside the coil's 460 ohm, which balances the margins of S21 and IIP3
    * - M3
      - lna_load_follower
      - 16 fingers of 20 um

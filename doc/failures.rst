@@ -58,7 +58,7 @@ The first sp run on the extraction gave S11 of -12.1 dB in high gain and -10.8 d
 Tank tuned above the band on the extraction
 -------------------------------------------
 
-With Ct of 22.5 um square the S21 peak on the extraction sat at 2.566 GHz at tt (``benches/peak.spice``), since the extraction carries less device capacitance at ``ld`` than the schematic. Ct was raised to 24.9 um square (0.93 pF), which puts the peak at 2.446 GHz at tt, 2.400 GHz at ss_hot and 2.486 GHz at ff_cold, and raised S21 at 2.44 GHz from 14.7 to 15.3 dB at tt. Rq was left as drawn, because the extra gain goes to the weakest crossing of the ranges.
+With Ct of 22.5 um square the S21 peak on the extraction sat at 2.566 GHz at tt (``benches/peak.spice``), since the extraction carries less device capacitance at ``ld`` than the schematic. Ct was raised to 24.9 um square (0.93 pF), which puts the peak at 2.446 GHz at tt, 2.400 GHz at ss_hot and 2.486 GHz at ff_cold, and raised S21 at 2.44 GHz from 14.7 to 15.3 dB at tt.
 
 
 Planted fault missed on the drawn core
@@ -70,3 +70,14 @@ Rule script not tied to the circuit
 -----------------------------------
 
 The first run of ``signoff/ebenor_core.toml`` refused the figures of ``layout/rules.py``, because the command read only the GDS and never the extracted netlist of the run. The script now takes the netlist with ``--netlist`` and fails unless it holds a subcircuit named like the GDS's top cell with one MOS device for each gate drawn (212 on the core), so its two figures belong to the circuit that the other rows judge.
+
+Intercept margin at the slow cold corner
+----------------------------------------
+
+The first whole run with the model bench met iip3_hg at every corner, but with -11.22 dBm at ss_cold, 0.78 dB above the -12 dBm limit, while S21 kept 4 dB over its limit at every locked corner. ss_cold has the most gain (16.6 dB), and the re-matched input had raised the gain of the drawn core by about 1.4 dB over the schematic. Rq was shortened from 5.5 um to 4.8 um (112 to 98 ohm), which lowers the load from about 90 to 81 ohm and S21 by 0.8 dB, and Ct went from 24.9 to 24.8 um to keep the peak at 2.438 GHz at tt. The model bench then gave -10.36 dBm at ss_cold.
+
+
+Layout builds racing in the kit's PCell library
+-----------------------------------------------
+
+With two circuit faults, signoff built their faulted layouts side by side, and one build stopped in the import of the kit's PCell library with ``FileNotFoundError: /tmp/via_stack_code_pre.py``. The library writes and then deletes that fixed file while it loads, so two processes that load it at once remove each other's copy. ``layout/ebenor_lna.py`` now holds an exclusive lock on a file in the temp folder from before the import to its exit, so layout builds take turns.

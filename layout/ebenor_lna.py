@@ -1,12 +1,18 @@
 """Layout of the Ebenor LNA core on SG13G2, drawn with klayout.db and the kit's PCells."""
 
 import argparse
+import fcntl
 import os
 import sys
+import tempfile
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_PYTHON = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT_PYTHON, f"{KIT_PYTHON}/pycell4klayout-api/source/python"]
+
+# the kit's PCell library writes and deletes fixed files in the temp folder, so builds take turns
+LOCK = open(os.path.join(tempfile.gettempdir(), "sg13g2_pycell.lock"), "w")
+fcntl.flock(LOCK, fcntl.LOCK_EX)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library

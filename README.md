@@ -32,6 +32,7 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 | top | spice/ebenor_lna.spice | the five blocks |
 | layout | layout/ebenor_lna.py | the drawn core, one function a block and a top function |
 | application coil | spice/coil_q10.spice | L with its Q = 10 series loss, outside the IP |
+| behavioural model | veriloga/ebenor_lna.va | the amplifier with its application circuit, fitted at each corner by model/fit.py |
 
 | port | direction | level | use |
 |---|---|---|---|
@@ -90,7 +91,8 @@ make check                    # signoff run on every configuration in signoff/, 
 | signoff | the project's sign-off: runs every bench at every corner and mismatch sample and holds each figure to the specification; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 PDK under PDK_ROOT | sg13_lv devices, rppd, cap_cmim and the sg13g2_inv_1 standard cell that drives the mode pin in the benches |
-| Python 3.11 with numpy, scikit-rf, matplotlib and pytest | the measurement package, the sizing script and the datasheet |
+| Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest | the measurement package, the model fit, the sizing script and the datasheet |
+| OpenVAF | compiles veriloga/ebenor_lna.va to an OSDI library for ngspice |
 | KLayout 0.30 Python module (klayout on PyPI) with the kit's PCell library | draws the layout, measures the project's two rules and plots the layout |
 
 ## Documents
@@ -99,6 +101,7 @@ make check                    # signoff run on every configuration in signoff/, 
 |---|---|
 | doc/design.rst | devices and their reasons, the application circuit, the operating point and the noise budget |
 | doc/layout.rst | floorplan, matching, wiring, ports, rule checks and extraction of the drawn core |
+| doc/model.rst | the behavioural model's equations, its fit and the model bench |
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
 | doc/datasheet.rst | every row at every corner, the ports, the application circuit and the plots, generated from the last sign-off run |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
