@@ -210,24 +210,24 @@ From ``make budget`` (``signoff sim benches/outside_ci.toml noise_budget --corne
      - 0.011
      - 0.012
    * - Rq
-     - 0.075
-     - 0.087
+     - 0.085
+     - 0.099
    * - M3
-     - 0.029
      - 0.034
+     - 0.040
    * - M4
-     - 0.020
-     - 0.025
+     - 0.024
+     - 0.029
    * - total F - 1
-     - 0.610
-     - 0.737
+     - 0.629
+     - 0.759
    * - NF
-     - 2.07 dB
-     - 2.40 dB
+     - 2.12 dB
+     - 2.45 dB
 
-The loss of Lg is the largest share, as the sizing predicted. The cascode and steering devices add 0.076 at tt, because the capacitance at node x lets part of their channel noise reach the load, and the rppd load adds 0.075.
+The loss of Lg is the largest share, as the sizing predicted. The cascode and steering devices add 0.076 at tt, because the capacitance at node x lets part of their channel noise reach the load, and the rppd load adds 0.085.
 
 Stability
 ---------
 
-Rollett K is at least 50.3 from 0.1 to 10 GHz in high gain and 550 in low gain, from ``signoff run signoff/ebenor.toml`` on the extraction. abs(Delta) peaks at the bottom of the sweep, 0.986 at tt and 0.988 at ff_cold. There both ports are blocked by Cin and Cout, so abs(Delta) is the product of two nearly total reflections and stays below 1 with a margin set by the coil and capacitor losses rather than by the devices.
+Rollett K is at least 60.2 from 0.1 to 10 GHz in high gain and 655 in low gain, from ``signoff run signoff/ebenor.toml`` on the extraction. abs(Delta) peaks at the bottom of the sweep, 0.986 at tt and 0.988 at ff_cold. There both ports are blocked by Cin and Cout, so abs(Delta) is the product of two nearly total reflections and stays below 1 with a margin set by the coil and capacitor losses rather than by the devices.

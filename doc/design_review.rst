@@ -56,17 +56,17 @@ The plan was reviewed before design against the requirements alone, and a second
      - A cubic fitted through the 1 dB point misstates IM3.
      - medium
      - Complex cubic with its sign, fitted below 0.3 dB of gain change, and a transistor two-tone at tt and ff_cold.
-     - Not covered yet. The model and its fit are not built, and the fit test with a planted cubic waits for them. The two-tone measurement itself has its planted-cubic test.
+     - ``model/fit.py`` fits the complex cubic on the levels within 0.3 dB of the smallest (doc/model.rst), and ``tests/test_model_fit.py`` recovers planted cubics of either sign. The model bench gives IIP3 from -10.36 dBm (ss_cold) to -7.62 dBm (ff_cold) on the extraction. The transistor two-tone on the extraction gives -8.47 dBm at tt and -7.71 dBm at ff_cold, against -8.40 and -7.62 dBm from the model (doc/outside_ci.rst).
    * - 10
      - CI time counted on the schematic. The extracted core has several hundred PSP instances.
      - medium
      - Time one extracted mode_tran and one model run at tt before the bench list is fixed.
-     - With the architecture's levers in place (M3 as 16 fingers of 20 um, the cascode group as 6, 14 and 14 fingers of 8 um, M4 on the plain card), one extracted mode_tran at tt took 264 s on one thread alone, against the 12.4 minutes measured finger by finger before them. Within a whole run on 8 cores the four locked corners took 279 s (tt), 268 s (ss_hot), 530 s (ss_cold) and 309 s (ff_cold), so the largest step of mode_tran was left at 10 ps. ``.ci/run`` on a clean clone took 9 min 57 s on 8 cores (29 min of processor time). The model run is not timed, since the model is not built.
+     - With the architecture's levers in place (M3 as 16 fingers of 20 um, the cascode group as 6, 14 and 14 fingers of 8 um, M4 on the plain card), one extracted mode_tran at tt took 264 s on one thread alone, against the 12.4 minutes measured finger by finger before them. Within a whole run on 8 cores the four locked corners took 279 s (tt), 268 s (ss_hot), 530 s (ss_cold) and 309 s (ff_cold), so the largest step of mode_tran was left at 10 ps. ``.ci/run`` on a clean clone took 9 min 57 s on 8 cores (29 min of processor time). One model run at tt took 157 s on one thread, 144 s of it in the transistor compression record.
    * - 11
      - Extraction sets ``pre_layout=0`` and removes 20 to 30% of the overlap capacitance, which moves the input match.
      - medium
      - Print M1's capacitance from schematic and extraction side by side, and match Lg and Ls again on the drawn core.
-     - ``make input-match`` prints C_in of M1 from ``benches/input_c.spice``: 726 fF on the schematic and 632 fF on the extraction at tt. Lg was matched again on the extraction (8.2 nH), and the extracted S11 is at most -18.7 dB at the four corners.
+     - ``make input-match`` prints C_in of M1 from ``benches/input_c.spice``: 721 fF on the schematic and 628 fF on the extraction at tt. Lg was matched again on the extraction (8.2 nH), and the extracted S11 is at most -19.1 dB at the four corners.
 
    * - 12
      - Once ebenor_lna has a layout key, a circuit fault patched into spice/ alone leaves the extraction unchanged, so the faults check fails.
@@ -77,7 +77,7 @@ The plan was reviewed before design against the requirements alone, and a second
      - Extraction lowers C_in of M1, which moves the match, Qs and S21.
      - medium
      - C_in printed from both netlists, Lg matched again, Ct re-centred on the extraction, Rq kept.
-     - ``make input-match``: C_in of 726 fF on the schematic and 632 fF on the extraction, S21 peak at 2.448 GHz at tt on the extraction. The crossings were run again on the extraction (doc/outside_ci.rst), where S21 at ss_hot_fast_passives is 13.76 dB. The extracted two-tone is not run yet.
+     - ``make input-match``: C_in of 721 fF on the schematic and 628 fF on the extraction, S21 peak at 2.438 GHz at tt on the extraction, and Rq trimmed by 0.8 dB of S21 for IIP3 margin (doc/failures.rst). The crossings were run again on the extraction (doc/outside_ci.rst), where S21 at ss_hot_fast_passives is 12.96 dB. The transistor two-tone on the extraction gives -8.47 dBm at tt and -7.71 dBm at ff_cold, so IIP3 keeps 3.5 to 4.3 dB over the limit there.
    * - 14
      - MB at the centre of M1's row cannot share its diffusion, and a dummy between different nets is an extra device that LVS keeps.
      - medium
@@ -87,11 +87,11 @@ The plan was reviewed before design against the requirements alone, and a second
      - Msd's drains are shared by Msd fingers alone, so an odd count leaves no symmetric pattern.
      - medium
      - Even steering counts (14 and 14 fingers of 8 um against 6 in M2), with the row starting and ending on an Msd drain on vdd.
-     - gain_step on the extraction from 10.13 to 10.24 dB at the four corners, and gain_step_mismatch from 10.13 to 10.36 dB over 20 samples.
+     - gain_step on the extraction from 10.15 to 10.22 dB at the four corners, and gain_step_mismatch from 10.07 to 10.33 dB over 20 samples.
    * - 16
      - A device probe raises an ngspice error on the flat, renumbered extraction and voids the run.
      - medium
      - Benches in CI read currents through sources. The operating-point and noise-budget benches stay on the schematic with ``--schematic``.
      - The power bench on the extraction at every corner, and ``make budget`` on the schematic.
 
-The review found the mode toggle, stability, S11 at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. On the extraction the settle figure is 0.007 dB at worst, K is at least 50.3, S11 is at most -18.7 dB, the step over 20 mismatch samples runs from 10.13 to 10.36 dB, and power at tt is 9.32 mW.
+The review found the mode toggle, stability, S11 at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. On the extraction the settle figure is 0.007 dB at worst, K is at least 60.2, S11 is at most -19.1 dB, the step over 20 mismatch samples runs from 10.07 to 10.33 dB, and power at tt is 9.32 mW.

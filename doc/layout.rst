@@ -29,9 +29,9 @@ Floorplan
    * - load, follower and output
      - ``draw_load``
      - Ct, Rq, M3, M4, Cout
-     - 131.3 by 52.8
+     - 131.2 by 52.8
 
-The input block sits at the lower left with Cin on its left edge and the M1 row along its top. The cascode block is mirrored and placed 1.5 um above the M1 row, so the cascode array sits directly over M1 and its two bypass caps over Cin. The load block is flipped about its horizontal axis and placed to the right, so its ld spine lies level with the ld band of the cascode array. The core measures 261.5 by 114.1 um (29,834 um2).
+The input block sits at the lower left with Cin on its left edge and the M1 row along its top. The cascode block is mirrored and placed 1.5 um above the M1 row, so the cascode array sits directly over M1 and its two bypass caps over Cin. The load block is flipped about its horizontal axis and placed to the right, so its ld spine lies level with the ld band of the cascode array. The core measures 261.4 by 114.1 um (29,822 um2).
 
 Matching
 --------

@@ -536,10 +536,9 @@ coils of the application circuit were matched again on the whole amplifier, firs
 the schematic at Lg = 6.75 nH and then on the extracted core at Lg = 8.2 nH, with Ls =
 0.65 nH in both.
 
-On the extracted amplifier the noise figure is 1.83 dB at tt and 2.13 dB at ss_hot, from
+On the extracted amplifier the noise figure is 1.87 dB at tt and 2.17 dB at ss_hot, from
 ``signoff run signoff/ebenor.toml`` (doc/datasheet.rst). The later
 stages and the rppd load, which the sizing bench leaves out, are counted there. The
 follower's share of the IIP3 row, a budget figure above, is replaced by a transistor
-two-tone of the whole amplifier outside CI, which gives -7.27 dBm at tt and -6.53 dBm
-at ff_cold on the schematic (doc/outside_ci.rst). The IIP3 row itself is judged on the
-behavioural model, which is not built yet.
+two-tone of the whole amplifier outside CI (doc/outside_ci.rst). The IIP3 row itself is
+judged on the behavioural model fitted to the extraction (doc/model.rst).

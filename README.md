@@ -51,26 +51,26 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.83 dB | 2.13 dB, ss_hot | extracted |
-| S21 at 2.44 GHz, high gain | at least 11 dB | 15.28 dB | 14.99 dB, ff_cold | extracted |
-| gain step at 2.44 GHz | 8 to 12 dB | 10.21 dB | 10.24 dB, ff_cold | extracted |
-| gain step, 20 mismatch samples | 8 to 12 dB | 10.13 to 10.36 dB | | extracted |
-| worst S11 in band, high gain | at most -8 dB | -21.3 dB | -18.7 dB, ss_cold | extracted |
-| worst S11 in band, low gain | at most -8 dB | -23.4 dB | -21.9 dB, ss_hot | extracted |
-| least K, 0.1 to 10 GHz, high and low gain | above 1 | 50.3 and 550 | 50.3, tt | extracted |
+| NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.87 dB | 2.17 dB, ss_hot | extracted |
+| S21 at 2.44 GHz, high gain | at least 11 dB | 14.46 dB | 14.18 dB, ff_cold | extracted |
+| gain step at 2.44 GHz | 8 to 12 dB | 10.21 dB | 10.22 dB, ff_cold | extracted |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.07 to 10.33 dB | | extracted |
+| worst S11 in band, high gain | at most -8 dB | -22.1 dB | -19.1 dB, ss_cold | extracted |
+| worst S11 in band, low gain | at most -8 dB | -23.4 dB | -21.8 dB, ss_hot | extracted |
+| least K, 0.1 to 10 GHz, high and low gain | above 1 | 60.2 and 665 | 60.2, tt | extracted |
 | largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.986 | 0.988, ff_cold | extracted |
 | power in high gain | at most 10 mW | 9.32 mW | stated at tt | extracted |
-| transient gain, high gain | at least 11 dB | 15.27 dB | stated at tt | extracted |
-| transient gain step | 8 to 12 dB | 10.19 dB | 10.22 dB, ff_cold | extracted |
+| transient gain, high gain | at least 11 dB | 14.45 dB | stated at tt | extracted |
+| transient gain step | 8 to 12 dB | 10.20 dB | 10.21 dB, ff_cold | extracted |
 | settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | extracted |
-| IIP3, high gain | at least -12 dBm | not measured on the model; -7.27 dBm from a transistor two-tone outside CI | | model not built; two-tone on the schematic |
-| model S21 against transistors | within 0.5 dB | not measured | | model not built |
+| IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -8.40 dBm | -10.36 dBm, ss_cold | model fitted to the extraction |
+| model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0013 dB | 0.0018 dB, ss_hot | model and extraction |
 
-The drawn core, without the three coils, measures 261.5 by 114.1 um (29,834 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
+The drawn core, without the three coils, measures 261.4 by 114.1 um (29,822 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
 
 ![layout of the core](doc/figures/layout.png)
 
-The Verilog-A model is not built. It stands in signoff/pending, with every other open item. One of them is a fault of the tool: `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic", so doc/datasheet.rst takes each figure's source from the run's own cells.
+The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the last two rows. signoff/pending holds one open item, a fault of the tool: `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic", so doc/datasheet.rst takes each figure's source from the run's own cells.
 
 ## Use
 
