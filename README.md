@@ -63,6 +63,8 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 | transient gain, high gain | at least 11 dB | 14.45 dB | stated at tt | extracted |
 | transient gain step | 8 to 12 dB | 10.20 dB | 10.21 dB, ff_cold | extracted |
 | settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | extracted |
+| idle current of M1 | 3.64 to 4.36 mA stretch | 4.06 mA | 4.26 mA, ff_cold | extracted |
+| idle current of the sink M4 | 3.25 to 3.89 mA stretch | 3.61 mA | 3.77 mA, ff_cold | extracted |
 | IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -8.40 dBm | -10.36 dBm, ss_cold | model fitted to the extraction |
 | model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0013 dB | 0.0018 dB, ss_hot | model and extraction |
 
