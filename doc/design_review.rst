@@ -61,7 +61,7 @@ The plan was reviewed before design against the requirements alone, and a second
      - CI time counted on the schematic. The extracted core has several hundred PSP instances.
      - medium
      - Time one extracted mode_tran and one model run at tt before the bench list is fixed.
-     - With the architecture's levers in place (M3 as 16 fingers of 20 um, the cascode group as 6, 14 and 14 fingers of 8 um, M4 on the plain card), one extracted mode_tran at tt took 264 s on one thread alone, against the 12.4 minutes measured finger by finger before them. Within a whole run on 8 cores the four locked corners took 279 s (tt), 268 s (ss_hot), 530 s (ss_cold) and 309 s (ff_cold), so the largest step of mode_tran was left at 10 ps. ``.ci/run`` on a clean clone took 9 min 57 s on 8 cores (29 min of processor time). One model run at tt took 157 s on one thread, 144 s of it in the transistor compression record.
+     - With the architecture's levers in place (M3 as 16 fingers of 20 um, the cascode group as 6, 14 and 14 fingers of 8 um, M4 on the plain card), one extracted mode_tran at tt took 264 s on one thread alone, against the 12.4 minutes measured finger by finger before them. Within a whole run on 8 cores the four locked corners took 279 s (tt), 268 s (ss_hot), 530 s (ss_cold) and 309 s (ff_cold), so the largest step of mode_tran was left at 10 ps. ``.ci/run`` on a clean clone took 12 min 23 s on 8 cores (45 min of processor time) with the model bench, and 9 min 57 s before it. One model run at tt took 157 s on one thread, 144 s of it in the transistor compression record.
    * - 11
      - Extraction sets ``pre_layout=0`` and removes 20 to 30% of the overlap capacitance, which moves the input match.
      - medium
