@@ -1,15 +1,17 @@
-* application circuit around the IP: external coils, reference current, mode driver
+* application circuit around the IP: external coils, reference current, mode and enable drivers
 
 .param lg = 8.2n
 .param ls = 0.65n
 .param ld = 3n
 .param iref_start = 100u
 
-.subckt board rfport rfout drive mode vdd src_return vss
+* the IP's vdd pin and the load coil reach the supply through their own nodes, so a bench can sense them apart
+.subckt board rfport rfout drive mode enable en vdd pin coil src_return vss
 xlg rfport rfin coil_q10 l={lg}
 xls src src_return coil_q10 l={ls}
-xld ld vdd coil_q10 l={ld}
+xld ld coil coil_q10 l={ld}
 iref vdd iref pwl(0 {iref_start} 100n 100u)
 xdriver mode drive vdd vss sg13g2_inv_1
-xdut rfin src ld rfout mode iref vdd vss ebenor_lna
+xenable en enable vdd vss sg13g2_inv_1
+xdut rfin src ld rfout mode en iref pin vss ebenor_lna
 .ends board

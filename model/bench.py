@@ -82,7 +82,7 @@ def transistor_decks():
         "vport1 in 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
         "cmixer rfout 0 250f",
-        "xboard in rfout drive mode vdd 0 0 board",
+        "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
     ])
     # the board's inverter drives mode, so drive low selects high gain
     sp = transistor_head("transistor s-parameters, 2.3 to 2.6 GHz") + ports + "\n" + control(
@@ -95,7 +95,7 @@ def transistor_decks():
         "rsource source in 50",
         "cmixer rfout 0 250f",
         "rload rfout 0 50 noisy=0",
-        "xboard in rfout drive mode vdd 0 0 board",
+        "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
         "",
     ]) + control("noise v(rfout) vsource lin 1 2.44e9 2.44e9", "wrdata transistor_noise_hg.txt onoise_spectrum",
                  "alter vdrive dc = supply",
@@ -113,7 +113,7 @@ def transistor_decks():
         "rsource vs in 50",
         "cmixer rfout 0 250f",
         "rload rfout 0 50",
-        "xboard in rfout drive mode vdd 0 0 board",
+        "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
         "",
     ]) + control(f"tran 10p {len(LEVELS_DBM) * SEGMENT:.6g} 0 10p",
                  "wrdata transistor_compression.txt v(vs) v(rfout)")

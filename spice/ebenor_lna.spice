@@ -6,11 +6,11 @@
 .include lna_bias.spice
 .include lna_load_follower.spice
 
-.subckt ebenor_lna rfin src ld rfout mode iref vdd vss
+.subckt ebenor_lna rfin src ld rfout mode en iref vdd vss
 xinput rfin g x src vss lna_input
 xcascode x ld vdd vss lna_cascode
 xstep x ld mode vdd vss lna_gain_step
-xbias iref g nbias vdd vss lna_bias
+xbias iref g nbias en vdd vss lna_bias
 xload ld rfout nbias vdd vss lna_load_follower
 
 .ends ebenor_lna
