@@ -705,6 +705,86 @@ def draw_cascode(layout, finger_width=8.0, main=6, steer=14, bypass_side=36.5):
     return cell, ports
 
 
+def draw_enable(layout, fingers=6, finger_width=4.0):
+    cell = layout.create_cell("lna_enable")
+    tie_y = 0.6
+    row_y = tie_y + TIE_HEIGHT + 1.0
+    nmos_y = row_y + 0.2
+    pmos_y = nmos_y + 2.4
+    middle = nmos_y + 1.7
+
+    # ntap, inverter, then the switch, left to right
+    ntap_x = 1.2
+    inverter_x = ntap_x + 1.9
+    switch_x = inverter_x + 2.6
+    width = switch_x + active_width(fingers) + 1.0
+    ties = tie(cell, 0, width, tie_y)
+
+    # vss rail on Metal3 over the ptap
+    rail = db.DBox(0, tie_y, width, tie_y + TIE_HEIGHT)
+    rect(cell, "Metal3", rail.left, rail.bottom, rail.right, rail.top)
+    via(cell, snap(width / 2), tie_y + 0.5, "Metal1", "Metal3", int((width - 1.0) / 0.41), 2)
+
+    # switch: sources on the ptap, drains on a Metal2 strap, gates en_b
+    gates, columns = finger_row(cell, switch_x, row_y, finger_width, fingers)
+    for x in columns[0::2]:
+        rect(cell, "Metal1", x - 0.08, ties.top - 0.1, x + 0.08, row_y)
+    for x in columns[1::2]:
+        via(cell, x, row_y + finger_width / 2, "Metal1", "Metal2", 1, via_rows(finger_width - 0.6))
+    iref = rect(cell, "Metal2", columns[1] - 0.1, row_y + 0.3, columns[-2] + 0.1, row_y + finger_width - 0.3)
+    gate_bar(cell, gates, row_y + finger_width, True)
+
+    # inverter: en in on the left, en_b out on the right into the gate strap
+    inverter(cell, inverter_x, nmos_y, pmos_y, middle)
+    rect(cell, "Metal1", inverter_x + 0.07, ties.top - 0.1, inverter_x + 0.23, nmos_y)
+    rect(cell, "Metal1", inverter_x + 0.58, row_y + finger_width + 0.225, gates[-1] + 0.13, pmos_y + 2.2)
+
+    # pmos source and ntap on vdd
+    put(cell, device(layout, "ntap1", w="1.2u", l="2u"), ntap_x - 0.6, pmos_y)
+    rect(cell, "Metal1", ntap_x - 0.42, pmos_y + 2.25, inverter_x + 0.23, pmos_y + 2.65)
+    rect(cell, "Metal1", inverter_x + 0.07, pmos_y + 2.0, inverter_x + 0.23, pmos_y + 2.65)
+    rect(cell, "Metal1", ntap_x - 0.42, pmos_y, ntap_x + 0.42, pmos_y + 2.65)
+    rect(cell, "NWell", ntap_x - 1.04, pmos_y - 0.31, inverter_x + 1.05, pmos_y + 2.31)
+    vdd = lift(cell, ntap_x, pmos_y + 1.0, "Metal1", "Metal4", 2)
+
+    # en from the gate contact down to the bottom edge on Metal4
+    en_x = inverter_x - 0.5
+    rect(cell, "Metal1", en_x - 0.25, middle - 0.13, inverter_x, middle + 0.13)
+    lift(cell, en_x, middle, "Metal1", "Metal4")
+    en = rect(cell, "Metal4", en_x - 0.3, 0, en_x + 0.3, middle + 0.3)
+
+    ports = {
+        "iref": [("Metal2", iref)],
+        "en": [("Metal4", en)],
+        "vdd": [("Metal4", vdd)],
+        "vss": [("Metal3", rail)],
+    }
+    return cell, ports
+
+
+# plate sizes of the decoupling bank, the same as spice/lna_decap.spice
+DECAP_LOW = (56.6, 34.5)
+DECAP_HIGH = (73.7, 20.5)
+
+
+def draw_decap(layout, name, plates, gap=2.4):
+    """MIM plates in a row, top plates on vdd and bottom plates on vss, joined on their own metals."""
+    cell = layout.create_cell(name)
+    x = PLATE_MARGIN
+    boxes = []
+    for width, height in plates:
+        put(cell, device(layout, "cmim", w=f"{width}u", l=f"{height}u"), x, PLATE_MARGIN)
+        boxes.append(db.DBox(x, PLATE_MARGIN, x + width, PLATE_MARGIN + height))
+        x += width + 2 * PLATE_MARGIN + gap
+
+    # neighbours joined by a short link on each plate's metal
+    for left, right in zip(boxes, boxes[1:]):
+        middle = left.center().y
+        rect(cell, "TopMetal1", left.right - 1.0, middle - 2.0, right.left + 1.0, middle + 2.0)
+        rect(cell, "Metal5", left.right, 0, right.left, 2.0)
+    return cell, boxes
+
+
 def placed_ports(ports, trans):
     """A block's port boxes in the top cell's coordinates."""
     return {net: {metal: trans * box for metal, box in pieces} for net, pieces in ports.items()}
@@ -789,6 +869,65 @@ def draw_top(layout):
     rect(top, "TopMetal2", gate_feed.center().x - 1.5, bottom_y - 1.5, trunk_x + 1.5, bottom_y + 1.5)
     via(top, gate_feed.center().x, bottom_y, "Metal4", "TopMetal2")
 
+    # power-down switch at the bottom edge, right of the vss strip
+    base = bottom_y - 1.5
+    enable, enable_ports = draw_enable(layout)
+    enable_trans = db.DCplxTrans(db.DVector(run_x + 1.5, base))
+    top.insert(db.DCellInstArray(enable.cell_index(), enable_trans))
+    enables = placed_ports(enable_ports, enable_trans)
+    enable_rail = enables["vss"]["Metal3"]
+    rect(top, "Metal3", strip.left, enable_rail.bottom, strip.right, strip.bottom)
+    rect(top, "Metal3", strip.left, enable_rail.bottom, enable_rail.left + 0.5, enable_rail.top)
+
+    # iref from the switch to the input block's pin on Metal2, under the src stripe
+    iref_pin = inputs["iref"]["Metal3"]
+    switch_drain = enables["iref"]["Metal2"]
+    iref_y = base + 5.2
+    rect(top, "Metal2", iref_pin.center().x - 0.5, iref_y - 0.2, switch_drain.left + 0.5, iref_y + 0.2)
+    via(top, iref_pin.center().x, iref_y, "Metal2", "Metal3")
+    rect(top, "Metal3", iref_pin.center().x - 1.0, iref_y - 0.4, iref_pin.center().x + 1.0, iref_pin.bottom + 0.5)
+
+    # switch supply from the TopMetal2 trunk
+    enable_vdd = enables["vdd"]["Metal4"].center()
+    via(top, enable_vdd.x, enable_vdd.y, "Metal4", "TopMetal2")
+    rect(top, "TopMetal2", enable_vdd.x - 1.5, base, enable_vdd.x + 1.5, enable_vdd.y + 1.5)
+
+    # decoupling below the load and above it, under the vdd trunk
+    low_x = enable_trans.disp.x + enable.dbbox().right + 2.0
+    right_edge = loads["rfout"]["TopMetal1"].right
+    low_decap, low_plates = draw_decap(layout, "lna_decap_low", [DECAP_LOW] * 2)
+    assert low_x + low_decap.dbbox().right <= right_edge + 0.01
+    assert base + low_decap.dbbox().top <= load.dbbox().transformed(load_trans).bottom - 1.0
+    low_trans = db.DCplxTrans(db.DVector(low_x, base))
+    top.insert(db.DCellInstArray(low_decap.cell_index(), low_trans))
+
+    high_x = cascode.dbbox().transformed(cascode_trans).right + 1.5
+    high_y = ld_band.top + 2.0
+    high_decap, high_plates = draw_decap(layout, "lna_decap_high", [DECAP_HIGH] * 2)
+    assert high_x + high_decap.dbbox().right <= right_edge + 0.01
+    assert high_y + high_decap.dbbox().top <= top_y + 1.5 - 0.3
+    high_trans = db.DCplxTrans(db.DVector(high_x, high_y))
+    top.insert(db.DCellInstArray(high_decap.cell_index(), high_trans))
+
+    # top plates onto the trunk through TopVia2
+    for plates, trans, y in ((low_plates, low_trans, base + 1.5), (high_plates, high_trans, top_y)):
+        for plate in plates:
+            box = trans * plate
+            if box.left + 2.0 < trunk_x < box.right - 2.0:
+                via(top, trunk_x, box.center().y, "TopMetal1", "TopMetal2", 1, int(box.height() / 2.0))
+            left, right = max(box.left, spine.center().x) + 1.5, min(box.right, trunk_x + 1.5) - 1.5
+            if right > left + 2.0 and box.bottom + 1.0 < y < box.top - 1.0:
+                via(top, (left + right) / 2, y, "TopMetal1", "TopMetal2", int((right - left) / 2.0), 1)
+
+    # bottom plates onto vss: the switch's rail below, the load's vss strip above
+    low_left = low_trans * low_plates[0]
+    tab = rect(top, "Metal5", low_left.left - 2.6, base + 0.6, low_left.left, base + 1.6)
+    rect(top, "Metal3", enable_rail.right - 0.5, enable_rail.bottom, tab.right, enable_rail.top)
+    via(top, tab.center().x, tab.center().y, "Metal3", "Metal5", 4, 1)
+    high_left = high_trans * high_plates[0]
+    tab = rect(top, "Metal5", strip.left + 0.1, over, strip.left + 1.7, high_left.bottom)
+    lift(top, strip.left + 0.8, over + 0.75, "Metal3", "Metal5", 2)
+
     # port labels
     pins = {
         "rfin": ("TopMetal1", inputs["rfin"]["TopMetal1"]),
@@ -799,6 +938,7 @@ def draw_top(layout):
         "mode": ("Metal3", cascodes["mode"]["Metal3"]),
         "vdd": ("Metal4", spine),
         "vss": ("Metal3", strip),
+        "en": ("Metal4", enables["en"]["Metal4"]),
     }
     for net, (metal, box) in pins.items():
         label(top, metal, box.center().x, box.center().y, net)

@@ -5,6 +5,7 @@
 .include lna_gain_step.spice
 .include lna_bias.spice
 .include lna_load_follower.spice
+.include lna_decap.spice
 
 .subckt ebenor_lna rfin src ld rfout mode en iref vdd vss
 xinput rfin g x src vss lna_input
@@ -12,5 +13,6 @@ xcascode x ld vdd vss lna_cascode
 xstep x ld mode vdd vss lna_gain_step
 xbias iref g nbias en vdd vss lna_bias
 xload ld rfout nbias vdd vss lna_load_follower
+xdecap vdd vss lna_decap
 
 .ends ebenor_lna
