@@ -1,0 +1,28 @@
+* ebenor power-down current and wake-up, with no rf tone
+
+.include ../spice/coil_q10.spice
+.include ../spice/ebenor_lna.spice
+.include board.spice
+
+vsupply vdd 0 dc {vdd}
+* the ip's pin and the load coil are sensed apart, so the reference and the drivers stay out of both
+vpin vdd pin dc 0
+vcoil vdd coil dc 0
+vreturn return 0 dc 0
+
+* the board's inverter drives en: off while enable is high, on from 0.5 us
+venable enable 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
+vdrive drive 0 dc 0
+rsource in 0 50
+cmixer rfout 0 250f
+rload rfout 0 50
+xboard in rfout drive mode enable en vdd pin coil return 0 board
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 4u 0 1n
+wrdata enable.txt v(en) v(xboard.iref) i(vreturn) i(vpin) i(vcoil)
+.endc
+
+.end
