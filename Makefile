@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone budget signoff datasheet test pending check clean
+.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone touchstone budget signoff datasheet test pending check clean
 
 all: build
 
@@ -56,6 +56,16 @@ input-match: build
 	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0 --schematic
 	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0
 	for corner in tt ss_hot ss_cold ff_cold; do signoff sim benches/outside_ci.toml peak --corner $$corner --samples 0 || exit 1; done
+
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
+# --schematic here writes the views from the schematic, which the files then say
+TOUCHSTONE_FLAGS ?=
+
+touchstone: $(addprefix touchstone-,$(TOUCHSTONE_CORNERS))
+
+touchstone-%: build
+	signoff sim $(CONFIG) sp --corner $* --samples 0 --out build/signoff/touchstone-$* $(TOUCHSTONE_FLAGS)
+	$(PYTHON) -m measure.touchstone build/signoff/touchstone-$*/spec/sp/$* --corner $* --out build/touchstone
 
 # device probes need the schematic, since the extraction renames and splits devices
 budget: build

@@ -100,6 +100,14 @@ S12 S21 is zero. Such points bound nothing and are skipped, and a sweep with no 
 K at all is refused. An S11 or S21 of exactly zero has no value in dB and is refused
 too.
 
+``python3 -m measure.touchstone DIR --corner C --out build/touchstone`` (run for every
+corner by ``make touchstone``) reads the same four files with the same checks and writes
+``ebenor_lna_C_hg.s2p`` and ``ebenor_lna_C_lg.s2p``, each the band and wide sweep of one
+mode merged and sorted by frequency, in GHz, real and imaginary parts, 50 ohm. A band
+and a wide point within 1 Hz of each other are kept once, and are refused when their
+S-parameters differ by more than 1e-6. The files are generated, record in a comment
+whether the run simulated the schematic or the extracted layout, and are not committed.
+
 
 Noise figure (``measure.noise``)
 --------------------------------
