@@ -81,3 +81,13 @@ Layout builds racing in the kit's PCell library
 -----------------------------------------------
 
 With two circuit faults, signoff built their faulted layouts side by side, and one build stopped in the import of the kit's PCell library with ``FileNotFoundError: /tmp/via_stack_code_pre.py``. The library writes and then deletes that fixed file while it loads, so two processes that load it at once remove each other's copy. ``layout/ebenor_lna.py`` now holds an exclusive lock on a file in the temp folder from before the import to its exit, so layout builds take turns.
+
+Wake-up read from a record that had not settled
+-----------------------------------------------
+
+The first cut of ``measure/enable.py`` took the final current as the mean of the last 100 ns and reported the last time that each current left a 2% band around it. A record cut short still approaches that mean, so a synthetic exponential stopped after 3.75 time constants gave a wake-up well under the true 3.9 time constants. The script now refuses a record whose last two 100 ns windows differ by more than a tenth of the band.
+
+Switch fault voided the enable bench
+------------------------------------
+
+With the power-down switch driven from en instead of en_b, the amplifier runs while it should be off and is off after the edge, so no current settles and the first cut of the enable script exited with an error. signoff counts a crashed bench as no catch. The script now prints the power-down figures first and leaves out only wake_up_us, with its reason on stderr, so the fault is caught by off_current (7667 uA at tt) while wake_up still fails as not measured.

@@ -10,6 +10,7 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
  iref --+-- Rb 30k ----------------+
         +-- MR replica (gate vdd) --- MB (gate iref) --- vss
         +-- 5k, 2 pF filter --- nbias
+        +-- power-down switch (gate = not en) --- vss
 
  x --+-- M2  (gate vdd) --------+
      +-- Msl (gate = mode) -----+-- ld --- Ld* --- vdd      Ct and Rq from ld to vdd
@@ -27,9 +28,10 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 | input device | spice/lna_input.spice | M1, Cin |
 | main cascode | spice/lna_cascode.spice | M2 |
 | gain step and mode driver | spice/lna_gain_step.spice | Msl, Msd, two inverters, gate bypass |
-| current-mirror bias | spice/lna_bias.spice | MB, MR, Rb (rppd), sink gate filter |
+| current-mirror bias and power-down | spice/lna_bias.spice | MB, MR, Rb (rppd), sink gate filter, power-down switch and its inverter |
 | tuned load and follower | spice/lna_load_follower.spice | Ct, Rq (rppd), M3, M4, Cout |
-| top | spice/ebenor_lna.spice | the five blocks |
+| supply decoupling | spice/lna_decap.spice | four cap_cmim plates, 10.4 pF from vdd to vss |
+| top | spice/ebenor_lna.spice | the five blocks and the decoupling bank |
 | layout | layout/ebenor_lna.py | the drawn core, one function a block and a top function |
 | application coil | spice/coil_q10.spice | L with its Q = 10 series loss, outside the IP |
 | behavioural model | veriloga/ebenor_lna.va | the amplifier with its application circuit, fitted at each corner by model/fit.py |
@@ -41,6 +43,7 @@ Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and 
 | ld | output | vdd through Ld | load node, to the external Ld |
 | rfout | output | AC-coupled | drives 50 ohm and the mixer's 250 fF |
 | mode | input | CMOS, 0 to vdd | vdd selects high gain, 0 the low-gain step |
+| en | input | CMOS, 0 to vdd | vdd runs the amplifier, 0 powers it down |
 | iref | input | sinks 100 uA, about 0.55 V | reference current for the mirror |
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | supply | 0 V | ground and substrate |
@@ -68,11 +71,20 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 | IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -8.40 dBm | -10.36 dBm, ss_cold | model fitted to the extraction |
 | model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0013 dB | 0.0018 dB, ss_hot | model and extraction |
 
+The power-down rows are the project's own (signoff/ebenor.toml). Their figures below come from `signoff sim signoff/ebenor.toml enable` and `off_isolation` at each corner on the extraction of the core with the switch and the decoupling bank, run one bench at a time; the whole run of CI judges them again.
+
+| figure | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| supply current in power-down, pin and load coil | at most 1 uA | 0.024 uA | 0.029 uA, ss_hot | extracted |
+| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 1.12 us | 1.39 us, ss_cold | extracted |
+| V(iref) in power-down | under 5 mV (sizing goal) | 2.63 mV | 3.65 mV, ss_hot | extracted |
+| S21 at 2.44 GHz in power-down, worse mode | at most -20 dB | -54.8 dB | | extracted |
+
 The drawn core, without the three coils, measures 261.4 by 114.1 um (29,822 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
 
 ![layout of the core](doc/figures/layout.png)
 
-The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the last two rows. signoff/pending holds one open item, a fault of the tool: `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic", so doc/datasheet.rst takes each figure's source from the run's own cells.
+The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. The kit inverters that drive mode and en on the board are simulated from the kit's own standard-cell netlist, which signoff/ebenor.toml names, so the rows carry the extraction's label. signoff/pending lists every part of the receiver additions that is not built or not run yet (input protection, the low-gain linearity rows, the runs outside CI and the datasheet), each with its reason, and CI prints it.
 
 ## Use
 
@@ -84,7 +96,7 @@ make typical                  # sp, noise, power and mode_tran at tt
 make check                    # signoff run on every configuration in signoff/, the tests, and the pending list
 ```
 
-`make test` runs the tests alone (the measurement package and the layout rule script). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget` and `make sizing` (doc/outside_ci.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
+`make test` runs the tests alone (the measurement package and the layout rule script). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget` and `make sizing` (doc/outside_ci.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
 ## Tools
 
