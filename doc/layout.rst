@@ -1,7 +1,7 @@
 Layout
 ======
 
-The core is drawn by ``layout/ebenor_lna.py`` with klayout.db and the kit's PCells (nmos, pmos, cmim, rppd, ptap1, ntap1 and via_stack). ``make layout`` writes ``build/gds/ebenor_lna.gds``, which is built in CI and never committed. The three coils are not drawn. The script has one function for each block and a top function that places the blocks and draws the straight wires between them. ``make layout-plot`` draws ``doc/figures/layout.png`` from the GDS.
+The core is drawn by ``layout/ebenor_lna.py`` with klayout.db and the kit's PCells (nmos, pmos, cmim, rppd, ptap1, ntap1 and via_stack). ``make layout`` writes ``build/gds/ebenor_lna.gds``, which is built in CI and never committed. The three coils are not drawn. The script has one function for each block and a top function that places the blocks and draws the straight wires between them. ``make layout-plot`` draws ``doc/figures/layout.png`` from the GDS. Each child cell of ``ebenor_lna`` is outlined with a dashed line and named at its centre, and the legend shows the drawn metals, MIM, GatPoly, Activ and NWell in the colours of the kit's layer properties. Vias, implants and marker layers are drawn but not listed.
 
 .. figure:: figures/layout.png
    :width: 100%
