@@ -93,5 +93,20 @@ The plan was reviewed before design against the requirements alone, and a second
      - medium
      - Benches in CI read currents through sources. The operating-point and noise-budget benches stay on the schematic with ``--schematic``.
      - The power bench on the extraction at every corner, and ``make budget`` on the schematic.
+   * - 17
+     - A sense source in the IP's vdd pin misses M1's current, which reaches vdd through the external Ld, so power_hg would read 4.49 mW instead of 9.32 mW.
+     - high
+     - The power bench senses the supply that feeds the pin, Ld and the reference. The enable bench senses the pin and the coil through their own sources and feeds the reference apart, so off_current counts the IP and its coil alone.
+     - The power bench of ``signoff run signoff/ebenor.toml`` at tt. The enable bench prints the pin and coil currents apart, 3.745 mA and 3.922 mA at tt on the extraction (``signoff sim signoff/ebenor.toml enable --corner tt``).
+   * - 18
+     - A wake-up read from a 2.44 GHz tone needs a 2.5 us record at the tone's step, about 40 minutes at tt on the extraction.
+     - high
+     - The enable bench carries no tone and reads M1's current and the pin's current within 2% of final, with a 1 ns largest step.
+     - The enable bench took 33 s at tt on one thread on the extraction, and gives 1.12 us at tt and 1.39 us at ss_cold. The run with a tone at tt outside CI is not done yet and stands in ``signoff/pending`` (toned_wake_up).
+   * - 19
+     - off_current fails at the crossing of ff, 85 C and 1.32 V with a 100 um switch, and a 1 um switch leaves 72 mV at iref, which biases M1 and M4.
+     - medium
+     - The switch is 24 um (six fingers of 4 um) on vss, driven by one inverter from en.
+     - The enable bench at the four corners on the extraction: V(iref) in power-down 2.63, 3.65, 3.05 and 2.11 mV and off_current 0.024, 0.029, 0.0001 and 0.010 uA at tt, ss_hot, ss_cold and ff_cold. The crossing at ff and 85 C is not run yet and stands in ``signoff/pending`` (enable_crossings).
 
 The review found the mode toggle, stability, S11 at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. On the extraction the settle figure is 0.007 dB at worst, K is at least 60.2, S11 is at most -19.1 dB, the step over 20 mismatch samples runs from 10.07 to 10.33 dB, and power at tt is 9.32 mW.

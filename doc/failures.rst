@@ -91,3 +91,8 @@ Switch fault voided the enable bench
 ------------------------------------
 
 With the power-down switch driven from en instead of en_b, the amplifier runs while it should be off and is off after the edge, so no current settles and the first cut of the enable script exited with an error. signoff counts a crashed bench as no catch. The script now prints the power-down figures first and leaves out only wake_up_us, with its reason on stderr, so the fault is caught by off_current (7667 uA at tt) while wake_up still fails as not measured.
+
+Resistor warnings in the extracted operating point
+--------------------------------------------------
+
+Every bench on the extraction prints ``OSDI(debug) ...nr1: WARNING: V(i1,c) voltage is greater than specified by vmax`` for two rppd instances, Rb and the sink filter resistor Rn. Both have terminal 1 on iref and their control terminal c on vss, so the voltage is iref against vss. The kit's card sets no vmax, which keeps the r3_cmc default of 9.9e9 V, and the warnings appear in the log of the off-isolation bench at tt only during the first direct Newton attempt, before ngspice reports "Starting dynamic gmin stepping". In that attempt the ideal 100 uA reference source drives iref while MB is still off at its initial guess, so the iterate of iref runs far beyond any real bias. The converged point is right: on the extraction at tt the enable bench reads 4.06 mA in M1 and 3.75 mA in the pin, as the power bench read before the switch was added. The warnings are left as they are, since a start-up resistor or a source ramp would only hide an iteration artefact.

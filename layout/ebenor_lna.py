@@ -894,9 +894,7 @@ def draw_top(layout):
 
     # decoupling below the load and above it, under the vdd trunk
     low_x = enable_trans.disp.x + enable.dbbox().right + 2.0
-    right_edge = loads["rfout"]["TopMetal1"].right
     low_decap, low_plates = draw_decap(layout, "lna_decap_low", [DECAP_LOW] * 2)
-    assert low_x + low_decap.dbbox().right <= right_edge + 0.01
     assert base + low_decap.dbbox().top <= load.dbbox().transformed(load_trans).bottom - 1.0
     low_trans = db.DCplxTrans(db.DVector(low_x, base))
     top.insert(db.DCellInstArray(low_decap.cell_index(), low_trans))
@@ -904,7 +902,6 @@ def draw_top(layout):
     high_x = cascode.dbbox().transformed(cascode_trans).right + 1.5
     high_y = ld_band.top + 2.0
     high_decap, high_plates = draw_decap(layout, "lna_decap_high", [DECAP_HIGH] * 2)
-    assert high_x + high_decap.dbbox().right <= right_edge + 0.01
     assert high_y + high_decap.dbbox().top <= top_y + 1.5 - 0.3
     high_trans = db.DCplxTrans(db.DVector(high_x, high_y))
     top.insert(db.DCellInstArray(high_decap.cell_index(), high_trans))

@@ -22,6 +22,9 @@ BLOCK_NAMES = {
     "lna_load_follower": "load and follower",
     "lna_esd": "ESD diodes",
     "lna_decap": "decoupling",
+    "lna_decap_low": "decoupling",
+    "lna_decap_high": "decoupling",
+    "lna_enable": "power-down",
 }
 
 LEGEND_LAYERS = [

@@ -84,7 +84,7 @@ The drawn core, without the three coils, measures 261.4 by 114.1 um (29,822 um2)
 
 ![layout of the core](doc/figures/layout.png)
 
-The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. The kit inverters that drive mode and en on the board are simulated from the kit's own standard-cell netlist, which signoff/ebenor.toml names, so the rows carry the extraction's label. signoff/pending lists every part of the receiver additions that is not built or not run yet (input protection, the low-gain linearity rows, the runs outside CI and the datasheet), each with its reason, and CI prints it.
+The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic" because the board's kit inverter counts as a schematic cell, so doc/datasheet.rst takes each figure's source from the run's own cells. signoff/pending lists every part of the receiver additions that is not built or not run yet (input protection, which the tool's extraction cannot take yet, the low-gain linearity rows, the runs outside CI and the datasheet), each with its reason, and CI prints it.
 
 ## Use
 
