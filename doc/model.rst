@@ -59,25 +59,87 @@ Fit
      - the ``.noise`` output density at 2.44 GHz in the same mode
      - the density less the source resistor's share through the fitted gain, over the tank's transfer to rfout
    * - ``a3``, ``b3``
-     - a single-tone record at 2.44 GHz in high gain, 11 levels from -55 to -18 dBm of available power, 12 ns each
-     - the complex gain of each level against the smallest one, fitted by a line through the origin in abs(V)^2 over the levels within 0.3 dB of the smallest
+     - a single-tone record at 2.44 GHz in the same mode, 12 ns a level of available power (table below)
+     - the complex gain of each level against the smallest one, fitted by a line through the origin in abs(V)^2 over the levels at or below -24 dBm that lie within 0.3 dB of the smallest, with the mode's own fitted input network
 
-The levels near and past the 1 dB point are recorded but never fitted, because a cubic drawn through them misstates the third-order products. The low-gain set takes its cubic from the high-gain record, since M1 and its input network carry the same signal in both modes. A fit that finds no series resonance at the input, no noise above the source's, or fewer than two levels within 0.3 dB stops with an error.
+Each mode has its own compression record, in ``model/bench.py`` (``LEVELS_DBM``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Levels (dBm)
+     - Fitted for the cubic
+   * - high gain
+     - -55, -50, -45, -40, -36, -33, -30, -27, -24, -21, -18, -15
+     - -50 to -24 against -55
+   * - low gain
+     - -40, -30, -24, -13, -10, -7, -4
+     - -30 and -24 against -40
+
+The levels above -24 dBm step by 3 dB to past the mode's 1 dB point, with about 2 dB to spare at the corner where it lies highest on the schematic (ff_cold, -17.2 and -6.2 dBm).
+
+The levels near and past the 1 dB point are recorded but never fitted, because a cubic drawn through them misstates the third-order products. In low gain the gain moves by less than 0.3 dB up to about -11 dBm at tt, where terms above the third already move it: at -13 dBm it falls by 0.16 dB, where the cubic read at -24 dBm gives 0.12 dB. The cubic is therefore read at or below -24 dBm (``fit.CUBIC_TOP_DBM``) in both modes. In high gain the -21 dBm level falls by 0.300 dB (ff_cold) to 0.59 dB (ss_cold) on the schematic, so the limit leaves its cubic as it was at the four corners. The two modes have different cubics: M1 carries the same signal in both, but in low gain the tank carries about 10 dB less, and the gain falls by 1 dB about 10 dB later at the input, so most of the high-gain compression comes after M1.
+
+The 1 dB point of each mode (``fit.compression_point``) is the available power where the gain has fallen by 1 dB from that of the record's smallest level, interpolated linearly in dBm between the two levels around the first such fall. On the schematic at the four corners, this reading with 3 dB steps lies between 0.01 dB above and 0.27 dB below the one from 1 dB steps. A record whose gain never falls by 1 dB stops the bench with an error that names the record; the point is never extrapolated.
+
+A fit that finds no series resonance at the input, no noise above the source's, or fewer than two levels within 0.3 dB stops with an error.
 
 Model bench
 -----------
 
 The bench ``model`` in ``signoff/ebenor.toml`` is the command ``python3 -m model.bench`` (``model/bench.py``), run once at each corner with ``cell = "ebenor_lna"``. In the run's own folder it writes and runs, one after the other:
 
-#. the transistor decks, each including ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (the extraction at that corner) with the board of ``benches/board.spice``: S-parameters in both modes from 2.3 to 2.6 GHz and at 2.400 and 2.4835 GHz, the output noise at 2.44 GHz, and the compression record,
+#. the transistor decks, each including ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (the extraction at that corner) with the board of ``benches/board.spice``: S-parameters in both modes from 2.3 to 2.6 GHz and at 2.400 and 2.4835 GHz, the output noise at 2.44 GHz, and the compression record of each mode (``transistor_compression_hg.txt`` with the board's drive at 0, ``transistor_compression_lg.txt`` with it at the supply, so that the board's inverter selects the mode as in ``benches/sp.spice``),
 #. the fit, whose parameters it writes to ``model_parameters.json`` for reading only,
-#. the model decks: S-parameters in both modes over the same points, and a two-tone of -35 dBm a tone at 2.440 and 2.441 GHz in high gain for 1.05 us with a 10 ps step.
+#. the model decks: S-parameters in both modes over the same points, and a two-tone of -35 dBm a tone at 2.440 and 2.441 GHz for 1.05 us with a 10 ps step, in high gain and then in low gain.
 
-It prints ``s21_err_db``, the largest of the four differences of abs(S21) in dB between model and transistors at 2.400 and 2.4835 GHz in both modes, and ``iip3_hg_dbm``, read by ``measure.twotone`` from the model's two-tone. Nothing is shared with another bench or kept for a later run. A failed simulation or fit makes the command exit with an error.
+It prints ``s21_err_db``, the largest of the four differences of abs(S21) in dB between model and transistors at 2.400 and 2.4835 GHz in both modes, ``iip3_hg_dbm`` and ``iip3_lg_dbm``, read by ``measure.twotone`` from the model's two-tone in each mode, and ``p1db_hg_dbm`` and ``p1db_lg_dbm``, the 1 dB point of each mode's transistor record. Nothing is shared with another bench or kept for a later run. A failed simulation or fit makes the command exit with an error.
 
-One run at tt took 157 s on one thread while two other simulations shared the machine, 144 s of it in the transistor compression record. The model's two-tone takes about 1 s.
+Before the low-gain record, one run at tt on the extraction took 157 s on one thread while two other simulations shared the machine, 144 s of it in the one high-gain record. At tt on the schematic the two records take 2.1 times the transient iterations of that one (76,400 against 36,440); the -15 dBm level of high gain adds 4,500 and the -4 dBm level of low gain alone takes 10,100, three times a small level. One run at tt on the schematic took 21 to 26 s on one thread, against 10 to 16 s before, while about three other simulations shared the machine. The model's two-tone takes about 1 s a mode.
+
+.. list-table:: Model bench on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - ``iip3_hg_dbm``
+     - ``iip3_lg_dbm``
+     - Transistor two-tone, low gain
+     - ``p1db_hg_dbm``
+     - ``p1db_lg_dbm``
+     - ``s21_err_db``
+   * - tt
+     - -6.71
+     - 4.65
+     - 4.62
+     - -17.71
+     - -7.32
+     - 0.0014
+   * - ss_hot
+     - -7.48
+     - 1.51
+     - 1.49
+     - -18.27
+     - -9.30
+     - 0.0016
+   * - ss_cold
+     - -8.71
+     - 0.27
+     - 0.24
+     - -19.62
+     - -9.94
+     - 0.0013
+   * - ff_cold
+     - -6.02
+     - 6.96
+     - 7.51
+     - -17.18
+     - -6.19
+     - 0.0010
+
+The transistor two-tone in low gain was run once on the schematic with the tones of the model's two-tone and the drive at the supply, outside CI. Had the cubic been fitted over every level of the record within 0.3 dB, low gain's intercept would have come out 1.3 dB lower at tt and 3.0 dB lower at ff_cold, and the same at ss_hot and ss_cold.
 
 Tests
 -----
 
-``tests/test_model_fit.py`` recovers the parameters of a synthetic resonant response in each mode, recovers planted cubics of known sign and size from a synthetic compression record (a factor of two or a flipped sign falls outside its bounds), gives the two modes in both orders, and feeds a truncated and a garbled record, which must fail. It also runs the compiled model in ngspice and compares its S-parameters with the equations that the fit uses.
+``tests/test_model_fit.py`` recovers the parameters of a synthetic resonant response in each mode, recovers planted cubics of known sign and size from a synthetic compression record (a factor of two or a flipped sign falls outside its bounds), gives the two modes in both orders, and feeds a truncated and a garbled record, which must fail. For the 1 dB point it recovers a planted point within 0.01 dB from levels in rising and in falling order and the point of a plain cubic within 0.3 dB, and fails a record whose gain falls by only 0.9 dB or rises, and levels or gains that are repeated, not numbers, zero or too few. It writes a record for each mode with different cubics, input networks and 1 dB points and reads them with ``model.bench.compression_fits``, which must return each in its own mode, keeps levels above -24 dBm off the cubic, and fails a truncated, garbled or missing low-gain record and one that never falls by 1 dB, naming it. It also runs the compiled model in ngspice and compares its S-parameters with the equations that the fit uses.

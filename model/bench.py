@@ -18,7 +18,12 @@ STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 OSDI = ROOT / "build/veriloga/ebenor_lna.osdi"
 
 POINTS = (2.400e9, 2.4835e9)
-LEVELS_DBM = (-55, -50, -45, -40, -36, -33, -30, -27, -24, -21, -18)
+# each mode's own record: levels up to fit.CUBIC_TOP_DBM for its cubic, then 3 dB steps past its
+# 1 dB point (about -18 dBm in high gain and -7 dBm in low gain at tt on the schematic)
+LEVELS_DBM = {
+    "hg": (-55, -50, -45, -40, -36, -33, -30, -27, -24, -21, -18, -15),
+    "lg": (-40, -30, -24, -13, -10, -7, -4),
+}
 SEGMENT = 12e-9
 TONE_DBM = -35
 
@@ -101,23 +106,28 @@ def transistor_decks():
                  "alter vdrive dc = supply",
                  "noise v(rfout) vsource lin 1 2.44e9 2.44e9", "wrdata transistor_noise_lg.txt onoise_spectrum")
 
-    steps = []
-    for index, level in enumerate(LEVELS_DBM):
-        amplitude = fit.emf_amplitude(level)
-        steps += [f"{index * SEGMENT + (0.5e-9 if index else 0):.6g}", f"{amplitude:.6g}",
-                  f"{(index + 1) * SEGMENT:.6g}", f"{amplitude:.6g}"]
-    compression = transistor_head("transistor single-tone compression in high gain") + "\n".join([
-        "vdrive drive 0 dc 0",
-        f"vlevel level 0 pwl({' '.join(steps)})",
-        "bsource vs 0 v = v(level) * sin(2 * pi * 2.44e9 * time)",
-        "rsource vs in 50",
-        "cmixer rfout 0 250f",
-        "rload rfout 0 50",
-        "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
-        "",
-    ]) + control(f"tran 10p {len(LEVELS_DBM) * SEGMENT:.6g} 0 10p",
-                 "wrdata transistor_compression.txt v(vs) v(rfout)")
-    return {"transistor_sp": sp, "transistor_noise": noise, "transistor_compression": compression}
+    decks = {"transistor_sp": sp, "transistor_noise": noise}
+    for mode, drive in (("hg", "0"), ("lg", "{vdd}")):
+        levels = LEVELS_DBM[mode]
+        steps = []
+        for index, level in enumerate(levels):
+            amplitude = fit.emf_amplitude(level)
+            steps += [f"{index * SEGMENT + (0.5e-9 if index else 0):.6g}", f"{amplitude:.6g}",
+                      f"{(index + 1) * SEGMENT:.6g}", f"{amplitude:.6g}"]
+        title = {"hg": "high", "lg": "low"}[mode]
+        decks[f"transistor_compression_{mode}"] = transistor_head(
+            f"transistor single-tone compression in {title} gain") + "\n".join([
+                f"vdrive drive 0 dc {drive}",
+                f"vlevel level 0 pwl({' '.join(steps)})",
+                "bsource vs 0 v = v(level) * sin(2 * pi * 2.44e9 * time)",
+                "rsource vs in 50",
+                "cmixer rfout 0 250f",
+                "rload rfout 0 50",
+                "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
+                "",
+            ]) + control(f"tran 10p {len(levels) * SEGMENT:.6g} 0 10p",
+                         f"wrdata transistor_compression_{mode}.txt v(vs) v(rfout)")
+    return decks
 
 
 def model_decks(parameters):
@@ -131,7 +141,7 @@ def model_decks(parameters):
     ]) + control(*sp_lines("model", f"alter vmode dc = {supply}", "alter vmode dc = 0"), osdi=True)
 
     tone = fit.emf_amplitude(TONE_DBM) / 2
-    twotone = model_head("model two-tone in high gain", parameters) + "\n".join([
+    twotone = model_head("model two-tone in both modes", parameters) + "\n".join([
         f"vmode mode 0 dc {supply}",
         f"vlower vs upper dc 0 sin(0 {tone:.6g} 2.440e9)",
         f"vupper upper 0 dc 0 sin(0 {tone:.6g} 2.441e9)",
@@ -139,7 +149,9 @@ def model_decks(parameters):
         "cmixer rfout 0 250f",
         "rload rfout 0 50",
         "",
-    ]) + control("tran 10p 1.05u 0 10p", "wrdata model_twotone.txt v(vs) v(rfout)", osdi=True)
+    ]) + control("tran 10p 1.05u 0 10p", "wrdata model_twotone_hg.txt v(vs) v(rfout)",
+                 "alter vmode dc = 0",
+                 "tran 10p 1.05u 0 10p", "wrdata model_twotone_lg.txt v(vs) v(rfout)", osdi=True)
     return {"model_sp": sp, "model_twotone": twotone}
 
 
@@ -174,6 +186,23 @@ def s21_points(folder, prefix, mode):
     return 20 * np.log10(np.abs(network.s[:, 1, 0]))
 
 
+def compression_fits(folder, modes):
+    """Fit each mode's cubic from its own compression record into modes, and return its 1 dB point."""
+    points = {}
+    for mode in fit.MODES:
+        levels = LEVELS_DBM[mode]
+        name = f"transistor_compression_{mode}.txt"
+        record = wrdata.read(folder / name)
+        try:
+            gains = fit.compression_gains(record.scale, record.require("v(vs)", "real"),
+                                          record.require("v(rfout)", "real"), SEGMENT, len(levels))
+            cubic, points[mode] = fit.mode_compression(levels, gains, modes[mode])
+        except fit.FitError as error:
+            raise BenchError(f"{name}: {error}") from None
+        modes[mode].update(cubic)
+    return points
+
+
 def run(folder):
     temp_kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
     if not OSDI.is_file():
@@ -194,14 +223,7 @@ def run(folder):
         onoise = noise_density(folder / f"transistor_noise_{mode}.txt")
         modes[mode].update(fit.fit_noise(onoise, fit.F0, temp_kelvin, modes[mode]))
 
-    # the low-gain cubic is taken from high gain, since M1 and its input carry the same signal
-    record = wrdata.read(folder / "transistor_compression.txt")
-    gains = fit.compression_gains(record.scale, record.require("v(vs)", "real"),
-                                  record.require("v(rfout)", "real"), SEGMENT, len(LEVELS_DBM))
-    cubic = fit.fit_cubic([fit.emf_amplitude(level) for level in LEVELS_DBM], gains, modes["hg"])
-    for mode in fit.MODES:
-        modes[mode].update(cubic)
-
+    points = compression_fits(folder, modes)
     parameters = fit.model_parameters(modes)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     for name, text in model_decks(parameters).items():
@@ -210,10 +232,14 @@ def run(folder):
     errors = []
     for mode in fit.MODES:
         errors += list(np.abs(s21_points(folder, "model", mode) - s21_points(folder, "transistor", mode)))
-    record = wrdata.read(folder / "model_twotone.txt")
-    iip3 = iip3_dbm(record.scale, record.require("v(vs)", "real"), record.require("v(rfout)", "real"),
-                    2.440e9, 2.441e9)
-    return {"s21_err_db": max(errors), "iip3_hg_dbm": iip3}
+    figures = {"s21_err_db": max(errors)}
+    for mode in fit.MODES:
+        record = wrdata.read(folder / f"model_twotone_{mode}.txt")
+        figures[f"iip3_{mode}_dbm"] = iip3_dbm(record.scale, record.require("v(vs)", "real"),
+                                               record.require("v(rfout)", "real"), 2.440e9, 2.441e9)
+    for mode in fit.MODES:
+        figures[f"p1db_{mode}_dbm"] = points[mode]
+    return figures
 
 
 def main():

@@ -15,6 +15,10 @@ MODES = ("hg", "lg")
 # the cubic is read where the gain has moved by less than this, never near the 1 dB point
 COMPRESSION_LIMIT_DB = 0.3
 MIN_CUBIC_POINTS = 2
+# and at or below this drive, since low gain moves by under 0.3 dB up to a few dB short of its
+# 1 dB point, where terms above the third already move its gain
+CUBIC_TOP_DBM = -24.0
+COMPRESSION_POINT_DB = 1.0
 POINTS_PER_CYCLE = 64
 
 
@@ -176,6 +180,49 @@ def fit_cubic(amplitudes, gains, params, freq=F0):
     x = gate[keep] ** 2 - gate[0] ** 2
     slope = complex(np.dot(x, ratio[keep] - 1) / np.dot(x, x))
     return {"a3": -4 / 3 * slope.real, "b3": -4 / 3 * slope.imag}
+
+
+def compression_point(levels_dbm, gains, drop_db=COMPRESSION_POINT_DB):
+    """Available source power in dBm where the gain has fallen by drop_db from the smallest level's.
+
+    The levels may come in any order. The gain change in dB is interpolated linearly in dBm between
+    the two levels around its first fall past drop_db; a record that never falls that far fails,
+    since the point would be an extrapolation.
+    """
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if levels.ndim != 1 or levels.shape != gains.shape:
+        raise FitError(f"{levels.size} levels were given with {gains.size} gains")
+    if len(levels) < 2:
+        raise FitError("the compression record holds fewer than two levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains)) and np.all(gains != 0)):
+        raise FitError("the compression record holds a level or gain that is not a finite number")
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    if np.any(np.diff(levels) <= 0):
+        raise FitError("the compression record gives one level twice")
+    change = 20 * np.log10(np.abs(gains / gains[0]))
+    past = np.flatnonzero(change <= -drop_db)
+    if len(past) == 0:
+        raise FitError(f"the gain never falls by {drop_db:g} dB: {change[-1]:+.3f} dB at the largest "
+                       f"level, {levels[-1]:g} dBm, against {levels[0]:g} dBm")
+    index = past[0]
+    below, above = change[index - 1], change[index]
+    return float(levels[index - 1] + (levels[index] - levels[index - 1])
+                 * (-drop_db - below) / (above - below))
+
+
+def mode_compression(levels_dbm, gains, params, freq=F0):
+    """Cubic and 1 dB point of one mode from its own single-tone record and input network.
+
+    The cubic is fitted from the levels at or below CUBIC_TOP_DBM and the 1 dB point read from all.
+    """
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    point = compression_point(levels, gains)
+    low = levels <= CUBIC_TOP_DBM
+    cubic = fit_cubic([emf_amplitude(level) for level in levels[low]], gains[low], params, freq)
+    return cubic, point
 
 
 def fit_mode(freq, s11, s21, s22, onoise, temp_kelvin):

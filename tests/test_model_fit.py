@@ -7,6 +7,7 @@ import pytest
 from measure import wrdata
 from measure.wrdata import WrdataError
 from model import fit
+from model import bench
 from model.bench import OSDI
 from tests.conftest import ROOT, format_wrdata
 
@@ -40,19 +41,30 @@ def test_input_without_a_series_resonance_fails():
         fit.fit_input(FREQ, s11)
 
 
-def compression_record(params, a3, b3, levels=LEVELS, step=10e-12):
-    """Source and output of a model whose gain moves as 1 - 3/4 (a3 + j b3) |v|^2."""
+def cubic_gain(params, a3, b3, extra=None):
+    """Gain of a model that moves as 1 - 3/4 (a3 + j b3) |v|^2, with extra dB against the level."""
+    gate = abs(fit.gate_transfer(params, 2 * np.pi * fit.F0))
+
+    def gain(level):
+        amplitude = fit.emf_amplitude(level)
+        value = 4.0 * np.exp(0.7j) * (1 - 0.75 * (a3 + 1j * b3) * (gate * amplitude) ** 2)
+        return value * 10 ** ((extra(level) if extra else 0.0) / 20)
+    return gain
+
+
+def compression_record(params, a3, b3, levels=LEVELS, step=10e-12, gain=None):
+    """Source and output of a stepped single tone through a gain given against the level in dBm."""
+    gain = gain or cubic_gain(params, a3, b3)
     time = np.arange(0, len(levels) * SEGMENT, step)
     omega = 2 * np.pi * fit.F0
-    gate = abs(fit.gate_transfer(params, omega))
     source = np.zeros_like(time)
     output = np.zeros_like(time)
     for index, level in enumerate(levels):
         amplitude = fit.emf_amplitude(level)
         inside = (time >= index * SEGMENT) & (time < (index + 1) * SEGMENT)
-        gain = 4.0 * np.exp(0.7j) * (1 - 0.75 * (a3 + 1j * b3) * (gate * amplitude) ** 2)
+        value = gain(level)
         source[inside] = amplitude * np.cos(omega * time[inside])
-        output[inside] = amplitude * np.abs(gain) * np.cos(omega * time[inside] + np.angle(gain))
+        output[inside] = amplitude * np.abs(value) * np.cos(omega * time[inside] + np.angle(value))
     return time, source, output
 
 
@@ -154,3 +166,136 @@ def test_compiled_model_matches_its_equations(tmp_path):
         for index, (row, column) in enumerate(((0, 0), (1, 0), (1, 1))):
             assert np.allclose(network.s[:, row, column], expected[index], rtol=1e-3, atol=1e-4), \
                 (mode, row, column)
+
+
+# a gain that falls linearly in dB from -30 dBm and by 1 dB at -16.4 dBm, so that interpolation
+# between any two levels above -30 dBm finds that point exactly
+PLANTED_P1DB = -16.4
+P1DB_LEVELS = (-40, -30, -24, -19, -15, -11)
+
+
+def linear_fall(level):
+    return -max(0.0, level + 30) / (PLANTED_P1DB + 30)
+
+
+def record_gains(levels, gain):
+    time, source, output = compression_record(HIGH, 0, 0, levels=levels, gain=gain)
+    return fit.compression_gains(time, source, output, SEGMENT, len(levels))
+
+
+@pytest.mark.parametrize("levels", [P1DB_LEVELS, P1DB_LEVELS[::-1]], ids=["rising", "falling"])
+def test_planted_compression_point_recovered(levels):
+    gains = record_gains(levels, lambda level: 3.0 * np.exp(0.4j) * 10 ** (linear_fall(level) / 20))
+    # a factor of two in power is 3 dB and a flipped sign finds no fall at all
+    assert fit.compression_point(levels, gains) == pytest.approx(PLANTED_P1DB, abs=0.01)
+
+
+def test_compression_point_of_a_cubic_lies_where_its_gain_falls_1_db():
+    a3 = 17.0
+    levels = np.arange(-40.0, -9.0, 3.0)
+    gains = record_gains(levels, cubic_gain(HIGH, a3, 0.0))
+    # |1 - 3/4 a3 v^2| = 10^(-1/20) on the gate, less the smallest level's own fall
+    gate = abs(fit.gate_transfer(HIGH, 2 * np.pi * fit.F0))
+    floor = 1 - 0.75 * a3 * (gate * fit.emf_amplitude(levels[0])) ** 2
+    amplitude = math.sqrt((1 - 10 ** (-1 / 20) * floor) / (0.75 * a3)) / gate
+    expected = 10 * math.log10((amplitude / 2) ** 2 / (2 * fit.Z0) / 1e-3)
+    assert fit.compression_point(levels, gains) == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("change", [-0.9, 1.5], ids=["short", "rising"])
+def test_record_without_a_1_db_fall_fails(change):
+    # the gain moves by change dB from the smallest level to the largest
+    gains = record_gains(P1DB_LEVELS, lambda level: 10 ** (change * (level + 40) / 29 / 20))
+    with pytest.raises(fit.FitError, match="never falls"):
+        fit.compression_point(P1DB_LEVELS, gains)
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ((-40, -30, -20), (1.0, 0.9)),
+    ((-40, -30, -30, -20), (1.0, 0.99, 0.98, 0.5)),
+    ((-40, -30, -20), (1.0, float("nan"), 0.5)),
+    ((-40, -30, -20), (1.0, 0.0, 0.5)),
+    ((-40,), (1.0,)),
+], ids=["lengths", "repeated", "nan", "dead", "single"])
+def test_garbled_levels_or_gains_fail(levels, gains):
+    with pytest.raises(fit.FitError):
+        fit.compression_point(levels, gains)
+
+
+def test_record_with_a_garbled_number_fails():
+    time, source, output = compression_record(HIGH, 17.0, 3.3)
+    output[len(output) // 2] = np.nan
+    gains = fit.compression_gains(time, source, output, SEGMENT, len(LEVELS))
+    with pytest.raises(fit.FitError):
+        fit.mode_compression(LEVELS, gains, HIGH)
+
+
+def test_cubic_reads_only_the_levels_below_the_top():
+    """Levels above fit.CUBIC_TOP_DBM serve the 1 dB point and leave the cubic alone."""
+    levels = (-40, -30, -24, -13, -10, -7, -4)
+    # a fall of its own from -20 dBm keeps -13 dBm within 0.3 dB but off the cubic
+    gains = record_gains(levels, cubic_gain(LOW, 1.0, -0.3, extra=lambda level: -max(0.0, level + 20) / 100))
+    every = fit.fit_cubic([fit.emf_amplitude(level) for level in levels], gains, LOW)
+    assert every["a3"] > 1.2
+    cubic, point = fit.mode_compression(levels, gains, LOW)
+    assert cubic["a3"] == pytest.approx(1.0, rel=0.1)
+    assert cubic["b3"] == pytest.approx(-0.3, rel=0.15)
+    assert point == pytest.approx(fit.compression_point(levels[::-1], gains[::-1]))
+
+
+def write_compression(folder, mode, gain, levels=None):
+    levels = levels or bench.LEVELS_DBM[mode]
+    time, source, output = compression_record(HIGH, 0, 0, levels=levels, gain=gain)
+    (folder / f"transistor_compression_{mode}.txt").write_text(
+        format_wrdata(["time", "v(vs)", "v(rfout)"], [time, source, output]))
+
+
+def expected_point(gain, levels):
+    fine = np.arange(min(levels), max(levels), 0.001)
+    change = 20 * np.log10(np.abs(np.array([gain(level) for level in fine]) / gain(min(levels))))
+    return fine[np.argmax(change <= -1)]
+
+
+def test_each_mode_takes_its_cubic_and_1_db_point_from_its_own_record(tmp_path):
+    # the two modes differ in cubic, input network and 1 dB point, so a swap shows; low gain's
+    # input gives a third more gate voltage, so its cubic read through the high-gain input is 70% off
+    low = dict(LOW, r_in=25.0)
+    planted = {"hg": (HIGH, 17.0, 3.3, lambda level: -max(0.0, level + 21) / 4),
+               "lg": (low, 1.0, -0.3, lambda level: -max(0.0, level + 10) / 4)}
+    gains = {}
+    for mode, (params, a3, b3, extra) in planted.items():
+        gains[mode] = cubic_gain(params, a3, b3, extra)
+        write_compression(tmp_path, mode, gains[mode])
+    modes = {"hg": dict(HIGH), "lg": dict(low)}
+    points = bench.compression_fits(tmp_path, modes)
+    values = fit.model_parameters({mode: dict(found, noise=1e-22) for mode, found in modes.items()})
+    for mode, (params, a3, b3, extra) in planted.items():
+        assert values[f"a3_{mode}"] == pytest.approx(a3, rel=0.1), mode
+        assert values[f"b3_{mode}"] == pytest.approx(b3, rel=0.15), mode
+        expected = expected_point(gains[mode], bench.LEVELS_DBM[mode])
+        assert points[mode] == pytest.approx(expected, abs=0.3), mode
+    assert points["lg"] > points["hg"] + 5
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled", "missing"])
+def test_damaged_mode_record_fails(tmp_path, damage):
+    for mode in fit.MODES:
+        write_compression(tmp_path, mode, cubic_gain(HIGH, 17.0, 3.3, linear_fall))
+    path = tmp_path / "transistor_compression_lg.txt"
+    lines = path.read_text().splitlines()
+    if damage == "truncated":
+        path.write_text("\n".join(lines[:len(lines) * 3 // 4]) + "\n")
+    elif damage == "garbled":
+        lines[len(lines) // 2] = "1.0e-09 0.5 garbled"
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        path.unlink()
+    with pytest.raises((WrdataError, bench.BenchError)):
+        bench.compression_fits(tmp_path, {"hg": dict(HIGH), "lg": dict(HIGH)})
+
+
+def test_mode_record_that_never_compresses_1_db_names_its_record(tmp_path):
+    write_compression(tmp_path, "hg", cubic_gain(HIGH, 17.0, 3.3, linear_fall))
+    write_compression(tmp_path, "lg", cubic_gain(LOW, 0.5, 0.0))
+    with pytest.raises(bench.BenchError, match="transistor_compression_lg.txt: the gain never falls"):
+        bench.compression_fits(tmp_path, {"hg": dict(HIGH), "lg": dict(LOW)})
