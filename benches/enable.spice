@@ -11,7 +11,7 @@ vcoil vdd coil dc 0
 vreturn return 0 dc 0
 
 * the board's inverter drives en: off while enable is high, on from 0.5 us
-venable enable 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
+venable enable 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 vdrive drive 0 dc 0
 rsource in 0 50
 cmixer rfout 0 250f

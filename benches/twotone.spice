@@ -5,9 +5,11 @@
 .include board.spice
 
 .param tone = 11.25m
+* drive low selects high gain
+.param drive_level = 0
 
 vsupply vdd 0 dc {vdd}
-vdrive drive 0 dc 0
+vdrive drive 0 dc {drive_level}
 vlower vs upper dc 0 sin(0 {tone} 2.440e9)
 vupper upper 0 dc 0 sin(0 {tone} 2.441e9)
 rsource vs in 50

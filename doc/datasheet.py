@@ -17,7 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import noise, sp, tran, wrdata  # noqa: E402
 
-SOURCES = {"schematic": "schematic", "layout": "extracted layout", "extracted": "extracted layout", "model": "model"}
+# the core is configured from its extraction (parasitics = "c") and the kit inverters from the kit's netlist
+SOURCES = {"schematic": "schematic", "configured": "extracted layout"}
+# figures of the model itself; the 1 dB points come from the transistor record of the same bench
+MODEL_FIGURES = {"model.s21_err_db", "model.iip3_hg_dbm", "model.iip3_lg_dbm"}
 BAND = (2.400, 2.4835)
 MODES = (("hg", "high gain", "tab:blue"), ("lg", "low gain", "tab:orange"))
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -28,6 +31,7 @@ PORTS = [
     ("ld", "output", "vdd through Ld", "load node, to the external Ld"),
     ("rfout", "output", "AC-coupled", "drives 50 ohm and the 250 fF mixer input"),
     ("mode", "input", "CMOS, 0 to vdd", "vdd selects high gain, 0 the low-gain step"),
+    ("en", "input", "CMOS, 0 to vdd", "vdd runs the amplifier, 0 powers it down"),
     ("iref", "input", "sinks 100 uA near 0.55 V", "reference current for the bias mirror"),
     ("vdd", "supply", "1.08 to 1.32 V", "supply"),
     ("vss", "supply", "0 V", "ground and substrate"),
@@ -41,16 +45,16 @@ DESCRIPTION = (
 )
 
 
-def source(folder, netlist=""):
-    """Where a run's transistors came from, read from the cells that the run simulated."""
-    # a models configuration labels its extracted runs as schematic, so the run's own cells decide
-    cells = folder / "cells.spice"
-    if cells.is_file():
-        head = cells.read_text().splitlines()[:3]
-        if any("extracted by" in line for line in head):
-            return "extracted layout"
-        return "schematic"
-    return SOURCES.get(netlist, netlist)
+def run_sources(spec_rows, values):
+    """{(bench, where): source of the transistors} as the run labelled each row's netlist."""
+    found = {}
+    for row in spec_rows:
+        if row["figure"] in MODEL_FIGURES:
+            continue
+        bench = row["figure"].split(".")[0]
+        for record in values.get(row["name"], []):
+            found.setdefault((bench, record["where"]), set()).add(SOURCES.get(record["netlist"], record["netlist"]))
+    return {key: ", ".join(sorted(labels)) for key, labels in found.items()}
 
 
 def load_config(config):
@@ -112,19 +116,13 @@ def limit_text(row):
     return f"at most {row['max']:g}"
 
 
-def row_source(row, records, run):
-    bench = row["figure"].split(".")[0]
-    found = set()
-    for record in records:
-        if bench == "model" or record["netlist"] == "model":
-            found.add("model")
-        else:
-            folder = run / "spec" / bench / record["where"].replace(" ", "_")
-            found.add(source(folder, record["netlist"]))
-    return ", ".join(sorted(found))
+def row_source(row, records):
+    labels = {"model" if row["figure"] in MODEL_FIGURES else SOURCES.get(record["netlist"], record["netlist"])
+              for record in records}
+    return ", ".join(sorted(labels))
 
 
-def results_rows(spec_rows, corners, values, run):
+def results_rows(spec_rows, corners, values):
     body = []
     for row in spec_rows:
         records = [record for record in values.get(row["name"], []) if record["value"]]
@@ -136,7 +134,7 @@ def results_rows(spec_rows, corners, values, run):
         spread = ""
         if row.get("samples") and samples:
             spread = f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)"
-        origin = row_source(row, records, run) if records else "not measured"
+        origin = row_source(row, records) if records else "not measured"
 
         body.append([name, limit_text(row), row.get("unit", "")] + cells + [spread, origin])
     return body
@@ -146,8 +144,7 @@ def figure_block(name, caption):
     return ["", f".. figure:: figures/{name}", "   :width: 100%", "", f"   {caption}"]
 
 
-def plot_sp(folder, target, command):
-    origin = source(folder)
+def plot_sp(folder, target, command, origin):
     figure, (wide_axes, band_axes) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for mode, label, colour in MODES:
         for axes, sweep in ((wide_axes, "wide"), (band_axes, "band")):
@@ -181,7 +178,7 @@ def finish(figure, axes, xlabel, ylabel, title, target):
     plt.close(figure)
 
 
-def plot_noise(folder, target, command, temp_kelvin):
+def plot_noise(folder, target, command, origin, temp_kelvin):
     table = wrdata.read(folder / "noise.txt")
     freq = table.scale / 1e9
     figure_db = [noise.noise_figure_db(float(density), temp_kelvin) for density in table.require("inoise_spectrum", "real")]
@@ -192,11 +189,11 @@ def plot_noise(folder, target, command, temp_kelvin):
     if len(freq) == 1:
         axes.set_xlim(2.29, 2.59)
     axes.legend(fontsize=7, loc="upper right")
-    finish(figure, axes, "frequency (GHz)", "NF (dB)", f"noise figure at tt, {source(folder)}, {command}", target)
+    finish(figure, axes, "frequency (GHz)", "NF (dB)", f"noise figure at tt, {origin}, {command}", target)
     return len(freq)
 
 
-def plot_mode_tran(folder, target, command):
+def plot_mode_tran(folder, target, command, origin):
     table = wrdata.read(folder / "mode_tran.txt")
     time = table.scale
     drive, output = table.require("v(vs)", "real"), table.require("v(rfout)", "real")
@@ -207,15 +204,15 @@ def plot_mode_tran(folder, target, command):
     figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
     axes.plot((starts + cycles / tone / 2) * 1e9, gain)
     finish(figure, axes, "time (ns)", "gain (dB)",
-           f"gain through two mode toggles at tt, {source(folder)}, {command}", target)
+           f"gain through two mode toggles at tt, {origin}, {command}", target)
 
 
 def model_files(folder):
     return [folder / f"{kind}_sp_{mode}.txt" for kind in ("transistor", "model") for mode, _, _ in MODES]
 
 
-def plot_model(folder, target, command):
-    origin = f"transistors ({source(folder)})" if source(folder) else "transistors"
+def plot_model(folder, target, command, origin):
+    origin = f"transistors ({origin})"
     figure, axes = plt.subplots(figsize=(6, 2.8), dpi=100)
     for mode, label, colour in MODES:
         for kind, style in (("transistor", "-"), ("model", "--")):
@@ -228,35 +225,38 @@ def plot_model(folder, target, command):
     finish(figure, axes, "frequency (GHz)", "|S21| (dB)", f"model against {origin} at tt, {command}", target)
 
 
-def write_plots(run, out, command, corners):
+def write_plots(run, out, command, corners, sources):
     spec = run / "spec"
     blocks = []
 
+    def origin(bench):
+        return sources.get((bench, "tt"), "source not recorded")
+
     folder = spec / "sp" / "tt"
-    plot_sp(folder, out / "figures" / "sp_tt.png", command)
+    plot_sp(folder, out / "figures" / "sp_tt.png", command, origin("sp"))
     blocks += figure_block("sp_tt.png", f"S21 (solid) and S11 (dashed) in both modes at tt, from the sp bench of "
-                                        f"``{command}`` ({source(folder)}).")
+                                        f"``{command}`` ({origin('sp')}).")
 
     folder = spec / "noise" / "tt"
-    points = plot_noise(folder, out / "figures" / "nf_tt.png", command, corners["tt"]["temp"] + noise.ZERO_CELSIUS)
-    caption = f"Noise figure in high gain at tt, from the noise bench of ``{command}`` ({source(folder)})."
+    points = plot_noise(folder, out / "figures" / "nf_tt.png", command, origin("noise"),
+                        corners["tt"]["temp"] + noise.ZERO_CELSIUS)
+    caption = f"Noise figure in high gain at tt, from the noise bench of ``{command}`` ({origin('noise')})."
     if points == 1:
         caption += " The run swept a single frequency, so the plot shows one point."
     blocks += figure_block("nf_tt.png", caption)
 
     folder = spec / "mode_tran" / "tt"
-    plot_mode_tran(folder, out / "figures" / "mode_tran_tt.png", command)
+    plot_mode_tran(folder, out / "figures" / "mode_tran_tt.png", command, origin("mode_tran"))
     blocks += figure_block("mode_tran_tt.png", f"Gain through two mode toggles at tt in 5 ns windows, from the "
-                                               f"mode_tran bench of ``{command}`` ({source(folder)}).")
+                                               f"mode_tran bench of ``{command}`` ({origin('mode_tran')}).")
 
     # a plot left from an earlier run would show a model that this run never simulated
     folder = spec / "model" / "tt"
     target = out / "figures" / "model_tt.png"
     if all(path.is_file() for path in model_files(folder)):
-        plot_model(folder, target, command)
-        origin = f" ({source(folder)})" if source(folder) else ""
-        blocks += figure_block("model_tt.png", f"S21 of the transistors (solid) and of the model (dashed) in both "
-                                               f"modes at tt, from the model bench of ``{command}``{origin}.")
+        plot_model(folder, target, command, origin("model"))
+        blocks += figure_block("model_tt.png", f"S21 of the transistors ({origin('model')}, solid) and of the model "
+                                               f"(dashed) in both modes at tt, from the model bench of ``{command}``.")
     else:
         target.unlink(missing_ok=True)
         blocks += ["", "The model bench has not run, so the model is not compared with the transistors here."]
@@ -293,14 +293,13 @@ def datasheet(config, run, out, report, board):
     lines += [
         "",
         "The source column names what was simulated: the extracted layout or the schematic of the core, or "
-        "the behavioural model. It is read from the cells that each bench simulated, because signoff labels "
-        "the extracted runs of this configuration as schematic. A corner is left blank where the row is "
+        "the behavioural model, as the run labelled each row. A corner is left blank where the row is "
         "stated at fewer corners. Stretch rows gate nothing, and a row that is not measured has no bench "
         "yet and is listed in ``signoff/pending``.",
         "",
     ]
     lines += list_table(["Row", "Limit", "Unit"] + names + ["Mismatch", "Source"],
-                        results_rows(merged["spec"], names, values, run))
+                        results_rows(merged["spec"], names, values))
     lines += ["", "The rows are defined as follows.", ""]
     lines += list_table(["Row", "Definition"], [[row["name"], escape(row.get("about", ""))] for row in merged["spec"]])
 
@@ -323,12 +322,21 @@ def datasheet(config, run, out, report, board):
         ["Ls", f"{params['ls'] * 1e9:g} nH", "src to ground"],
         ["Ld", f"{params['ld'] * 1e9:g} nH", "ld to vdd"],
         ["reference", "100 uA", "sunk by iref"],
-        ["mode driver", "CMOS gate on vdd (sg13g2_inv_1 in the benches)", "mode"],
+        ["mode and enable drivers", "CMOS gates on vdd (sg13g2_inv_1 in the benches)", "mode, en"],
         ["load", "50 ohm and 250 fF", "rfout to ground"],
     ])
 
+    lines += ["", "The vdd and vss pins must each reach the supply and ground through at most 0.5 nH. With 1 nH "
+              "on both, K in high gain falls to 0.27 near 2.6 GHz on the extraction at tt (doc/outside_ci.rst). "
+              "rfin has no protection of its own, so the chip must provide it, and a pad's capacitance adds "
+              "to that of rfin.",
+              "",
+              "Touchstone files of both modes at the four corners are made with ``make touchstone`` from the "
+              "extracted sp bench (``build/touchstone/ebenor_lna_CORNER_MODE.s2p``). They are generated and not "
+              "committed."]
+
     lines += ["", "Plots", "-----"]
-    lines += write_plots(run, out, command, corners)
+    lines += write_plots(run, out, command, corners, run_sources(merged["spec"], values))
     return "\n".join(lines) + "\n"
 
 

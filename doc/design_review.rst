@@ -107,6 +107,6 @@ The plan was reviewed before design against the requirements alone, and a second
      - off_current fails at the crossing of ff, 85 C and 1.32 V with a 100 um switch, and a 1 um switch leaves 72 mV at iref, which biases M1 and M4.
      - medium
      - The switch is 24 um (six fingers of 4 um) on vss, driven by one inverter from en.
-     - The enable bench at the four corners on the extraction: V(iref) in power-down 2.63, 3.65, 3.05 and 2.11 mV and off_current 0.024, 0.029, 0.0001 and 0.010 uA at tt, ss_hot, ss_cold and ff_cold. The crossing at ff and 85 C is not run yet and stands in ``signoff/pending`` (enable_crossings).
+     - The enable bench at the four corners on the extraction: V(iref) in power-down 2.63, 3.65, 3.05 and 2.11 mV and off_current 0.024, 0.029, 0.0001 and 0.010 uA at tt, ss_hot, ss_cold and ff_cold. ``make enable-crossings`` at ff and 85 C on the extraction gives 1.29 uA at 1.08 V and 1.48 uA at 1.32 V (doc/outside_ci.rst). It is not mended and stands in ``signoff/pending`` as off_current_ff_hot.
 
 The review found the mode toggle, stability, S11 at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. On the extraction the settle figure is 0.007 dB at worst, K is at least 60.2, S11 is at most -19.1 dB, the step over 20 mismatch samples runs from 10.07 to 10.33 dB, and power at tt is 9.32 mW.

@@ -96,3 +96,23 @@ Resistor warnings in the extracted operating point
 --------------------------------------------------
 
 Every bench on the extraction prints ``OSDI(debug) ...nr1: WARNING: V(i1,c) voltage is greater than specified by vmax`` for two rppd instances, Rb and the sink filter resistor Rn. Both have terminal 1 on iref and their control terminal c on vss, so the voltage is iref against vss. The kit's card sets no vmax, which keeps the r3_cmc default of 9.9e9 V, and the warnings appear in the log of the off-isolation bench at tt only during the first direct Newton attempt, before ngspice reports "Starting dynamic gmin stepping". In that attempt the ideal 100 uA reference source drives iref while MB is still off at its initial guess, so the iterate of iref runs far beyond any real bias. The converged point is right: on the extraction at tt the enable bench reads 4.06 mA in M1 and 3.75 mA in the pin, as the power bench read before the switch was added. The warnings are left as they are, since a start-up resistor or a source ramp would only hide an iteration artefact.
+
+Switch fault stopped the enable bench at the fast cold corner
+-------------------------------------------------------------
+
+In the first whole run with the switch fault, the faulted enable bench stopped at ff_cold with "Timestep too small" at 500.14 ns, on the node between Lg and its loss resistor, so signoff saw no catch there. The board's inverter had been driven with a 0.1 ns edge, and under the fault the amplifier's whole current collapses at that edge. The bench now drives the inverter with a 1 ns edge. On a patched copy the faulted bench runs at every corner and gives off_current of 7667, 7508, 7336 and 8026 uA at tt, ss_hot, ss_cold and ff_cold, and the unfaulted bench at ff_cold still gives 0.010 uA and a wake-up of 0.914 us.
+
+Inverter entry took the library's views
+---------------------------------------
+
+A ``[[cell]]`` entry for ``sg13g2_inv_1`` with only its netlist key relabelled one ``signoff sim``, but in the whole run every bench stopped with "schematic of sg13g2_inv_1: there is no file spice/sg13g2_inv_1.spice". An entry takes every key of ``[library]`` that it does not set, so the inverter was given the core's schematic and layout patterns. The entry now also points its schematic at the kit's standard-cell netlist and clears its layout and parasitics, and the whole run reports "run with the configured netlist: sg13g2_inv_1" with no row labelled as schematic.
+
+Off current at the hot fast crossings
+-------------------------------------
+
+At ff and 85 C the enable bench gives 1.29 uA at 1.08 V and 1.48 uA at 1.32 V against the 1 uA row, which holds at the four locked corners. The switch holds iref within 3.4 mV of vss, and the current is the subthreshold leakage of the sink M4 (pin share) and of M1 through the cascode group (coil share), about half each. No mend is built yet (doc/outside_ci.rst).
+
+Supply wires of 1 nH
+--------------------
+
+With 1 nH of Q = 10 wire on both the vdd and the vss pin, K in high gain falls to 0.266 at 2.63 GHz at tt and 0.259 at 2.75 GHz at ff_cold on the extraction. Either wire alone keeps K above 3.9, and 0.5 nH on each keeps it at 1.59 at tt. The core is not changed for it, and the datasheet asks for at most 0.5 nH on each supply pin (doc/outside_ci.rst).

@@ -96,7 +96,7 @@ The bench ``model`` in ``signoff/ebenor.toml`` is the command ``python3 -m model
 
 It prints ``s21_err_db``, the largest of the four differences of abs(S21) in dB between model and transistors at 2.400 and 2.4835 GHz in both modes, ``iip3_hg_dbm`` and ``iip3_lg_dbm``, read by ``measure.twotone`` from the model's two-tone in each mode, and ``p1db_hg_dbm`` and ``p1db_lg_dbm``, the 1 dB point of each mode's transistor record. Nothing is shared with another bench or kept for a later run. A failed simulation or fit makes the command exit with an error.
 
-Before the low-gain record, one run at tt on the extraction took 157 s on one thread while two other simulations shared the machine, 144 s of it in the one high-gain record. At tt on the schematic the two records take 2.1 times the transient iterations of that one (76,400 against 36,440); the -15 dBm level of high gain adds 4,500 and the -4 dBm level of low gain alone takes 10,100, three times a small level. One run at tt on the schematic took 21 to 26 s on one thread, against 10 to 16 s before, while about three other simulations shared the machine. The model's two-tone takes about 1 s a mode.
+Before the low-gain record, one run at tt on the extraction took 157 s on one thread while two other simulations shared the machine, 144 s of it in the one high-gain record. At tt on the schematic the two records take 2.1 times the transient iterations of that one (76,400 against 36,440); the -15 dBm level of high gain adds 4,500 and the -4 dBm level of low gain alone takes 10,100, three times a small level. One run at tt on the schematic took 21 to 26 s on one thread, against 10 to 16 s before, while about three other simulations shared the machine. The model's two-tone takes about 1 s a mode. With both records, one run at tt on the extraction took 323 s on one thread while three other simulations shared the machine.
 
 .. list-table:: Model bench on the schematic
    :header-rows: 1
@@ -137,7 +137,36 @@ Before the low-gain record, one run at tt on the extraction took 157 s on one th
      - -6.19
      - 0.0010
 
-The transistor two-tone in low gain was run once on the schematic with the tones of the model's two-tone and the drive at the supply, outside CI. Had the cubic been fitted over every level of the record within 0.3 dB, low gain's intercept would have come out 1.3 dB lower at tt and 3.0 dB lower at ff_cold, and the same at ss_hot and ss_cold.
+.. list-table:: Model bench on the extraction, ``signoff run signoff/ebenor.toml``
+   :header-rows: 1
+
+   * - Corner
+     - ``iip3_hg_dbm``
+     - ``iip3_lg_dbm``
+     - ``p1db_hg_dbm``
+     - ``p1db_lg_dbm``
+   * - tt
+     - -8.41
+     - 2.80
+     - -19.52
+     - -9.02
+   * - ss_hot
+     - -9.12
+     - -0.25
+     - -20.11
+     - -10.81
+   * - ss_cold
+     - -10.39
+     - -1.51
+     - -20.99
+     - -11.88
+   * - ff_cold
+     - -7.63
+     - 4.80
+     - -18.65
+     - -7.62
+
+On the extraction the transistor two-tone in low gain gives 2.57 dBm at tt (doc/outside_ci.rst). The transistor two-tone in low gain was run once on the schematic with the tones of the model's two-tone and the drive at the supply, outside CI. Had the cubic been fitted over every level of the record within 0.3 dB, low gain's intercept would have come out 1.3 dB lower at tt and 3.0 dB lower at ff_cold, and the same at ss_hot and ss_cold.
 
 Tests
 -----

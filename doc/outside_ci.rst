@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-These runs are made once with ``make crossings``, ``make input-match``, ``make twotone`` and ``make budget``, not in CI. Their configuration ``benches/outside_ci.toml`` includes the project's configuration and adds four corners and the two-tone, operating-point, noise-budget, input-capacitance and peak benches. Since the project's configuration has a layout key, every run is on the extraction of the drawn core unless ``--schematic`` is given. The operating point and the noise budget read device probes, so ``make budget`` runs them on the schematic, and they are reported in doc/design.rst.
+These runs are made once with ``make crossings``, ``make input-match``, ``make twotone``, ``make budget`` and ``make receiver``, not in CI. Their configuration ``benches/outside_ci.toml`` includes the project's configuration and adds five corners and the two-tone, operating-point, noise-budget, input-capacitance, peak, supply-wire and toned wake-up benches. Since the project's configuration has a layout key, every run is on the extraction of the drawn core unless ``--schematic`` is given. The operating point and the noise budget read device probes, so ``make budget`` runs them on the schematic, and they are reported in doc/design.rst.
 
 Crossings of the ranges
 -----------------------
@@ -169,4 +169,109 @@ The specification's IIP3 row is judged on the behavioural model (doc/model.rst).
      - 0.09 dB
      - 1116
 
-The model agrees with the transistors within 0.1 dB at both corners, because its cubic is fitted below 0.3 dB of compression, where the third-order term alone moves the gain. Before the core was drawn, the schematic gave -7.27 dBm at tt and -6.53 dBm at ff_cold. The drawn core has about 1.1 dB more gain at tt after the input was matched again, and IIP3 fell by about as much. The two-tone runs took their times while the sign-off run and the crossings shared the 8 cores.
+In low gain (``make lg-twotone``, ``benches/twotone_lg.spice``, the same deck with the mode driver's input at the supply), the extracted transistors at tt give 2.57 dBm against the model's 2.80 dBm in the whole run of ``signoff run signoff/ebenor.toml``, a difference of 0.24 dB. The transistor run took 1143 s on one thread while the whole run shared the 8 cores.
+
+The model agrees with the transistors within 0.1 dB in high gain at both corners, because its cubic is fitted below 0.3 dB of compression, where the third-order term alone moves the gain. Before the core was drawn, the schematic gave -7.27 dBm at tt and -6.53 dBm at ff_cold. The drawn core has about 1.1 dB more gain at tt after the input was matched again, and IIP3 fell by about as much. The two-tone runs took their times while the sign-off run and the crossings shared the 8 cores.
+
+Power-down at the hot fast crossings
+------------------------------------
+
+``make enable-crossings`` runs the enable bench on the extraction at ff and 85 C with bcs passives, at both ends of the supply (``ff_hot_low`` and ``ff_hot_high``). The off_current row holds at the four locked corners and misses here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low (1.08 V)
+     - ff_hot_high (1.32 V)
+   * - off current, pin and coil (uA)
+     - 1.29
+     - 1.48
+   * - pin share (uA)
+     - 0.62
+     - 0.71
+   * - coil share (uA)
+     - 0.67
+     - 0.77
+   * - V(iref) in power-down (mV)
+     - 3.32
+     - 2.69
+   * - wake-up (us)
+     - 0.89
+     - 0.88
+   * - run time on one thread (s)
+     - 32
+     - 37
+
+The switch holds iref within 3.4 mV of vss, so the leakage is that of M1 and the sink M4 with their gates near 0 V. The pin share is the sink M4 under the followers, and the coil share is M1 through the cascode group into Ld. Neither is mended in the circuit: pulling the steering and cascode gates low in power-down would cut the coil share and a footer on M4 the pin share, but both change the signal path and the drawn core. The miss stands in ``signoff/pending`` as ``off_current_ff_hot``.
+
+Supply wires
+------------
+
+``make supply-wire`` runs ``benches/sp_supply_wire.spice`` on the extraction: the sp bench with the IP's vdd pin and its vss pin each reached through 1 nH of Q = 10 wire (``coil_q10``), while the coils, the reference and the board's drivers stay on the ideal supply. K and abs(Delta) are taken from 0.1 to 10 GHz, S21 and S11 over the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - least K, high gain
+     - 0.266 at 2.63 GHz
+     - 0.259 at 2.75 GHz
+   * - K below 1, high gain
+     - 2.29 to 3.02 GHz
+     - 2.40 to 3.16 GHz
+   * - least K, low gain
+     - 2.15
+     - 2.12
+   * - S21 at 2.44 GHz, high and low gain (dB)
+     - 16.18, 1.42
+     - 15.48, 2.07
+   * - gain step (dB)
+     - 14.76
+     - 13.41
+   * - worst S11 in band, high and low gain (dB)
+     - -8.94, -15.40
+     - -11.67, -17.87
+   * - run time on one thread (s)
+     - 9.7
+     - 10.2
+
+With 1 nH on both supply pins the amplifier is potentially unstable in high gain inside and just above the band. To find how much wire it takes, the wire lines of a copy of the deck were edited by hand and run at tt on the extraction (the copies are not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wires
+     - least K, high gain
+     - S21 high gain (dB)
+     - gain step (dB)
+     - worst S11, high gain (dB)
+   * - 1 nH on vdd, vss direct
+     - 4.61
+     - 13.78
+     - 8.34
+     - -19.9
+   * - vdd direct, 1 nH on vss
+     - 3.91
+     - 13.97
+     - 9.23
+     - -16.5
+   * - 0.5 nH on each
+     - 1.59
+     - 14.95
+     - 11.65
+     - -16.3
+   * - 0.25 nH on each
+     - 3.03
+     - 13.65
+     - 9.32
+     - -20.4
+   * - 0.1 nH on each
+     - 4.74
+     - 14.64
+     - 10.89
+     - -22.5
+
+Either wire alone leaves K above 3.9, but it moves the gain step by up to 1.9 dB. With wire on both pins, the supply of the core floats on the decoupling bank between two inductors, and the loop through it closes around the amplifier. The datasheet therefore asks for at most 0.5 nH on each supply pin, where K is 1.59 and every in-band row holds at tt. The core is not mended for 1 nH, and the case stands in ``signoff/pending`` as ``supply_wire``.
