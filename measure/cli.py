@@ -47,10 +47,9 @@ def format_figures(figures):
     return lines
 
 
-def main_wrapper(program, body, argv=None):
+def main_wrapper(program, body, argv=None, render=format_figures):
     try:
-        figures = body(sys.argv[1:] if argv is None else argv)
-        lines = format_figures(figures)
+        lines = render(body(sys.argv[1:] if argv is None else argv))
     except (MeasureError, WrdataError) as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1

@@ -62,13 +62,18 @@ def settle_time(time, values, start, tolerance=TOLERANCE, final_window=FINAL_WIN
     return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0)), final
 
 
-def figures(folder, partial=False):
-    table = wrdata.read(folder / "enable.txt")
+def time_record(path):
+    table = wrdata.read(path)
     if table.scale_name != "time":
         raise MeasureError(f"{table.source}: scale is {table.scale_name}, not time")
     time = np.asarray(table.scale, dtype=float)
     if len(time) < 4 or np.any(np.diff(time) <= 0):
         raise MeasureError(f"{table.source}: time is not a rising series")
+    return table, time
+
+
+def figures(folder, partial=False):
+    table, time = time_record(folder / "enable.txt")
     en = table.require("v(en)", "real")
     iref = table.require("v(xboard.iref)", "real")
     m1 = table.require("i(vreturn)", "real")

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from measure import enable, tran, wrdata
+from measure import enable, tran
 from measure.cli import MeasureError, Parser, main_wrapper, number, run_dir
 from measure.resample import resample
 
@@ -31,12 +31,7 @@ def gain_db(record, centre, tone=TONE, cycles=CYCLES):
 
 
 def figures(folder, wake_up_us=None):
-    table = wrdata.read(folder / "enable_tone.txt")
-    if table.scale_name != "time":
-        raise MeasureError(f"{table.source}: scale is {table.scale_name}, not time")
-    time = np.asarray(table.scale, dtype=float)
-    if len(time) < 4 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{table.source}: time is not a rising series")
+    table, time = enable.time_record(folder / "enable_tone.txt")
     record = {"time": time, "source": table.require("v(vs)", "real"), "output": table.require("v(rfout)", "real")}
     crossing, _ = enable.rising_edge(time, table.require("v(en)", "real"))
 

@@ -1,13 +1,11 @@
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
 
 from measure import sp
-from measure.cli import MeasureError, Parser, run_dir
-from measure.wrdata import WrdataError
+from measure.cli import MeasureError, Parser, main_wrapper, run_dir
 
 PROGRAM = "measure.touchstone"
 CORNER_NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -100,19 +98,7 @@ def body(argv):
 
 
 def main(argv=None):
-    try:
-        paths = body(sys.argv[1:] if argv is None else argv)
-    except (MeasureError, WrdataError) as error:
-        print(f"{PROGRAM}: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        reason = " ".join(str(error).split())
-        print(f"{PROGRAM}: unexpected {type(error).__name__}: {reason}", file=sys.stderr)
-        return 1
-
-    for path in paths:
-        print(path)
-    return 0
+    return main_wrapper(PROGRAM, body, argv, render=lambda paths: [str(path) for path in paths])
 
 
 if __name__ == "__main__":

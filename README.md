@@ -56,35 +56,39 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 |---|---|---|---|---|
 | NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.87 dB | 2.17 dB, ss_hot | extracted |
 | S21 at 2.44 GHz, high gain | at least 11 dB | 14.46 dB | 14.18 dB, ff_cold | extracted |
-| gain step at 2.44 GHz | 8 to 12 dB | 10.21 dB | 10.22 dB, ff_cold | extracted |
-| gain step, 20 mismatch samples | 8 to 12 dB | 10.07 to 10.33 dB | | extracted |
+| gain step at 2.44 GHz | 8 to 12 dB | 10.21 dB | 10.15 dB, ss_cold | extracted |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.12 to 10.40 dB | | extracted |
 | worst S11 in band, high gain | at most -8 dB | -22.1 dB | -19.1 dB, ss_cold | extracted |
 | worst S11 in band, low gain | at most -8 dB | -23.4 dB | -21.8 dB, ss_hot | extracted |
-| least K, 0.1 to 10 GHz, high and low gain | above 1 | 60.2 and 665 | 60.2, tt | extracted |
+| least K, 0.1 to 10 GHz, high and low gain | above 1 | 60.1 and 664 | 60.1, tt | extracted |
 | largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.986 | 0.988, ff_cold | extracted |
 | power in high gain | at most 10 mW | 9.32 mW | stated at tt | extracted |
 | transient gain, high gain | at least 11 dB | 14.45 dB | stated at tt | extracted |
-| transient gain step | 8 to 12 dB | 10.20 dB | 10.21 dB, ff_cold | extracted |
+| transient gain step | 8 to 12 dB | 10.20 dB | 10.14 dB, ss_cold | extracted |
 | settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | extracted |
 | idle current of M1 | 3.64 to 4.36 mA stretch | 4.06 mA | 4.26 mA, ff_cold | extracted |
 | idle current of the sink M4 | 3.25 to 3.89 mA stretch | 3.61 mA | 3.77 mA, ff_cold | extracted |
-| IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -8.40 dBm | -10.36 dBm, ss_cold | model fitted to the extraction |
+| IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -8.41 dBm | -10.39 dBm, ss_cold | model fitted to the extraction |
 | model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0013 dB | 0.0018 dB, ss_hot | model and extraction |
 
-The power-down rows are the project's own (signoff/ebenor.toml). Their figures below come from `signoff sim signoff/ebenor.toml enable` and `off_isolation` at each corner on the extraction of the core with the switch and the decoupling bank, run one bench at a time; the whole run of CI judges them again.
+The receiver rows below are the project's own (signoff/ebenor.toml), judged in the same run.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
 | supply current in power-down, pin and load coil | at most 1 uA | 0.024 uA | 0.029 uA, ss_hot | extracted |
 | wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 1.12 us | 1.39 us, ss_cold | extracted |
-| V(iref) in power-down | under 5 mV (sizing goal) | 2.63 mV | 3.65 mV, ss_hot | extracted |
-| S21 at 2.44 GHz in power-down, worse mode | at most -20 dB | -54.8 dB | | extracted |
+| S21 at 2.44 GHz in power-down, worse mode | at most -20 dB | -54.8 dB | -54.2 dB, ss_cold | extracted |
+| IIP3, low gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | 2.80 dBm | -1.51 dBm, ss_cold | model fitted to the extraction |
+| input 1 dB compression, high gain | -20 dBm stretch | -19.52 dBm | -20.99 dBm, ss_cold (missed) | extracted |
+| input 1 dB compression, low gain | -10 dBm stretch | -9.02 dBm | -11.88 dBm, ss_cold (missed) | extracted |
+
+Outside CI (doc/outside_ci.rst), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and with 1 nH of wire on both supply pins K in high gain falls to 0.27, so the datasheet asks for at most 0.5 nH on each. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm.
 
 The drawn core, without the three coils, measures 261.4 by 114.1 um (29,822 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
 
 ![layout of the core](doc/figures/layout.png)
 
-The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. `signoff run signoff/ebenor.toml` simulates the extraction, as each run's cells.spice says, but labels its rows "met on the schematic" because the board's kit inverter counts as a schematic cell, so doc/datasheet.rst takes each figure's source from the run's own cells. signoff/pending lists every part of the receiver additions that is not built or not run yet (input protection, which the tool's extraction cannot take yet, the low-gain linearity rows, the runs outside CI and the datasheet), each with its reason, and CI prints it.
+The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. The board's kit inverters are taken from the kit's standard-cell netlist, so every row of the run is on the extraction. signoff/pending lists every part that is not built, not met or not run yet, each with its reason, and CI prints it. rfin has no protection yet, because the tool's extraction cannot take the kit's ESD diodes.
 
 ## Use
 
@@ -96,7 +100,7 @@ make typical                  # sp, noise, power and mode_tran at tt
 make check                    # signoff run on every configuration in signoff/, the tests, and the pending list
 ```
 
-`make test` runs the tests alone (the measurement package and the layout rule script). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget` and `make sizing` (doc/outside_ci.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
+`make test` runs the tests alone (the measurement package and the layout rule script). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
 ## Tools
 
@@ -104,7 +108,7 @@ make check                    # signoff run on every configuration in signoff/, 
 |---|---|
 | signoff | the project's sign-off: runs every bench at every corner and mismatch sample and holds each figure to the specification; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| IHP SG13G2 PDK under PDK_ROOT | sg13_lv devices, rppd, cap_cmim and the sg13g2_inv_1 standard cell that drives the mode pin in the benches |
+| IHP SG13G2 PDK under PDK_ROOT | sg13_lv devices, rppd, cap_cmim and the sg13g2_inv_1 standard cell that drives the mode and en pins in the benches |
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest | the measurement package, the model fit, the sizing script and the datasheet |
 | OpenVAF | compiles veriloga/ebenor_lna.va to an OSDI library for ngspice |
 | KLayout 0.30 Python module (klayout on PyPI) with the kit's PCell library | draws the layout, measures the project's two rules and plots the layout |
@@ -119,6 +123,6 @@ make check                    # signoff run on every configuration in signoff/, 
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
 | doc/datasheet.rst | every row at every corner, the ports, the application circuit and the plots, generated from the last sign-off run |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
-| doc/outside_ci.rst | crossings of the ranges and the transistor two-tone, run once outside CI |
+| doc/outside_ci.rst | crossings of the ranges, the transistor two-tones, power-down at the hot fast crossings, supply wires and the toned wake-up, run once outside CI |
 | doc/design_review.rst | the review of the plan, with the fix and coverage of each finding |
 | doc/failures.rst | design failures met so far, with cause and fix |
