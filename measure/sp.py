@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 import skrf
 
@@ -16,6 +18,27 @@ Z0 = 50.0
 MODES = ("hg", "lg")
 
 
+@dataclass(frozen=True)
+class Band:
+    start: float
+    centre: float
+    stop: float
+    max_step: float
+    half_step_edges: bool = False
+
+    def edge_tolerance(self, freq):
+        if self.half_step_edges:
+            return float(np.max(np.diff(freq))) / 2
+        return POINT_TOLERANCE
+
+    def inside(self, freq):
+        tolerance = self.edge_tolerance(freq)
+        return (freq >= self.start - tolerance) & (freq <= self.stop + tolerance)
+
+
+ISM_BAND = Band(BAND_START, CENTRE, BAND_STOP, MAX_STEP)
+
+
 def check_increasing(freq, source):
     if len(freq) < 2:
         raise MeasureError(f"{source}: a sweep needs at least two points, found {len(freq)}")
@@ -23,40 +46,46 @@ def check_increasing(freq, source):
         raise MeasureError(f"{source}: frequency does not rise monotonically")
 
 
-def point_index(freq, target, source):
+def point_index(freq, target, source, tolerance=POINT_TOLERANCE):
     index = int(np.argmin(np.abs(freq - target)))
-    if abs(freq[index] - target) > POINT_TOLERANCE:
-        raise MeasureError(f"{source}: no point within 1 kHz of {target / 1e9:.4f} GHz")
+    if abs(freq[index] - target) > tolerance:
+        raise MeasureError(
+            f"{source}: no point within {tolerance / 1e3:.4g} kHz of {target / 1e9:.4f} GHz")
     return index
 
 
-def check_band(freq, source="band sweep"):
+def check_band(freq, source="band sweep", band=ISM_BAND):
     check_increasing(freq, source)
-    for target in (BAND_START, CENTRE, BAND_STOP):
-        point_index(freq, target, source)
+    edge_tolerance = band.edge_tolerance(freq)
+    point_index(freq, band.start, source, edge_tolerance)
+    point_index(freq, band.centre, source)
+    point_index(freq, band.stop, source, edge_tolerance)
 
     # ngspice prints nine digits, so a 0.5 MHz step can read a few hertz long
     step = float(np.max(np.diff(freq)))
-    if step > MAX_STEP * (1 + 1e-4):
-        raise MeasureError(f"{source}: step of {step / 1e6:.4g} MHz is coarser than 0.5 MHz")
+    if step > band.max_step * (1 + 1e-4):
+        raise MeasureError(
+            f"{source}: step of {step / 1e6:.4g} MHz is coarser than {band.max_step / 1e6:g} MHz")
 
 
-def check_wide(freq, source="wide sweep"):
+def check_wide(freq, source="wide sweep", start=WIDE_START, stop=WIDE_STOP):
     check_increasing(freq, source)
-    if freq[0] > WIDE_START * (1 + WIDE_TOLERANCE):
-        raise MeasureError(f"{source}: starts at {freq[0] / 1e9:.6g} GHz, above 0.1 GHz")
-    if freq[-1] < WIDE_STOP * (1 - WIDE_TOLERANCE):
-        raise MeasureError(f"{source}: stops at {freq[-1] / 1e9:.6g} GHz, short of 10 GHz")
+    if freq[0] > start * (1 + WIDE_TOLERANCE):
+        raise MeasureError(
+            f"{source}: starts at {freq[0] / 1e9:.6g} GHz, above {start / 1e9:g} GHz")
+    if freq[-1] < stop * (1 - WIDE_TOLERANCE):
+        raise MeasureError(
+            f"{source}: stops at {freq[-1] / 1e9:.6g} GHz, short of {stop / 1e9:g} GHz")
 
 
-def read_network(path):
+def read_network(path, ports=2):
     table = wrdata.read(path)
     if table.scale_name != "frequency":
         raise MeasureError(f"{path}: scale is {table.scale_name}, not frequency")
 
-    s = np.empty((len(table), 2, 2), dtype=complex)
-    for row in range(2):
-        for column in range(2):
+    s = np.empty((len(table), ports, ports), dtype=complex)
+    for row in range(ports):
+        for column in range(ports):
             s[:, row, column] = table.require(f"s_{row + 1}_{column + 1}", "complex")
 
     frequency = skrf.Frequency.from_f(table.scale, unit="Hz")
@@ -73,7 +102,7 @@ def magnitude_db(values, what):
 def band_figures(network):
     freq = network.f
     centre = point_index(freq, CENTRE, network.name)
-    in_band = (freq >= BAND_START - POINT_TOLERANCE) & (freq <= BAND_STOP + POINT_TOLERANCE)
+    in_band = ISM_BAND.inside(freq)
     s21_db = float(magnitude_db(network.s[centre, 1, 0], f"{network.name}: S21 at 2.44 GHz"))
     s11_max_db = float(np.max(magnitude_db(network.s[in_band, 0, 0], f"{network.name}: S11")))
     return s21_db, s11_max_db
