@@ -43,17 +43,24 @@ def corner_kelvin(option):
     return number(text, "SIGNOFF_TEMP") + ZERO_CELSIUS
 
 
-def figures(folder, temp_kelvin, rs):
+def read_table(folder):
     table = wrdata.read(folder / "noise.txt")
     if table.scale_name != "frequency":
         raise MeasureError(f"{table.source}: scale is {table.scale_name}, not frequency")
-    inoise = table.require("inoise_spectrum", "real")
+    table.require("inoise_spectrum", "real")
+    return table
 
-    freq = table.scale
-    row = int(np.argmin(np.abs(freq - CENTRE)))
-    if abs(freq[row] - CENTRE) > POINT_TOLERANCE:
-        raise MeasureError(f"{table.source}: no row within 1 kHz of 2.44 GHz")
-    return {"nf_hg_db": noise_figure_db(float(inoise[row]), temp_kelvin, rs)}
+
+def density_at(table, freq):
+    row = int(np.argmin(np.abs(table.scale - freq)))
+    if abs(table.scale[row] - freq) > POINT_TOLERANCE:
+        raise MeasureError(f"{table.source}: no row within 1 kHz of {freq / 1e9:g} GHz")
+    return float(table["inoise_spectrum"][row])
+
+
+def figures(folder, temp_kelvin, rs):
+    table = read_table(folder)
+    return {"nf_hg_db": noise_figure_db(density_at(table, CENTRE), temp_kelvin, rs)}
 
 
 def body(argv):
