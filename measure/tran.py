@@ -76,14 +76,17 @@ def tone_amplitude(time, values, start, tone, cycles):
 
 
 class Record:
-    def __init__(self, table, tone):
+    def __init__(self, table, tone, differential=False):
         if table.scale_name != "time":
             raise MeasureError(f"{table.source}: scale is {table.scale_name}, not time")
         self.time = table.scale
         if np.any(np.diff(self.time) < 0):
             raise MeasureError(f"{table.source}: time runs backwards")
         self.source = table.require("v(vs)", "real")
-        self.output = table.require("v(rfout)", "real")
+        if differential:
+            self.output = table.require("v(rfout_p)", "real") - table.require("v(rfout_n)", "real")
+        else:
+            self.output = table.require("v(rfout)", "real")
         self.mode = table.require("v(mode)", "real")
         self.name = table.source
         self.tone = tone
@@ -98,8 +101,8 @@ class Record:
         return 20 * math.log10(2 * output / source)
 
 
-def figures(folder, tone, settle):
-    record = Record(wrdata.read(folder / "mode_tran.txt"), tone)
+def figures(folder, tone, settle, differential=False):
+    record = Record(wrdata.read(folder / "mode_tran.txt"), tone, differential)
     toggles = find_toggles(record.time, record.mode)
     if len(toggles) != 2:
         raise MeasureError(f"{record.name}: found {len(toggles)} mode toggles, two are needed")
@@ -147,6 +150,8 @@ def body(argv):
     parser.add_argument("folder", nargs="?")
     parser.add_argument("--tone", default=str(TONE), help="tone frequency in Hz")
     parser.add_argument("--settle", default=str(SETTLE), help="settling time in seconds")
+    parser.add_argument("--differential", action="store_true",
+                        help="read v(rfout_p) less v(rfout_n) as the output")
     args = parser.parse_args(argv)
 
     tone = number(args.tone, "--tone")
@@ -155,7 +160,7 @@ def body(argv):
         raise MeasureError("--tone must be positive")
     if settle < 0:
         raise MeasureError("--settle must not be negative")
-    return figures(run_dir(args.folder), tone, settle)
+    return figures(run_dir(args.folder), tone, settle, args.differential)
 
 
 def main(argv=None):

@@ -20,10 +20,11 @@ def envelope_db(t, toggles, gains, tails):
 
 
 def record(toggles=(10e-9, 310e-9), stop=530e-9, gains=(13.0, 3.0, 13.0),
-           tails=((0.0, 1.0), (2.0, 40e-9), (-3.0, 40e-9)), steps=(0.02, 0.09), seed=1):
+           tails=((0.0, 1.0), (2.0, 40e-9), (-3.0, 40e-9)), steps=(0.02, 0.09), seed=1,
+           tone=TONE):
     rng = np.random.default_rng(seed)
-    count = int(stop / (PERIOD * steps[0])) + 2
-    time = np.concatenate([[0.0], np.cumsum(rng.uniform(*steps, size=count) * PERIOD)])
+    count = int(stop * tone / steps[0]) + 2
+    time = np.concatenate([[0.0], np.cumsum(rng.uniform(*steps, size=count) / tone)])
     time = time[time <= stop]
 
     toggles = np.asarray(toggles)
@@ -31,7 +32,7 @@ def record(toggles=(10e-9, 310e-9), stop=530e-9, gains=(13.0, 3.0, 13.0),
     phase = np.array([0.7, -0.4, 0.9, 0.1])[segment]
     source_amplitude = 0.02
     output_amplitude = source_amplitude / 2 * 10 ** (envelope_db(time, toggles, gains, tails) / 20)
-    omega = 2 * np.pi * TONE
+    omega = 2 * np.pi * tone
     source = source_amplitude * np.cos(omega * time)
     output = 0.6 + output_amplitude * np.cos(omega * time + phase)
 
@@ -185,3 +186,38 @@ def test_toggle_times_and_edge_starts():
     assert falling.start == pytest.approx(10.02e-9, abs=1e-15)
     assert rising.time == pytest.approx(30.2e-9, abs=1e-15)
     assert rising.start == pytest.approx(30.04e-9, abs=1e-15)
+
+
+DIFFERENTIAL_NAMES = ["time", "v(vs)", "v(rfout_p)", "v(rfout_n)", "v(mode)"]
+
+
+def differential_record(tone=5.5e9):
+    time, source, output, mode = record(tails=((0.0, 1.0),) * 3, tone=tone)
+
+    # a common-mode tone three times the differential one must cancel
+    common = 0.6 + 0.3 * np.cos(2 * np.pi * tone * time + 0.3)
+    half = (output - 0.6) / 2
+    return [time, source, common + half, common - half, mode]
+
+
+def test_differential_output_at_5500_mhz(tmp_path, write_wrdata, capsys):
+    write_record(write_wrdata, tmp_path, differential_record(), DIFFERENTIAL_NAMES)
+    figures = run(tmp_path, capsys, "--tone", "5.5e9", "--differential")
+    assert list(figures) == ["gain_hg_db", "step_db", "settle_db"]
+    assert figures["gain_hg_db"] == pytest.approx(13.0, abs=0.01)
+    assert figures["step_db"] == pytest.approx(10.0, abs=0.01)
+    assert figures["settle_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_differential_record_needs_the_option(tmp_path, write_wrdata, capsys):
+    write_record(write_wrdata, tmp_path, differential_record(), DIFFERENTIAL_NAMES)
+    assert tran.main([str(tmp_path), "--tone", "5.5e9"]) == 1
+    assert "no column v(rfout)" in capsys.readouterr().err
+
+
+def test_differential_option_needs_both_outputs(tmp_path, write_wrdata, capsys):
+    columns = differential_record()
+    del columns[3]
+    write_record(write_wrdata, tmp_path, columns, DIFFERENTIAL_NAMES[:3] + DIFFERENTIAL_NAMES[4:])
+    assert tran.main([str(tmp_path), "--tone", "5.5e9", "--differential"]) == 1
+    assert "v(rfout_n)" in capsys.readouterr().err
