@@ -249,3 +249,211 @@ specification row. For a lower bound the lowest value is the worst, for an upper
 the highest, and for a two-sided row the value with the least margin to either bound
 (nearest to it inside, or farthest past it). On a tie the corner listed first is
 returned.
+
+
+Ebenor 5
+--------
+
+Ebenor 5 is measured by the same package. Its testbenches follow the data file rules
+above, and its post scripts are ``measure.sp4``, ``measure.noise_diff`` and
+``measure.balance``, with ``measure.tran`` and ``measure.enable`` shared with Ebenor
+2.4. The band is 5.15 to 5.85 GHz with its centre at 5.50 GHz.
+
+Mixed-mode S-parameters (``measure.sp4``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+::
+
+   python3 -m measure.sp4 DIR
+
+The testbench runs a four-port ``.sp`` per mode with a 50 ohm reference at every port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20
+
+   * - Port
+     - Pin
+   * - 1
+     - ``rfin_p``
+   * - 2
+     - ``rfin_n``
+   * - 3
+     - ``rfout_p``
+   * - 4
+     - ``rfout_n``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - File
+     - Sweep
+     - Contents
+   * - ``sp_hg_band.txt``
+     - linear, 5.15 to 5.85 GHz, high gain
+     - ``frequency s_1_1 s_1_2 ... s_4_4``
+   * - ``sp_lg_band.txt``
+     - linear, 5.15 to 5.85 GHz, low gain
+     - as above
+   * - ``sp_hg_wide.txt``
+     - logarithmic, 0.1 to 20 GHz, high gain
+     - as above
+   * - ``sp_lg_wide.txt``
+     - logarithmic, 0.1 to 20 GHz, low gain
+     - as above
+
+All 16 S-parameters must be present and complex. They are written in row-major order
+(``s_1_1 s_1_2 s_1_3 s_1_4 s_2_1`` and so on), although they are read by name. A file
+without the columns of one port is refused.
+
+The single-ended network is converted with scikit-rf's ``Network.se2gmm(p=2)``, which
+pairs ports 1 and 2 into the mixed-mode input and ports 3 and 4 into the output. With
+a as the incident wave of a single-ended port, the differential wave of a pair is
+(a_p - a_n)/sqrt(2) and the common-mode wave (a_p + a_n)/sqrt(2). The differential
+reference is 100 ohm and the common-mode reference 25 ohm. Sdd is the differential
+two-port and Scc the common-mode two-port. The conversion terms (Sdc, Scd) are not
+used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Definition
+   * - ``s21_hg_db``, ``s21_lg_db``
+     - least \|Sdd21\| in dB over the band points from 5.15 to 5.85 GHz
+   * - ``gain_step_db``
+     - \|Sdd21\| in dB at the band point within 1 kHz of 5.50 GHz, high gain less low
+       gain
+   * - ``s11_hg_max_db``, ``s11_lg_max_db``
+     - largest \|Sdd11\| in dB over the band points
+   * - ``k_hg_min``, ``k_lg_min``
+     - least Rollett K of Sdd over every point of the mode's wide and band sweeps
+   * - ``delta_hg_max``, ``delta_lg_max``
+     - largest \|Sdd11 Sdd22 - Sdd12 Sdd21\| over the same points
+   * - ``k_cm_min``
+     - least Rollett K of Scc over every point of both modes and both sweeps
+
+Note that ``s21_hg_db`` is the least value over the band, whereas Ebenor 2.4's figure
+of the same name is read at the centre.
+
+A band sweep must be monotonic with no step above 1 MHz. It must hold a point within
+1 kHz of 5.50 GHz, and points within half its largest step of 5.15 and 5.85 GHz. The
+band points are those from 5.15 to 5.85 GHz widened by the same half step. Points
+outside them count for K and Delta only. ``sp lin 701 5.15e9 5.85e9`` meets this. A
+wide sweep must start at or below 0.1 GHz and stop at or above 20 GHz, within a
+relative 1e-6. Note that an ngspice decade sweep stops at its last point below the
+stop frequency, so ``sp dec 20 1e8 2e10`` ends at 19.95 GHz and is refused, while
+``sp dec 20 2e7 2e10`` ends on 20 GHz.
+
+A swapped output pair leaves every mixed-mode magnitude unchanged and only flips the
+sign of Sdd21 and Sdc21, and a file with the input and output pairs exchanged would
+report Sdd22 as Sdd11. The port order is therefore checked on the single-ended terms.
+At the 5.50 GHz point of each mode's band sweep, all of the following must hold, or
+the run is refused:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Fails when
+   * - \|S31\| > \|S41\|, \|S42\| > \|S32\|
+     - the output pair or the input pair is swapped
+   * - \|S31\| > \|S13\|, \|S42\| > \|S24\|
+     - the input and output pairs are exchanged
+
+For a network without mode conversion, \|S31\| > \|S41\| holds exactly when
+Re(Sdd21 Scc21*) > 0. A design whose common-mode gain comes near Sdd21 in size with a
+phase more than 90 degrees away from it is therefore refused as well. The
+pseudo-differential halves of Ebenor 5 give Scc21 close to Sdd21. The wide sweeps are
+not checked for port order, so they must be driven by the same port sources as the
+band sweep of the mode.
+
+An Sdd11 or Sdd21 of exactly zero is refused. Points where Sdd12 Sdd21 or Scc12 Scc21
+is zero give an infinite K and are skipped, and a set with no finite K is refused.
+
+Differential noise figure (``measure.noise_diff``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+::
+
+   python3 -m measure.noise_diff DIR [--temp C]
+
+The testbench drives one voltage source ``vsource`` through an ideal balun of
+controlled sources, which places +V/2 and -V/2 behind two noisy 50 ohm resistors at
+the corner temperature, one on each input pin. The differential EMF is then V, and
+the source resistance seen by the amplifier is Rs = 100 ohm. The output is taken
+differentially across noiseless loads. The testbench runs
+``noise v(rfout_p, rfout_n) vsource lin 3 5.15e9 5.85e9`` in high gain and writes
+``wrdata noise.txt inoise_spectrum onoise_spectrum``.
+
+``inoise_spectrum`` is the output density divided by \|v(rfout_p, rfout_n)/V\|, so it
+is referred to the differential EMF V of the 100 ohm source. It contains the thermal
+noise of both source resistors, 4 k T Rs with Rs = 100 ohm, and
+
+.. math::
+
+   F = 1 + \frac{\mathit{inoise}^2 - 4 k T \cdot 100\,\Omega}{4 k \cdot 290\,\mathrm{K} \cdot 100\,\Omega}
+
+where T is the corner temperature in kelvin. This is ``noise_figure_db`` of
+``measure.noise`` with ``rs=100``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Definition
+   * - ``nf_hg_db``
+     - largest 10 log10 F over the rows within 1 kHz of 5.15, 5.50 and 5.85 GHz
+
+All three rows must be present. The temperature is taken as for ``measure.noise``. A
+balun that places +V and -V behind the resistors halves the density, which then falls
+below the 100 ohm source and is refused as a noiseless source.
+
+Output balance (``measure.balance``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+::
+
+   python3 -m measure.balance DIR
+
+The testbench runs ``.ac`` at 5.50 GHz with a differential drive and mismatch on, and
+writes ``wrdata balance.txt v(rfout_p) v(rfout_n)``. Both columns must be complex, and
+there must be a row within 1 kHz of 5.50 GHz. With Vp and Vn the two outputs in that
+row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Definition
+   * - ``balance_gain_db``
+     - \|20 log10 \|Vp/Vn\|\|
+   * - ``balance_phase_deg``
+     - \|arg(-Vp/Vn)\| in degrees, the deviation of the phase difference from 180
+       degrees wrapped to -180 to 180
+
+An output of exactly zero is refused.
+
+Mode toggle and enable
+~~~~~~~~~~~~~~~~~~~~~~
+
+::
+
+   python3 -m measure.tran DIR --tone 5.5e9 --differential
+
+With ``--differential`` the output is ``v(rfout_p)`` less ``v(rfout_n)`` instead of
+``v(rfout)``, so the testbench writes
+``wrdata mode_tran.txt v(vs) v(rfout_p) v(rfout_n) v(mode)``. ``v(vs)`` must be the
+differential EMF of the balun's source, so that the gain 20 log10(2 A_out / A_vs)
+compares two 100 ohm sides. At 5.50 GHz a window holds 28 tone cycles (5.09 ns) and
+accepts time steps of at most 18.2 ps. Everything else is as described for
+``measure.tran``, and the printed names are the same.
+
+``measure.enable`` reads no output and is used unchanged. The Ebenor 5 testbench must
+return both Ls through the one source ``vreturn``, feed both load coils through
+``vcoil`` and write the same columns as Ebenor 2.4's, ``v(xboard.iref)`` included.
