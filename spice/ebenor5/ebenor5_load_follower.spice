@@ -1,0 +1,24 @@
+* tuned loads and source followers
+
+.subckt ebenor5_load_follower ld_p ld_n rfout_p rfout_n nbias vdd vss
+
+* tanks
+xctp ld_p vdd cap_cmim w=3.5u l=3.5u ; 19 fF beside 0.18 pF of device and wiring load tunes 4 nH to 5.6 GHz, which centres the gain on 5.50 GHz; kept small so it can grow once the extraction lowers that load
+xctn ld_n vdd cap_cmim w=3.5u l=3.5u
+xrqp ld_p vdd vss rppd w=4u l=7.5u ; 500 ohm beside the coil's 1.38 kOhm gives 370 ohm, tank Q 2.7 for a flat band
+xrqn ld_n vdd vss rppd w=4u l=7.5u
+
+* followers
+xm3p vdd ld_p s_p vss sg13_lv_nmos w=5u l=0.13u m=16 as=0.95p ad=0.95p ps=5.38u pd=5.38u rfmode=1 ; 80 um at 2.0 mA, gm 19 mS into 50 ohm with 250 fF
+xm3n vdd ld_n s_n vss sg13_lv_nmos w=5u l=0.13u m=16 as=0.95p ad=0.95p ps=5.38u pd=5.38u rfmode=1
+xm4p s_p nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=40 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u} ; 20 times the mirror diode, 2.0 mA; plain card, since its gate is at RF ground
+xm4n s_n nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=40 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u}
+xcoutp s_p rfout_p cap_cmim w=36.5u l=36.5u ; 2 pF, 14 ohm at 5.50 GHz
+xcoutn s_n rfout_n cap_cmim w=36.5u l=36.5u
+
+* estimated wire loads
+xwldp ld_p vss cparasitic c=20f
+xwldn ld_n vss cparasitic c=20f
+xwsp s_p vss cparasitic c=10f
+xwsn s_n vss cparasitic c=10f
+.ends ebenor5_load_follower
