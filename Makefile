@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout layout-plot rules sim typical sizing crossings input-match twotone touchstone budget receiver enable-crossings supply-wire wake-up-tone lg-twotone signoff datasheet test pending check clean
+.PHONY: all setup build layout layout-plot rules sim typical sizing sizing5 crossings input-match twotone touchstone budget receiver enable-crossings supply-wire wake-up-tone lg-twotone signoff datasheet test pending check clean
 
 all: build
 
@@ -36,6 +36,9 @@ typical: build
 
 sizing:
 	$(PYTHON) sizing/size_input.py --out build/sizing
+
+sizing5:
+	$(PYTHON) sizing/size_ebenor5.py --out build/sizing5
 
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives ss_cold_high
 

@@ -12,8 +12,8 @@ power-constrained optimisation of the reference chapter "Fundamentals of Low Noi
 Amplifier" (sections 2.5 and 2.6) is worked with noise coefficients fitted on the kit
 device and is reported beside the ngspice optimum.
 
-Every figure in this document comes from the sizing bench, schematic devices, and was
-printed by ::
+Every figure in this document outside the section on Ebenor 5 comes from the sizing
+bench, schematic devices, and was printed by ::
 
    python3 sizing/size_input.py --out build/sizing
 
@@ -542,3 +542,565 @@ stages and the rppd load, which the sizing bench leaves out, are counted there. 
 follower's share of the IIP3 row, a budget figure above, is replaced by a transistor
 two-tone of the whole amplifier outside CI (doc/outside_ci.rst). The IIP3 row itself is
 judged on the behavioural model fitted to the extraction (doc/model.rst).
+
+
+Ebenor 5 at 5.50 GHz
+--------------------
+
+Each half of Ebenor 5 carries an M1 of 112 um, written as 28 single fingers of 4 um
+(``sg13_lv_nmos w=4u l=0.13u m=28 rfmode=1``) and biased at 2.5 mA, which is
+22.3 uA/um. C_in with the Miller term is 252.8 fF and Qs is 2.29 at tt, so the half
+circuit is matched by Lg = 3.38 nH and Ls = 0.29 nH. The width was taken from a width
+sweep of the half circuit with the coil losses included. The Lee-Shaeffer optimum, worked
+from Qs to C_in to the width on coefficients fitted at 5.50 GHz, is reported beside it.
+
+Every figure in this section was printed by ::
+
+   python3 sizing/size_ebenor5.py --out build/sizing5
+
+which ``make sizing5`` runs. The script writes ``build/sizing5/report.txt`` with every
+figure and the plot ``doc/figures/sizing5_nf_width.png``. It reuses the modules of the
+Ebenor 2.4 sizing (``kit.py``, ``device_fit.py``, ``lee_shaeffer.py``,
+``width_sweep.py`` and ``linearity.py``), which take the band and the half circuit as
+arguments. The run recorded here made 222 ngspice runs in 19 s on at most two ngspice
+processes, each single-threaded. The two corners are tt (mos_tt, 1.20 V, 27 C) and
+ss_hot (mos_ss, 1.08 V, 85 C). ``make sizing`` still prints the Ebenor 2.4 report above
+unchanged.
+
+
+Recommended M1 of each half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Values at tt, with Lg and Ls matched for Zin = 50 ohm at 5.50 GHz on the half circuit.
+S11 of the half circuit is Sdd11 of the pseudo-differential pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Total width, fingers
+     - 112 um, 28 single fingers of 4 um, ``m=28`` on the kit device
+   * - Cascode on the bench
+     - 14 single fingers of 4 um, gate at vdd
+   * - Drain current
+     - 2.500 mA (22.32 uA/um)
+   * - Vgs
+     - 0.5979 V (gate bias 0.6005 V)
+   * - gm
+     - 25.30 mS
+   * - Cgs, Cgd
+     - 127.8 fF, 56.7 fF
+   * - C_in with the Miller term
+     - 252.8 fF (Miller factor 2.204)
+   * - C_in seen by the match
+     - 236.8 fF
+   * - Qs = 1 / (omega0 Rs C_in)
+     - 2.289
+   * - fT,eff = gm / (2 pi C_in)
+     - 15.93 GHz
+   * - Gm = gm Qs / 2
+     - 29.0 mS
+   * - Lg, Ls (Q = 10 at 5.50 GHz)
+     - 3.382 nH, 0.294 nH (3.676 nH together)
+   * - S11 at 5.15, 5.50 and 5.85 GHz, tt
+     - -16.4, -75.0 and -17.6 dB
+   * - S11 at 5.15, 5.50 and 5.85 GHz, ss_hot with the tt coils
+     - -14.9, -30.8 and -19.4 dB
+   * - S11 at 5.15 and 5.85 GHz from Qs alone
+     - -16.5 and -17.1 dB
+   * - NF at 5.15, 5.50 and 5.85 GHz, tt
+     - 2.033, 2.012 and 2.027 dB
+   * - NF at 5.15, 5.50 and 5.85 GHz, ss_hot with the tt coils
+     - 2.438, 2.411 and 2.428 dB
+
+The NF is that of the half circuit with a noiseless load, so the steering pair, the load
+and the follower are left out. With the F - 1 = 0.2 that the Ebenor 2.4 sizing allows for
+the later stages, it becomes 2.53 dB at tt and 2.88 dB at ss_hot. The later stages have
+not been simulated at 5.50 GHz, and their share is expected to be larger there. The
+S11 from Qs alone is abs(jX / (2 Rs + jX)) with X = Rs Qs (f / f0 - f0 / f).
+
+Ls is well below Rs / omega_T,eff = 0.50 nH because the loss of Lg (11.7 ohm at
+5.50 GHz), the loss of Ls, the gate resistance of 2.6 ohm and the cascode supply part of
+the 50 ohm. The coil values hold for the single-finger form with the diffusion areas of
+``spice/lna_input.spice`` (as = ad = 0.76 um^2 and ps = pd = 4.38 um a finger) and must be matched again on the whole amplifier and on the extraction.
+
+
+Half circuit
+~~~~~~~~~~~~
+
+The bench is that of Ebenor 2.4 with the following values.
+
+- A plain voltage source drives the port through a noisy 50 ohm resistor at the corner
+  temperature.
+- Lg and Ls carry a series resistance of omega0 L / 10, with omega0 at 5.50 GHz. A 6 pF
+  capacitor blocks DC between Lg and the gate, and the gate is biased through 30 kOhm.
+- M1 and the cascode are single fingers of 4 um with ``m`` on the kit device, as the
+  schematic of the IP writes M1. The cascode has half the fingers of M1 and its gate at
+  vdd. The bias is set for 2.5 mA at each width and corner.
+- The load is Ld = 3 nH with Q = 10, Ct = 0.2791 pF and Rq = 328.4 ohm, which gives
+  250 ohm at resonance. Its resistors carry ``noisy=0``.
+
+At each width Lg and Ls are matched again for Zin = 50 + j0 ohm at 5.50 GHz. ``.noise``
+and ``.ac`` run at 5.15, 5.50 and 5.85 GHz. The kit passes ``m`` to the model as
+``mult``, and the operating-point outputs of a device already include it.
+
+
+Kit device fit at 5.50 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fit device is one finger as the schematic writes it (w = 4 um, ng = 1,
+L = 0.13 um, ``rfmode=1``) at Vds = 0.6 V, and it carries 2.5 mA divided by the finger
+count of each listed M1 width. The extraction is that of the Ebenor 2.4 fit above, at
+2.75 and 5.50 GHz. Values at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 width
+     - Density
+     - Vgs
+     - Cgs per um
+     - gamma
+     - alpha
+     - delta
+     - abs(c)
+   * - 64 um
+     - 39.06 uA/um
+     - 0.6520 V
+     - 1.196 fF
+     - 0.7383
+     - 0.9197
+     - 1.0604
+     - 0.4240
+   * - 84 um
+     - 29.76 uA/um
+     - 0.6208 V
+     - 1.165 fF
+     - 0.7681
+     - 0.9533
+     - 0.9986
+     - 0.4394
+   * - 100 um
+     - 25.00 uA/um
+     - 0.6022 V
+     - 1.144 fF
+     - 0.7903
+     - 0.9764
+     - 0.9551
+     - 0.4486
+   * - 120 um
+     - 20.83 uA/um
+     - 0.5840 V
+     - 1.122 fF
+     - 0.8162
+     - 1.0028
+     - 0.9067
+     - 0.4577
+   * - 144 um
+     - 17.36 uA/um
+     - 0.5668 V
+     - 1.099 fF
+     - 0.8452
+     - 1.0320
+     - 0.8561
+     - 0.4664
+   * - 176 um
+     - 14.20 uA/um
+     - 0.5490 V
+     - 1.072 fF
+     - 0.8810
+     - 1.0688
+     - 0.7988
+     - 0.4756
+   * - 208 um
+     - 12.02 uA/um
+     - 0.5349 V
+     - 1.049 fF
+     - 0.9138
+     - 1.1040
+     - 0.7507
+     - 0.4830
+
+The report also lists 48 and 256 um and the same fits at ss_hot, where gamma moves by
+less than 0.01 and alpha falls by 0.01 to 0.05. The phase of c is 91 to 92 degrees at
+every density, and S_ig at 5.50 GHz is 3.998 to 3.999 times that at 2.75 GHz, where f^2
+predicts 4. The operating-point gate resistance of one finger is 73.9 ohm, and ``m`` divides it,
+so M1 of 28 fingers shows 2.64 ohm.
+
+C_in per um comes from a second kit table, one ngspice run a corner. For every width from
+48 to 256 um in steps of 8 um, it holds a copy of M1 at Vds = 0.6 V and a cascode copy of
+half the fingers fed 2.5 mA, with AC at 5.50 GHz. C_in with the Miller term is 2.37 fF/um
+at 48 um, 2.22 fF/um at 112 um and 2.10 fF/um at 240 um (tt). Cgs alone is 1.0 to
+1.2 fF/um.
+
+
+Lee-Shaeffer optimum
+~~~~~~~~~~~~~~~~~~~~
+
+Qs,opt = sqrt(3 (1 + 2 s abs(c) sqrt(k) + k) / k) is taken from the fit at 120 um
+(20.83 uA/um, tt), with s the sign of the cross term. The readout check on an ideal
+stage gives s = -1 for the phase of the kit, as for Ebenor 2.4. C_in is then
+1 / (omega0 Rs Qs,opt), and the width is the one that has this C_in in the kit table.
+The textbook width on (2/3) W L Cox is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - s
+     - k
+     - Qs,opt
+     - C_in
+     - W on the kit's C_in
+     - W on (2/3) W L Cox
+   * - Fitted, tt
+     - -1
+     - 0.2234
+     - 3.259
+     - 177.6 fF
+     - 78 um
+     - 133 um
+   * - Fitted, tt
+     - +1
+     - 0.2234
+     - 4.716
+     - 122.7 fF
+     - 52 um
+     - 92 um
+   * - Long channel
+     - -1
+     - 0.4000
+     - 2.599
+     - 222.7 fF
+     - 99 um
+     - 167 um
+   * - Long channel
+     - +1
+     - 0.4000
+     - 3.775
+     - 153.3 fF
+     - 66 um
+     - 115 um
+
+
+Noise terms with the losses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-constrained optimum leaves out the coils. The script therefore sums the terms
+of F - 1 (source at 290 K, T the corner temperature) on a grid of Qs from 1.2 to 5.8 in
+steps of 0.01, going from Qs to C_in to the width through the kit table at each step.
+
+- Lg and Ls loss: (Qs / Q_L) T / T0 together, with Lg + Ls = Qs Rs / omega0 and
+  Ls = Rs / omega_T,eff.
+- Rb: Rs (1 + Qs^2) / Rb T / T0.
+- Gate resistance: (73.9 ohm / fingers) / Rs T / T0.
+- M1: (gamma / alpha) (chi / Qs) (omega0 / omega_T,eff) T / T0, split into the channel
+  term (the 1 of chi), the gate-induced term k (1 + Qs^2) and the correlation term
+  2 s abs(c) sqrt(k). omega_T,eff = gm / C_in is taken from the kit table, and gamma,
+  alpha, delta and abs(c) are interpolated from the fits at the density of each width.
+
+The cascode is not among these terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Qs
+     - W
+     - Lg loss
+     - Ls loss
+     - Rb
+     - Rg
+     - M1 channel
+     - Gate-induced
+     - Correlation
+     - F - 1
+     - NF
+   * - 1.64 (least, tt)
+     - 163 um
+     - 0.125
+     - 0.045
+     - 0.006
+     - 0.038
+     - 0.223
+     - 0.174
+     - -0.097
+     - 0.514
+     - 1.800 dB
+   * - 2.00, tt
+     - 132 um
+     - 0.168
+     - 0.039
+     - 0.009
+     - 0.046
+     - 0.159
+     - 0.175
+     - -0.069
+     - 0.527
+     - 1.840 dB
+   * - 2.50, tt
+     - 104 um
+     - 0.225
+     - 0.034
+     - 0.013
+     - 0.059
+     - 0.109
+     - 0.182
+     - -0.047
+     - 0.574
+     - 1.971 dB
+   * - 3.00, tt
+     - 85 um
+     - 0.280
+     - 0.030
+     - 0.017
+     - 0.072
+     - 0.081
+     - 0.191
+     - -0.035
+     - 0.637
+     - 2.140 dB
+   * - 1.66 (least, ss_hot)
+     - 168 um
+     - 0.150
+     - 0.055
+     - 0.008
+     - 0.043
+     - 0.278
+     - 0.211
+     - -0.119
+     - 0.626
+     - 2.112 dB
+   * - 2.00, ss_hot
+     - 137 um
+     - 0.198
+     - 0.049
+     - 0.010
+     - 0.053
+     - 0.204
+     - 0.214
+     - -0.087
+     - 0.642
+     - 2.152 dB
+   * - 3.00, ss_hot
+     - 88 um
+     - 0.332
+     - 0.038
+     - 0.021
+     - 0.083
+     - 0.106
+     - 0.235
+     - -0.044
+     - 0.771
+     - 2.483 dB
+
+With the losses the least F - 1 moves from Qs,opt = 3.26 to Qs = 1.64 at tt and 1.66 at
+ss_hot, which is 163 and 168 um. The coil loss grows with Qs, while the M1 term falls
+only slowly because omega_T,eff drops from 16.9 to 12.0 GHz as the width grows from 104
+to 180 um.
+
+
+Width sweep with coil losses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: figures/sizing5_nf_width.png
+   :width: 90%
+
+   NF at 5.50 GHz of the Ebenor 5 half circuit against M1 width at tt and ss_hot, beside
+   the sum of the hand terms, with Wopt, the least of the hand terms and the chosen width
+   marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Fingers
+     - C_in, tt
+     - Qs, tt
+     - Lg, tt
+     - Ls, tt
+     - Gm, tt
+     - Worst edge S11, tt
+     - NF, tt
+     - NF, ss_hot
+   * - 64 um
+     - 16
+     - 152 fF
+     - 3.81
+     - 5.60 nH
+     - 0.105 nH
+     - 39.3 mS
+     - -12.0 dB
+     - 2.477 dB
+     - 3.003 dB
+   * - 80 um
+     - 20
+     - 186 fF
+     - 3.11
+     - 4.58 nH
+     - 0.177 nH
+     - 35.0 mS
+     - -13.7 dB
+     - 2.240 dB
+     - 2.705 dB
+   * - 96 um
+     - 24
+     - 220 fF
+     - 2.64
+     - 3.88 nH
+     - 0.239 nH
+     - 31.6 mS
+     - -15.2 dB
+     - 2.096 dB
+     - 2.528 dB
+   * - 112 um
+     - 28
+     - 253 fF
+     - 2.29
+     - 3.38 nH
+     - 0.294 nH
+     - 29.0 mS
+     - -16.4 dB
+     - 2.012 dB
+     - 2.421 dB
+   * - 128 um
+     - 32
+     - 286 fF
+     - 2.03
+     - 3.01 nH
+     - 0.344 nH
+     - 26.8 mS
+     - -17.5 dB
+     - 1.967 dB
+     - 2.360 dB
+   * - 144 um
+     - 36
+     - 318 fF
+     - 1.82
+     - 2.71 nH
+     - 0.390 nH
+     - 24.9 mS
+     - -18.6 dB
+     - 1.949 dB
+     - 2.332 dB
+   * - 160 um
+     - 40
+     - 350 fF
+     - 1.65
+     - 2.48 nH
+     - 0.433 nH
+     - 23.4 mS
+     - -19.5 dB
+     - 1.951 dB
+     - 2.328 dB
+   * - 192 um
+     - 48
+     - 414 fF
+     - 1.40
+     - 2.13 nH
+     - 0.509 nH
+     - 20.9 mS
+     - -21.1 dB
+     - 1.996 dB
+     - 2.368 dB
+   * - 224 um
+     - 56
+     - 476 fF
+     - 1.22
+     - 1.89 nH
+     - 0.577 nH
+     - 19.0 mS
+     - -22.6 dB
+     - 2.076 dB
+     - 2.448 dB
+
+The report lists all 11 widths from 64 to 224 um in steps of 16 um, with Vgs, Vx, gm,
+Cgs, Cgd and S11 and NF at each of the three frequencies, at both corners. The NF is
+read at 5.50 GHz. The least NF is 1.949 dB at 144 um (Qs 1.82) at tt and 2.328 dB at
+160 um (Qs 1.69) at ss_hot, close to the least of the hand terms (163 and 168 um) and
+about twice Wopt of the power-constrained optimum (78 um).
+
+
+Choice of width
+~~~~~~~~~~~~~~~
+
+The NF curve is flat near its least, while Gm falls by 7 to 8% for each 16 um step. The
+chosen width is the narrowest swept width whose NF at ss_hot lies within 0.1 dB of the
+least and whose S11 at tt stays under -8 dB over the band. That width is 112 um, with
+2.421 dB at ss_hot against the least of 2.328 dB. Its Gm of 29.0 mS lies above the 26 mS
+of the Ebenor 5 gain budget, which 144 um (24.9 mS) would miss. Qs = 2.29, C_in =
+0.25 pF, Lg + Ls = 3.68 nH and a density of 22.3 uA/um all lie inside the planned ranges
+(Qs 2 to 3, C_in 0.2 to 0.3 pF, 100 to 150 um, 2.9 to 4.3 nH, 17 to 25 uA/um). Ls is the
+exception, at 0.29 nH against the planned 0.5 nH, for the reason given above.
+
+The shares of F - 1 at 112 um on the bench, with the source at 290 K, are listed below.
+The hand terms at the same Qs of 2.29 are given beside them. The bench counts the
+channel pair of M1 (``idid`` and ``igig``) as one share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of F - 1
+     - Bench, tt
+     - Bench, ss_hot, tt coils
+     - Hand, tt
+     - Hand, ss_hot
+   * - Lg loss
+     - 0.242
+     - 0.289
+     - 0.201
+     - 0.238
+   * - Ls loss
+     - 0.013
+     - 0.016
+     - 0.036
+     - 0.045
+   * - Rb
+     - 0.011
+     - 0.013
+     - 0.011
+     - 0.013
+   * - M1 gate resistance
+     - 0.055
+     - 0.065
+     - 0.054
+     - 0.062
+   * - M1 channel pair
+     - 0.157
+     - 0.206
+     - 0.251
+     - 0.313
+   * - M1 substrate network and junctions
+     - 0.004
+     - 0.004
+     -
+     -
+   * - Cascode
+     - 0.108
+     - 0.148
+     -
+     -
+   * - Total
+     - 0.589
+     - 0.742
+     - 0.552
+     - 0.670
+
+The hand M1 term (channel 0.127, gate-induced 0.179 and correlation -0.055 at tt) is
+about 60% above the bench's channel pair, while the hand terms leave out the cascode, so
+the totals agree within 7% at tt and 10% at ss_hot. The bench's Lg is larger than
+Qs Rs / omega0 less Ls, because the coils resonate 236.8 fF rather than the 252.8 fF of
+C_in and the 6 pF block is in series, so its loss is larger too. The bench's Ls is
+smaller, and so is its loss.
+
+
+Limits of the Ebenor 5 sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The half circuit uses ideal passives and a noiseless load, and it has no steering pair,
+follower, balun or bias block. The fits and the kit table hold M1 at Vds = 0.6 V, while
+the cascode leaves it 0.48 V at tt and 0.35 V at ss_hot on the bench. The input-stage
+linearity of Ebenor 5 was not computed here. S11 for a shifted C_in, the Sdd11 of the
+extracted pair and the NF of the whole amplifier are left to the benches of
+signoff/ebenor5.toml.

@@ -13,10 +13,50 @@ DECKS = Path(__file__).resolve().parent / "decks"
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-F0 = 2.44e9
-OMEGA0 = 2 * np.pi * F0
-RS = 50.0
-COIL_Q = 10.0
+
+
+@dataclass(frozen=True)
+class Band:
+    frequency: float
+    low: float | None = None
+    high: float | None = None
+    rs: float = 50.0
+    coil_q: float = 10.0
+
+    def __post_init__(self):
+        if (self.low is None) != (self.high is None):
+            raise ValueError("a band needs both edges or neither")
+        # the decks sweep three points, so the centre must sit midway between the edges
+        if self.low is not None and abs((self.low + self.high) / 2 - self.frequency) > 1e-6 * self.frequency:
+            raise ValueError(f"{self.frequency:g} Hz is not midway between {self.low:g} and {self.high:g} Hz")
+
+    @property
+    def omega(self):
+        return 2 * np.pi * self.frequency
+
+    @property
+    def frequencies(self):
+        if self.low is None:
+            return [self.frequency]
+        return [self.low, self.frequency, self.high]
+
+    @property
+    def centre(self):
+        return 0 if self.low is None else 1
+
+    def sweep(self):
+        if self.low is None:
+            return f"lin 1 {self.frequency:g} {self.frequency:g}"
+        return f"lin 3 {self.low:g} {self.high:g}"
+
+
+BAND_24 = Band(2.44e9)
+BAND_5 = Band(5.50e9, 5.15e9, 5.85e9)
+
+F0 = BAND_24.frequency
+OMEGA0 = BAND_24.omega
+RS = BAND_24.rs
+COIL_Q = BAND_24.coil_q
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from kit import BOLTZMANN, F0, OMEGA0, RS, fill
+from kit import BOLTZMANN, F0, OMEGA0, RS, T0, fill
 
 LONG_CHANNEL = dict(gamma=2 / 3, alpha=1.0, delta=4 / 3, c_abs=0.395)
 EPSILON_OXIDE = 3.9 * 8.8541878128e-12
@@ -41,17 +41,59 @@ def oxide_capacitance(tox):
     return EPSILON_OXIDE / tox
 
 
-def w_opt_textbook(qs, length, cox):
-    return 1 / (OMEGA0 * RS * qs * (2 / 3) * length * cox)
+def w_opt_textbook(qs, length, cox, omega=OMEGA0, rs=RS):
+    return 1 / (omega * rs * qs * (2 / 3) * length * cox)
 
 
-def w_for_qs(qs, widths, c_in):
+def w_for_qs(qs, widths, c_in, omega=OMEGA0, rs=RS):
     widths = np.asarray(widths)
     per_width = np.asarray(c_in) / widths
     width = widths[len(widths) // 2]
     for _ in range(20):
-        width = 1 / (OMEGA0 * RS * qs * np.interp(width, widths, per_width))
+        width = 1 / (omega * rs * qs * np.interp(width, widths, per_width))
     return float(width)
+
+
+def qs_from_capacitance(c_in, omega, rs):
+    return 1 / (omega * rs * c_in)
+
+
+def capacitance_from_qs(qs, omega, rs):
+    return 1 / (omega * rs * qs)
+
+
+def coil_terms(qs, ls, omega, rs, coil_q, kelvin):
+    # Lg + Ls = Qs Rs / omega0, each coil with series loss omega0 L / Q at the corner temperature
+    lg = qs * rs / omega - ls
+    scale = kelvin / T0 / (rs * coil_q)
+    return omega * lg * scale, omega * ls * scale
+
+
+def coil_loss(qs, coil_q, kelvin):
+    return qs / coil_q * kelvin / T0
+
+
+def bias_resistor_term(qs, rs, rb, kelvin):
+    # a shunt resistor at the gate sees the source transformed up to about Rs (1 + Qs^2)
+    return rs * (1 + qs ** 2) / rb * kelvin / T0
+
+
+def gate_resistance_term(rg, rs, kelvin):
+    return rg / rs * kelvin / T0
+
+
+def m1_terms(qs, gamma, alpha, delta, c_abs, omega, omega_t, kelvin, cross=+1):
+    # (2-28) split along chi of (2-25): drain channel noise, gate-induced noise and their correlation
+    k = k_factor(gamma, alpha, delta)
+    scale = gamma / alpha / qs * omega / omega_t * kelvin / T0
+    return dict(channel=scale, gate_induced=scale * k * (1 + qs ** 2),
+                correlation=scale * cross * 2 * c_abs * np.sqrt(k))
+
+
+def s11_detuned(qs, frequency, centre, rs=RS):
+    # series resonant input matched at the centre: Zin = Rs + jX with X = Rs Qs (f / f0 - f0 / f)
+    reactance = rs * qs * (frequency / centre - centre / frequency)
+    return float(20 * np.log10(abs(1j * reactance / (2 * rs + 1j * reactance))))
 
 
 def correlation_sign_check(runner):

@@ -1,7 +1,7 @@
 import numpy as np
 
-from kit import F0, OMEGA0, RS, corner_header, echoed, fill
-from width_sweep import DRAIN_CURRENT, FINGERS_PER_INSTANCE, Stage
+from kit import OMEGA0, RS, corner_header, echoed, fill
+from width_sweep import DRAIN_CURRENT, EBENOR_24, FINGERS_PER_INSTANCE, Stage
 
 VDS = 0.6
 STEP = 0.0005
@@ -18,16 +18,17 @@ def local_derivatives(voltage, current, half, order=5):
     return centre, coefficient[1] / step, coefficient[3] / step ** 3
 
 
-def instance_sweep(runner, corner, finger, name):
+def instance_sweep(runner, corner, finger, name, per_instance=FINGERS_PER_INSTANCE):
     text = fill("device_dc.cir", HEADER=corner_header(corner), VDS=f"{VDS:g}",
-                WIDTH=f"{finger * FINGERS_PER_INSTANCE * 1e6:g}u", NG=FINGERS_PER_INSTANCE, LENGTH="0.13u",
+                WIDTH=f"{finger * per_instance * 1e6:g}u", NG=per_instance, LENGTH="0.13u",
                 VSTART=0.2, VSTOP=0.9, VSTEP=STEP, NAME=name)
     runner.run(name, text)
     sweep = runner.raw(name, "dc")
     return sweep["v(v-sweep)"], -sweep["i(vd)"]
 
 
-def corner_capacitance(runner, corner, stages, bias, name):
+def corner_capacitance(runner, corner, stages, bias, name, circuit=EBENOR_24):
+    band = circuit.band
     lines = [f"vdd vdd 0 {corner.vdd:g}"]
     echoes = []
     for index, stage in enumerate(stages):
@@ -37,7 +38,7 @@ def corner_capacitance(runner, corner, stages, bias, name):
             f"vda{index} da{index} 0 {VDS:g}", stage.device(f"xa{index}", f"da{index}", f"ga{index}", "0"),
             f"vgb{index} gb{index} 0 {vgs:.6f}", f"vdb{index} db{index} 0 {VDS:g} ac 1",
             stage.device(f"xb{index}", f"db{index}", f"gb{index}", "0"),
-            f"icas{index} xc{index} 0 dc {DRAIN_CURRENT / stage.cascode_instances:.6e}",
+            f"icas{index} xc{index} 0 dc {circuit.drain_current / stage.cascode_instances:.6e}",
             stage.cascode.device(f"xc{index}", "vdd", "vdd", f"xc{index}"),
             f".nodeset v(xc{index})={corner.vdd - 0.6:.3f}",
         ]
@@ -46,13 +47,13 @@ def corner_capacitance(runner, corner, stages, bias, name):
                    f"echo @@ gmb2_{index} $&@n.xc{index}.nsg13_lv_nmos[gmb]",
                    f"echo @@ vx_{index} $&v(xc{index})"]
     text = fill("device_ac.cir", HEADER=corner_header(corner), COPIES="\n".join(lines),
-                ECHOES="\n".join(echoes), FREQ=f"{F0:g}", NAME=name)
+                ECHOES="\n".join(echoes), FREQ=f"{band.frequency:g}", NAME=name)
     op = echoed(runner.run(name, text))
     ac = runner.raw(name, "ac")
     rows = []
     for index, stage in enumerate(stages):
-        cgg = ac[f"i(viga{index})"][0].imag / OMEGA0
-        cgd = ac[f"i(vgb{index})"][0].imag / OMEGA0
+        cgg = ac[f"i(viga{index})"][0].imag / band.omega
+        cgd = ac[f"i(vgb{index})"][0].imag / band.omega
         gm1 = stage.instances * op[f"gm1_{index}"]
         gm_cascode = stage.cascode_instances * (op[f"gm2_{index}"] + op[f"gmb2_{index}"])
         cgs = stage.instances * (cgg - cgd)

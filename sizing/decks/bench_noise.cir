@@ -1,13 +1,13 @@
-Ebenor sizing bench, input stage noise at 2.44 GHz
+Ebenor sizing bench, input stage noise
 @HEADER@
 vdd vdd 0 @VDD@
 vb vb 0 @VBIAS@
 rb vb g 30k
 vsrc in 0 dc 0 ac 1
-rsrc in p 50
+rsrc in p @RSRC@
 lg p lgm @LG@
 rlg lgm rfin @RLG@
-cblk rfin g 6p
+cblk rfin g @CBLK@
 * M1 and cascode instance lines are typed out by width_sweep.py
 @M1@
 ls src lsm @LS@
@@ -24,9 +24,10 @@ op
 echo @@ idd $&i(vdd)
 echo @@ vg $&v(g)
 echo @@ vsrc $&v(src)
-noise v(ld) vsrc lin 1 @FREQ@ @FREQ@ 1
+noise v(ld) vsrc @SWEEP@ 1
+setplot noise1
 write @NAME@.noise.raw
-ac lin 1 @FREQ@ @FREQ@
+ac @SWEEP@
 write @NAME@.ac.raw v(p)
 .endc
 .end

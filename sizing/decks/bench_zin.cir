@@ -5,7 +5,7 @@ vb vb 0 @VBIAS@
 rb vb g 30k
 iin 0 rfin dc 0 ac 1
 rfloat rfin 0 1e12
-cblk rfin g 6p
+cblk rfin g @CBLK@
 * M1 and cascode instance lines are typed out by width_sweep.py
 @M1@
 ls src lsm @LS@
