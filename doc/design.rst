@@ -60,8 +60,8 @@ Devices
      - centres the S21 peak of the extracted core on 2.44 GHz with 3 nH
    * - Rq
      - lna_load_follower
-     - rppd 10 um by 4.8 um, 98 ohm
-     - sets the load near 81 ohm beside the coil's 460 ohm, which balances the margins of S21 and IIP3
+     - rppd 10 um by 4.8 um, 132 ohm at tt
+     - sets the load near 103 ohm beside the coil's 460 ohm, which balances the margins of S21 and IIP3
    * - M3
      - lna_load_follower
      - 16 fingers of 20 um

@@ -102,7 +102,7 @@ The plan was reviewed before design against the requirements alone, and a second
      - A wake-up read from a 2.44 GHz tone needs a 2.5 us record at the tone's step, about 40 minutes at tt on the extraction.
      - high
      - The enable bench carries no tone and reads M1's current and the pin's current within 2% of final, with a 1 ns largest step.
-     - The enable bench took 33 s at tt on one thread on the extraction, and gives 1.12 us at tt and 1.39 us at ss_cold. The run with a tone at tt outside CI is not done yet and stands in ``signoff/pending`` (toned_wake_up).
+     - The enable bench took 33 s at tt on one thread on the extraction, and gives 1.12 us at tt and 1.39 us at ss_cold. With a 2.44 GHz tone at tt outside CI (``make wake-up-tone``, 2436 s on one thread), the output is 0.07 dB under its final value at 1.12 us (doc/outside_ci.rst).
    * - 19
      - off_current fails at the crossing of ff, 85 C and 1.32 V with a 100 um switch, and a 1 um switch leaves 72 mV at iref, which biases M1 and M4.
      - medium
@@ -110,3 +110,33 @@ The plan was reviewed before design against the requirements alone, and a second
      - The enable bench at the four corners on the extraction: V(iref) in power-down 2.63, 3.65, 3.05 and 2.11 mV and off_current 0.024, 0.029, 0.0001 and 0.010 uA at tt, ss_hot, ss_cold and ff_cold. ``make enable-crossings`` at ff and 85 C on the extraction gives 1.29 uA at 1.08 V and 1.48 uA at 1.32 V (doc/outside_ci.rst). It is not mended and stands in ``signoff/pending`` as off_current_ff_hot.
 
 The review found the mode toggle, stability, S11 at every corner, the gain step under mismatch and the power at tt sound, and the runs agree. On the extraction the settle figure is 0.007 dB at worst, K is at least 60.2, S11 is at most -19.1 dB, the step over 20 mismatch samples runs from 10.07 to 10.33 dB, and power at tt is 9.32 mW.
+
+Ebenor 5
+--------
+
+Three findings of the later rounds bear on Ebenor 5. Its core is not drawn yet, so each is covered on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A wake-up read from a tone, and a mode_tran record like Ebenor 2.4's at 5.50 GHz, would take about 21 minutes at tt and 40 at ss_cold on one thread once the core is drawn.
+     - high
+     - The enable bench of Ebenor 5 carries no tone. Its mode_tran toggles once each way in a 254 ns record (toggles at 30 and 142 ns), the shortest that a settle window 100 ns after each toggle and a final window before the next allow.
+     - Each bench of ``signoff/ebenor5.toml`` was timed at tt and ss_cold on one thread on the schematic (table in doc/ebenor5_design.rst). mode_tran took 27 s at tt and 22 s at ss_cold, the rest under 7 s.
+   * - 20
+     - A swapped output pair leaves every mixed-mode magnitude unchanged and flips Sdd21 and Sdc21 together, and exchanged pairs make Sdd11 report Sdd22.
+     - medium
+     - ``measure.sp4`` refuses a file unless, at 5.50 GHz in each mode, abs(S31) and abs(S42) exceed abs(S41) and abs(S32) and exceed abs(S13) and abs(S24), and refuses a band sweep without both edges and 5.50 GHz.
+     - ``tests/test_measure_sp4.py``: an ideal balanced network passes with its known Sdd21 and Scc21, the same file with ports 3 and 4 renumbered and with its pairs exchanged fails, a file with a port missing fails, and sweeps without a band edge or 5.50 GHz fail. The sp bench of every ``signoff run signoff/ebenor5.toml`` passes the check.
+   * - 21
+     - Sized from a width, M1 of 60 to 100 um gives Qs 2.9 to 4.8 with the Miller term, and the noise budget had the Lg loss and the M1 term wrong, so NF would reach 4.77 dB at ss_hot.
+     - medium
+     - M1 is sized from Qs to C_in to the width with the loss terms restated (``make sizing5``, doc/sizing.rst): 112 um, Qs 2.29, C_in 252.8 fF. The circuit uses 120 um (C_in 261 fF, Qs 2.4).
+     - ``tests/test_sizing.py`` for the Qs, C_in and loss arithmetic, and the noise bench of ``signoff run signoff/ebenor5.toml`` at the four corners.

@@ -178,7 +178,7 @@ The coil model with its series loss fixed for Q = 10 at 5.50 GHz is ``coil5_q10`
 First-cut figures
 -----------------
 
-Every figure below is from the schematic at tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C) with the kit's models and OSDI loaded as ``signoff sim`` loads them. The decks were run as ``ngspice -b DECK`` on one thread from a scratch folder of the working copy. They are not part of the project, and the benches under ``benches/ebenor5/`` will replace them. Each drives mode and en from ideal sources unless stated.
+Every figure below is from the schematic at tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C) with the kit's models and OSDI loaded as ``signoff sim`` loads them. The decks were run as ``ngspice -b DECK`` on one thread from a scratch folder of the working copy. They are not part of the project. The benches under ``benches/ebenor5/`` now give the figures of the next section. Each drives mode and en from ideal sources unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +309,119 @@ The same decks with the slow and fast corner headers, run once for a first look 
      - 1.91, 1.96, 2.06 dB
 
 At ss_cold (ss, wcs, 1.08 V, -40 C) the off deck gives V(iref) of 3.05 mV with en low and 0.12 nA of supply current.
+
+Figures from the benches
+------------------------
+
+``signoff run signoff/ebenor5.toml`` runs the benches under ``benches/ebenor5/`` at the four corners of Ebenor 2.4, on the schematic with the estimated wire loads, with the application circuit of ``benches/ebenor5/board.spice`` (Lg 3.2 nH, Ls 0.5 nH, Ld 4 nH a half, 100 uA reference). Every binding row is met. The two model rows are not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - nf_hg (dB)
+     - at most 4.0
+     - 2.58
+     - 3.05
+     - 2.06
+     - 2.06
+   * - s21_hg, least in band (dB)
+     - at least 11
+     - 16.01
+     - 15.66
+     - 17.31
+     - 16.41
+   * - gain_step at 5.50 GHz (dB)
+     - 8 to 12
+     - 10.47
+     - 10.35
+     - 10.49
+     - 10.57
+   * - s11_hg, worst in band (dB)
+     - at most -8
+     - -13.89
+     - -14.40
+     - -13.13
+     - -13.17
+   * - s11_lg, worst in band (dB)
+     - at most -8
+     - -15.52
+     - -15.00
+     - -16.33
+     - -16.77
+   * - k_hg, least
+     - above 1
+     - 13.8
+     - 13.7
+     - 14.2
+     - 14.8
+   * - k_cm, least
+     - above 1
+     - 12.1
+     - 12.3
+     - 12.0
+     - 12.4
+   * - delta_hg, largest
+     - below 1
+     - 0.9969
+     - 0.9971
+     - 0.9971
+     - 0.9967
+   * - function, transient step (dB)
+     - 8 to 12
+     - 10.35
+     - 10.22
+     - 10.36
+     - 10.46
+   * - off_current (uA)
+     - at most 1
+     - 0.015
+     - 0.017
+     - 0.0001
+     - 0.009
+   * - wake_up (us)
+     - at most 2
+     - 0.58
+     - 0.71
+     - 0.72
+     - 0.48
+
+At tt, power_hg is 10.85 mW (limit 12 mW) and function_tt 16.44 dB (limit 11 dB). Over 20 mismatch samples at tt the gain step runs from 10.36 to 10.69 dB, and the output balance is at worst 0.24 dB and 2.5 degrees (limits 0.5 dB and 5 degrees). The largest abs(Delta) lies at 20 MHz, the first point of the wide sweep, where both ports see their coupling capacitors. From 0.1 GHz up it is at most 0.990 at tt. The planted fault ``tests/faults/ebenor5_dump_drain_p.patch`` (the dump-side drain of the p half on its load) gives a gain step of 4.25 dB at tt, and the faults check of the same run counts it as caught.
+
+Bench times
+-----------
+
+Each bench was timed with ``signoff sim signoff/ebenor5.toml BENCH --corner C --samples 0`` on one thread on the schematic, at tt while a whole sign-off run of Ebenor 2.4 shared the machine and at ss_cold after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss_cold (s)
+   * - sp
+     - 3.0
+     - 2.1
+   * - noise
+     - 2.2
+     - 1.2
+   * - balance
+     - 2.7
+     - 1.6
+   * - power
+     - 3.5
+     - 2.9
+   * - mode_tran
+     - 27.2
+     - 21.7
+   * - enable
+     - 6.4
+     - 3.6
+
+The balance bench with its 20 mismatch samples took 5.8 s at tt. The drawn core will make each run about twice as slow, and mode_tran is the longest at about a minute a corner. The whole run of ``signoff/ebenor5.toml``, with the fault, took 36 s on the 8 cores.
+

@@ -74,7 +74,7 @@ The first run of ``signoff/ebenor_core.toml`` refused the figures of ``layout/ru
 Intercept margin at the slow cold corner
 ----------------------------------------
 
-The first whole run with the model bench met iip3_hg at every corner, but with -11.22 dBm at ss_cold, 0.78 dB above the -12 dBm limit, while S21 kept 4 dB over its limit at every locked corner. ss_cold has the most gain (16.6 dB), and the re-matched input had raised the gain of the drawn core by about 1.4 dB over the schematic. Rq was shortened from 5.5 um to 4.8 um (112 to 98 ohm), which lowers the load from about 90 to 81 ohm and S21 by 0.8 dB, and Ct went from 24.9 to 24.8 um to keep the peak at 2.438 GHz at tt. The model bench then gave -10.36 dBm at ss_cold.
+The first whole run with the model bench met iip3_hg at every corner, but with -11.22 dBm at ss_cold, 0.78 dB above the -12 dBm limit, while S21 kept 4 dB over its limit at every locked corner. ss_cold has the most gain (16.6 dB), and the re-matched input had raised the gain of the drawn core by about 1.4 dB over the schematic. Rq was shortened from 5.5 um to 4.8 um (150 to 132 ohm at tt), which lowers the load from about 113 to 103 ohm and S21 by 0.8 dB, and Ct went from 24.9 to 24.8 um to keep the peak at 2.438 GHz at tt. The model bench then gave -10.36 dBm at ss_cold.
 
 
 Layout builds racing in the kit's PCell library
@@ -116,3 +116,23 @@ Supply wires of 1 nH
 --------------------
 
 With 1 nH of Q = 10 wire on both the vdd and the vss pin, K in high gain falls to 0.266 at 2.63 GHz at tt and 0.259 at 2.75 GHz at ff_cold on the extraction. Either wire alone keeps K above 3.9, and 0.5 nH on each keeps it at 1.59 at tt. The core is not changed for it, and the datasheet asks for at most 0.5 nH on each supply pin (doc/outside_ci.rst).
+
+Load resistor stated with the wrong value
+-----------------------------------------
+
+The comment beside Rq and doc/design.rst gave the 10 um by 4.8 um rppd as 98 ohm. An operating point with 10 mV across it at tt, on the kit's typical resistor card, gives 131.7 ohm (149.8 ohm for the earlier 5.5 um length), so the tank's parallel load is near 103 ohm, not 81 ohm. The circuit and every simulated figure are unchanged, since they always used the kit's device. The comment, doc/design.rst and the note on the intercept margin now give the simulated values.
+
+Ebenor 5 tank tuned below the band
+----------------------------------
+
+The first cut of Ebenor 5 had Ct of 10 um square (152 fF) on each load, and Sdd21 on the schematic at tt was 14.26, 13.17 and 11.38 dB at 5.15, 5.50 and 5.85 GHz, with its peak at or below the low band edge. The device and wiring load at ld is about 0.18 pF, which the first estimate had left out. Ct was cut to 3.5 um square (19 fF), and the tank alone now resonates at 5.61 GHz.
+
+Ebenor 5 load of 3 nH short of the gain
+---------------------------------------
+
+With Ld of 3 nH, Rq for a tank Q of 2.7 and the best Ct (7.5 um), the least in-band Sdd21 was 13.63 dB at tt on the schematic, short of the 14 dB aimed at for margin over 11 dB at the slow corners. Ld was raised to 4 nH and Rq to 500 ohm, which keeps the tank Q near 2.7 and gives a least Sdd21 of 16.0 dB at tt.
+
+Ebenor 5 input match centred high
+---------------------------------
+
+With Lg of 3.1 nH, Sdd11 was -15.7 dB at 5.15 GHz and -21.3 dB at 5.85 GHz on the schematic at tt. Lg was raised to 3.2 nH, which gives a worst in-band Sdd11 of -13.9 dB in high gain.

@@ -275,3 +275,30 @@ With 1 nH on both supply pins the amplifier is potentially unstable in high gain
      - -22.5
 
 Either wire alone leaves K above 3.9, but it moves the gain step by up to 1.9 dB. With wire on both pins, the supply of the core floats on the decoupling bank between two inductors, and the loop through it closes around the amplifier. The datasheet therefore asks for at most 0.5 nH on each supply pin, where K is 1.59 and every in-band row holds at tt. The core is not mended for 1 nH, and the case stands in ``signoff/pending`` as ``supply_wire``.
+
+Wake-up with a tone
+-------------------
+
+The enable bench in CI carries no tone. ``make wake-up-tone`` runs ``benches/enable_tone.spice`` once at tt on the extraction: the enable bench with a -35 dBm tone at 2.44 GHz through 50 ohm, en rising at 0.3 us, and a 10 ps step to 2.3 us. ``measure/enable_tone.py`` averages the M1 and pin currents over whole tone cycles before it reads the wake-up, and reads the gain over 12 tone cycles centred on each moment against its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after en crosses half the supply (us)
+     - 0.2
+     - 0.4
+     - 0.6
+     - 0.8
+     - 1.0
+     - 1.12
+     - 1.5
+   * - Gain against final (dB)
+     - -22.6
+     - -3.70
+     - -1.12
+     - -0.38
+     - -0.14
+     - -0.07
+     - -0.01
+
+The currents settle within 2% at 1.117 us with the tone, against 1.120 us without it in the whole run, and there the gain is 0.07 dB under its final 14.44 dB. The gain is within 1 dB of final from about 0.6 us. The run took 2436 s on one thread while the whole run and other simulations shared the 8 cores.

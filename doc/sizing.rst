@@ -1104,3 +1104,9 @@ the cascode leaves it 0.48 V at tt and 0.35 V at ss_hot on the bench. The input-
 linearity of Ebenor 5 was not computed here. S11 for a shifted C_in, the Sdd11 of the
 extracted pair and the NF of the whole amplifier are left to the benches of
 signoff/ebenor5.toml.
+
+
+Width in the circuit
+~~~~~~~~~~~~~~~~~~~~
+
+The first cut of the circuit was sized from the architecture's budget while this study ran, and it carries 120 um in each half, written as 50 fingers of 2.4 um (``spice/ebenor5/ebenor5_input.spice``), with Lg 3.2 nH and Ls 0.5 nH. Its C_in is 261 fF and its Qs 2.4, one sweep step above the 112 um chosen here and inside the flat part of the NF curve. The 2.4 um finger is shared with the mirror diode and the sinks, so the currents stay fixed when the width moves. In the whole amplifier, ``signoff run signoff/ebenor5.toml`` gives a differential NF of 2.58 dB at tt and 3.05 dB at ss_hot on the schematic, the worst of 5.15, 5.50 and 5.85 GHz. Moving to 28 fingers of 4 um is left for the drawn core.

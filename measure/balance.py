@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import wrdata
-from measure.cli import MeasureError, Parser, main_wrapper, run_dir
+from measure.cli import MeasureError, folder_main
 from measure.sp import point_index
 
 CENTRE = 5.50e9
@@ -33,15 +33,8 @@ def figures(folder):
     return {"balance_gain_db": gain_db, "balance_phase_deg": phase_deg}
 
 
-def body(argv):
-    parser = Parser(prog="measure.balance")
-    parser.add_argument("folder", nargs="?")
-    args = parser.parse_args(argv)
-    return figures(run_dir(args.folder))
-
-
 def main(argv=None):
-    return main_wrapper("measure.balance", body, argv)
+    return folder_main("measure.balance", figures, argv)
 
 
 if __name__ == "__main__":

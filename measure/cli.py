@@ -62,3 +62,12 @@ def main_wrapper(program, body, argv=None, render=format_figures):
     for line in lines:
         print(line)
     return 0
+
+
+def folder_main(program, figures, argv=None):
+    """main of a script whose one argument is the run folder."""
+    def body(args):
+        parser = Parser(prog=program)
+        parser.add_argument("folder", nargs="?")
+        return figures(run_dir(parser.parse_args(args).folder))
+    return main_wrapper(program, body, argv)

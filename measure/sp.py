@@ -4,7 +4,7 @@ import numpy as np
 import skrf
 
 from measure import wrdata
-from measure.cli import MeasureError, Parser, main_wrapper, run_dir
+from measure.cli import MeasureError, folder_main
 
 BAND_START = 2.400e9
 BAND_STOP = 2.4835e9
@@ -151,15 +151,8 @@ def figures(folder):
     }
 
 
-def body(argv):
-    parser = Parser(prog="measure.sp")
-    parser.add_argument("folder", nargs="?")
-    args = parser.parse_args(argv)
-    return figures(run_dir(args.folder))
-
-
 def main(argv=None):
-    return main_wrapper("measure.sp", body, argv)
+    return folder_main("measure.sp", figures, argv)
 
 
 if __name__ == "__main__":

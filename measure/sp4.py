@@ -1,7 +1,7 @@
 import numpy as np
 import skrf
 
-from measure.cli import MeasureError, Parser, main_wrapper, run_dir
+from measure.cli import MeasureError, folder_main
 from measure.sp import (MODES, Band, check_band, check_wide, magnitude_db, point_index,
                         read_network, stability_figures)
 
@@ -96,15 +96,8 @@ def figures(folder):
     }
 
 
-def body(argv):
-    parser = Parser(prog="measure.sp4")
-    parser.add_argument("folder", nargs="?")
-    args = parser.parse_args(argv)
-    return figures(run_dir(args.folder))
-
-
 def main(argv=None):
-    return main_wrapper("measure.sp4", body, argv)
+    return folder_main("measure.sp4", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,20 @@
+* application circuit around Ebenor 5: coils of both halves, reference current, mode and enable drivers
+
+.param lg = 3.2n
+.param ls = 0.5n
+.param ld = 4n
+.param iref_start = 100u
+
+* both sources return through src_return and both load coils feed from coil, so a bench senses each pair as one
+.subckt board5 rfport_p rfport_n rfout_p rfout_n drive mode enable en vdd pin coil src_return vss
+xlgp rfport_p rfin_p coil5_q10 l={lg}
+xlgn rfport_n rfin_n coil5_q10 l={lg}
+xlsp src_p src_return coil5_q10 l={ls}
+xlsn src_n src_return coil5_q10 l={ls}
+xldp ld_p coil coil5_q10 l={ld}
+xldn ld_n coil coil5_q10 l={ld}
+iref vdd iref pwl(0 {iref_start} 100n 100u)
+xdriver mode drive vdd vss sg13g2_inv_1
+xenable en enable vdd vss sg13g2_inv_1
+xdut rfin_p rfin_n src_p src_n ld_p ld_n rfout_p rfout_n mode en iref pin vss ebenor5_lna
+.ends board5

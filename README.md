@@ -1,6 +1,8 @@
 # Ebenor
 
-Ebenor is a 2.4 GHz low-noise amplifier IP for the front end of a Bluetooth and IEEE 802.11 receiver on IHP SG13G2. It is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C), has a high-gain mode and a low-gain step of about 10 dB selected by a CMOS mode pin, and drives a mixer input of 250 fF. The input device is inductively degenerated and sized by the Lee-Shaeffer power-constrained noise optimisation. The gain step diverts part of the signal current to the supply through a steering pair split from the cascode, so the current and the input impedance of the input device do not change between modes. The coils Lg, Ls and Ld are part of the application circuit, modelled with Q = 10 at 2.44 GHz. All figures are untrimmed.
+Ebenor is low-noise amplifier IP for the front end of a Bluetooth and IEEE 802.11 receiver on IHP SG13G2, in two versions. Ebenor 2.4 is single-ended for the 2.4 GHz band and is drawn and signed off on its extraction. Ebenor 5 is its differential version for the 5 GHz band (5.15 to 5.85 GHz), built so far as a whole circuit on the schematic (see [Ebenor 5](#ebenor-5) below).
+
+Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C), has a high-gain mode and a low-gain step of about 10 dB selected by a CMOS mode pin, a power-down pin, and drives a mixer input of 250 fF. The input device is inductively degenerated and sized by the Lee-Shaeffer power-constrained noise optimisation. The gain step diverts part of the signal current to the supply through a steering pair split from the cascode, so the current and the input impedance of the input device do not change between modes. The coils Lg, Ls and Ld are part of the application circuit, modelled with Q = 10 at 2.44 GHz. All figures are untrimmed.
 
 ## Block diagram
 
@@ -82,13 +84,87 @@ The receiver rows below are the project's own (signoff/ebenor.toml), judged in t
 | input 1 dB compression, high gain | -20 dBm stretch | -19.52 dBm | -20.99 dBm, ss_cold (missed) | extracted |
 | input 1 dB compression, low gain | -10 dBm stretch | -9.02 dBm | -11.88 dBm, ss_cold (missed) | extracted |
 
-Outside CI (doc/outside_ci.rst), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and with 1 nH of wire on both supply pins K in high gain falls to 0.27, so the datasheet asks for at most 0.5 nH on each. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm.
+Outside CI (doc/outside_ci.rst), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and with 1 nH of wire on both supply pins K in high gain falls to 0.27, so the datasheet asks for at most 0.5 nH on each. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm, and with a tone the output is 0.07 dB under its final value at the wake-up time.
 
 The drawn core, without the three coils, measures 261.4 by 114.1 um (29,822 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
 
 ![layout of the core](doc/figures/layout.png)
 
 The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. The board's kit inverters are taken from the kit's standard-cell netlist, so every row of the run is on the extraction. signoff/pending lists every part that is not built, not met or not run yet, each with its reason, and CI prints it. rfin has no protection yet, because the tool's extraction cannot take the kit's ESD diodes.
+
+## Ebenor 5
+
+Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.11 (5.15 to 5.85 GHz, centre 5.50 GHz). Each half is Ebenor 2.4's inductively degenerated cascode with its current-steering gain step and source follower, and the two halves are pseudo-differential: each source returns to vss through its own Ls, with no tail. One mirror biases both halves, and the en switch powers both down. The input is 100 ohm differential from an external balun, each output drives 50 ohm and a 250 fF mixer input, and the coils Lg, Ls and Ld of each half are outside the IP, modelled with Q = 10 at 5.50 GHz (spice/ebenor5/coil_q10_5g5.spice). The core is not drawn yet, so every figure is on the schematic with estimated wire loads. doc/ebenor5_design.rst gives the devices and their reasons.
+
+```
+ half p (half n mirrors it)
+
+ rfin_p --- Lg_p* --- ||--- g_p --- M1p gate         M1p: drain x_p, source src_p --- Ls_p* --- vss
+                      Cin    |
+ iref --+-- Rb_p ------------+      (Rb_n to g_n)
+        +-- MR replica --- MB --- vss                one mirror for both halves
+        +-- filter --- nbias                         sink gates of both halves
+        +-- power-down switch (gate = not en) --- vss
+
+ x_p --+-- M2p  (gate vdd) ------+
+       +-- Mslp (gate = mode) ---+-- ld_p --- Ld_p* --- vdd     Ct and Rq from ld_p to vdd
+       +-- Msdp (gate = not mode) --- vdd
+
+ ld_p --- M3p follower --- s_p ---||--- rfout_p --- mixer, 250 fF
+                           |     Cout
+                           M4p sink (gate nbias) --- vss
+
+ * external coil, Q = 10 at 5.50 GHz
+```
+
+| block | file |
+|---|---|
+| input pair with Cin | spice/ebenor5/ebenor5_input.spice |
+| cascode pair | spice/ebenor5/ebenor5_cascode.spice |
+| gain step of both halves and the mode driver | spice/ebenor5/ebenor5_gain_step.spice |
+| mirror for both halves, Rb per half and power-down | spice/ebenor5/ebenor5_bias.spice |
+| tuned loads and followers | spice/ebenor5/ebenor5_load_follower.spice |
+| supply decoupling | spice/ebenor5/ebenor5_decap.spice |
+| top | spice/ebenor5/ebenor5_lna.spice |
+| benches and the application circuit | benches/ebenor5/ |
+
+| port | direction | level | use |
+|---|---|---|---|
+| rfin_p, rfin_n | input | AC, biased inside | RF inputs after the external Lg of each half |
+| src_p, src_n | return | 0 V through Ls | sources of M1p and M1n, each to its own external Ls |
+| ld_p, ld_n | output | vdd through Ld | load nodes, each to its own external Ld |
+| rfout_p, rfout_n | output | AC-coupled | each drives 50 ohm and a 250 fF mixer input |
+| mode | input | CMOS, 0 to vdd | vdd selects high gain, 0 the low-gain step |
+| en | input | CMOS, 0 to vdd | vdd runs the amplifier, 0 powers it down |
+| iref | input | sinks 100 uA | reference current for the mirror of both halves |
+| vdd | supply | 1.08 to 1.32 V | supply |
+| vss | supply | 0 V | ground and substrate |
+
+The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at tt (1.2 V, 27 C) on the schematic of the core with estimated wire loads, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n.
+
+| figure | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 2.58 dB | 3.05 dB, ss_hot | schematic |
+| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 16.01 dB | 15.66 dB, ss_hot | schematic |
+| gain step at 5.50 GHz | 8 to 12 dB | 10.47 dB | 10.57 dB, ff_cold | schematic |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.36 to 10.69 dB | | schematic |
+| worst Sdd11 in band, high and low gain | at most -8 dB | -13.9 and -15.5 dB | -13.1 dB, ss_cold | schematic |
+| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 13.8 and 142 | 13.7, ss_hot | schematic |
+| largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.997 | 0.997, ss_hot | schematic |
+| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 12.1 | 12.0, ss_cold | schematic |
+| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.24 dB and 2.5 degrees at worst | | schematic |
+| power in high gain | at most 12 mW | 10.85 mW | stated at tt | schematic |
+| transient differential gain, high gain | at least 11 dB | 16.44 dB | stated at tt | schematic |
+| transient gain step | 8 to 12 dB | 10.35 dB | 10.22 dB, ss_hot | schematic |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | schematic |
+| supply current in power-down, pin and both load coils | at most 1 uA | 0.015 uA | 0.017 uA, ss_hot | schematic |
+| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.58 us | 0.72 us, ss_cold | schematic |
+| IIP3, high gain, on the model | at least -12 dBm | not built | | |
+| model Sdd21 against transistors | within 0.5 dB | not built | | |
+
+The abs(Delta) of 0.997 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1.
+
+The layout, the Verilog-A model with its two rows (model_s21 and iip3_hg) and the layout fault are not built yet, and stand in signoff/pending.
 
 ## Use
 
@@ -118,9 +194,10 @@ make check                    # signoff run on every configuration in signoff/, 
 | document | contents |
 |---|---|
 | doc/design.rst | devices and their reasons, the application circuit, the operating point and the noise budget |
+| doc/ebenor5_design.rst | Ebenor 5: blocks, devices and their reasons, the application circuit, the figures at the four corners and the bench times |
 | doc/layout.rst | floorplan, matching, wiring, ports, rule checks and extraction of the drawn core |
 | doc/model.rst | the behavioural model's equations, its fit and the model bench |
-| doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses |
+| doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses, for Ebenor 2.4 and for Ebenor 5 at 5.50 GHz |
 | doc/datasheet.rst | every row at every corner, the ports, the application circuit and the plots, generated from the last sign-off run |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
 | doc/outside_ci.rst | crossings of the ranges, the transistor two-tones, power-down at the hot fast crossings, supply wires and the toned wake-up, run once outside CI |
