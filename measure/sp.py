@@ -124,24 +124,27 @@ def stability_figures(networks):
     return float(np.min(k[finite])), float(np.max(delta))
 
 
-def mode_figures(folder, mode):
-    band = read_network(folder / f"sp_{mode}_band.txt")
-    wide = read_network(folder / f"sp_{mode}_wide.txt")
-    check_band(band.f, band.name)
-    check_wide(wide.f, wide.name)
+def read_sweeps(folder, mode, ports=2, band=ISM_BAND, wide_start=WIDE_START, wide_stop=WIDE_STOP):
+    band_network = read_network(folder / f"sp_{mode}_band.txt", ports)
+    wide_network = read_network(folder / f"sp_{mode}_wide.txt", ports)
+    check_band(band_network.f, band_network.name, band)
+    check_wide(wide_network.f, wide_network.name, wide_start, wide_stop)
+    return band_network, wide_network
 
+
+def mode_figures(folder, mode):
+    band, wide = read_sweeps(folder, mode)
     s21_db, s11_max_db = band_figures(band)
     k_min, delta_max = stability_figures([wide, band])
     return {"s21": s21_db, "s11_max": s11_max_db, "k_min": k_min, "delta_max": delta_max}
 
 
-def figures(folder):
-    modes = {mode: mode_figures(folder, mode) for mode in MODES}
+def spec_figures(modes, gain="s21", step="s21"):
     hg, lg = modes["hg"], modes["lg"]
     return {
-        "s21_hg_db": hg["s21"],
-        "s21_lg_db": lg["s21"],
-        "gain_step_db": hg["s21"] - lg["s21"],
+        "s21_hg_db": hg[gain],
+        "s21_lg_db": lg[gain],
+        "gain_step_db": hg[step] - lg[step],
         "s11_hg_max_db": hg["s11_max"],
         "s11_lg_max_db": lg["s11_max"],
         "k_hg_min": hg["k_min"],
@@ -149,6 +152,10 @@ def figures(folder):
         "delta_hg_max": hg["delta_max"],
         "delta_lg_max": lg["delta_max"],
     }
+
+
+def figures(folder):
+    return spec_figures({mode: mode_figures(folder, mode) for mode in MODES})
 
 
 def main(argv=None):

@@ -2,8 +2,7 @@ import numpy as np
 import skrf
 
 from measure.cli import MeasureError, folder_main
-from measure.sp import (MODES, Band, check_band, check_wide, magnitude_db, point_index,
-                        read_network, stability_figures)
+from measure.sp import MODES, Band, magnitude_db, point_index, read_sweeps, spec_figures, stability_figures
 
 BAND = Band(5.15e9, 5.50e9, 5.85e9, 1e6, half_step_edges=True)
 WIDE_START = 0.1e9
@@ -44,10 +43,7 @@ def mixed_mode(network):
 
 
 def mode_networks(folder, mode):
-    band = read_network(folder / f"sp_{mode}_band.txt", PORTS)
-    wide = read_network(folder / f"sp_{mode}_wide.txt", PORTS)
-    check_band(band.f, band.name, BAND)
-    check_wide(wide.f, wide.name, WIDE_START, WIDE_STOP)
+    band, wide = read_sweeps(folder, mode, PORTS, BAND, WIDE_START, WIDE_STOP)
     check_port_order(band)
     return mixed_mode(band), mixed_mode(wide)
 
@@ -81,19 +77,9 @@ def figures(folder):
         common += [wide_cc, band_cc]
 
     k_cm_min, _ = stability(common, "Scc")
-    hg, lg = results["hg"], results["lg"]
-    return {
-        "s21_hg_db": hg["s21_min"],
-        "s21_lg_db": lg["s21_min"],
-        "gain_step_db": hg["s21_centre"] - lg["s21_centre"],
-        "s11_hg_max_db": hg["s11_max"],
-        "s11_lg_max_db": lg["s11_max"],
-        "k_hg_min": hg["k_min"],
-        "k_lg_min": lg["k_min"],
-        "delta_hg_max": hg["delta_max"],
-        "delta_lg_max": lg["delta_max"],
-        "k_cm_min": k_cm_min,
-    }
+    named = spec_figures(results, gain="s21_min", step="s21_centre")
+    named["k_cm_min"] = k_cm_min
+    return named
 
 
 def main(argv=None):

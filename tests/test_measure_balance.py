@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import balance
+from tests.conftest import assert_refused, run_main
 
 NAMES = ["frequency", "v(rfout_p)", "v(rfout_n)"]
 
@@ -23,11 +24,7 @@ def write_balance(write, folder, positive, negative, freq=(5.5e9,)):
 
 
 def run(folder, capsys):
-    code = balance.main([str(folder)])
-    captured = capsys.readouterr()
-    assert code == 0, captured.err
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in captured.out.splitlines())}
+    return run_main(balance.main, capsys, folder)
 
 
 @pytest.mark.parametrize("gain_db, phase_deg", [
@@ -65,12 +62,7 @@ def test_row_at_5500_mhz_is_used(tmp_path, write_wrdata, capsys):
 
 
 def refused(tmp_path, run_module, *words):
-    result = run_module("balance", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    for word in words:
-        assert word in result.stderr
+    assert_refused(run_module("balance", tmp_path), *words)
 
 
 def test_missing_row_fails(tmp_path, write_wrdata, run_module):

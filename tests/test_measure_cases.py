@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.conftest import assert_refused, parse_figures
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 # typed-in ports of sp_valid, constant over frequency
@@ -22,18 +24,9 @@ def rollett(s21):
     return k, delta
 
 
-def assert_refused(result, *words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    for word in words:
-        assert word in result.stderr
-
-
 def read_figures(result):
     assert result.returncode == 0, result.stderr
-    return {name: float(value)
-            for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return parse_figures(result.stdout)
 
 
 def test_sp_valid(run_module):

@@ -6,6 +6,7 @@ import pytest
 
 from measure import noise
 from measure.cli import MeasureError
+from tests.conftest import GARBLED_NOISE_FILES, assert_refused
 
 BOLTZMANN = 1.380649e-23
 RS = 50.0
@@ -96,10 +97,7 @@ def test_temperature_option_wins(tmp_path, write_wrdata, monkeypatch, capsys):
 
 def test_missing_temperature_fails(tmp_path, write_wrdata, run_module):
     write_noise(write_wrdata, tmp_path, pad_inoise(2.0, 300.0)[0])
-    result = run_module("noise", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "SIGNOFF_TEMP" in result.stderr
+    assert_refused(run_module("noise", tmp_path), "SIGNOFF_TEMP")
 
 
 @pytest.mark.parametrize("temp", ["", "hot", "nan", "-300"])
@@ -116,18 +114,10 @@ def test_row_away_from_2440_mhz_fails(tmp_path, write_wrdata, capsys):
     assert "2.44 GHz" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("text", [
-    " frequency       inoise_spectrum onoise_spectrum\n",
-    " 2.44000000e+09  1.40609094e-09  4.97127836e-10\n",
-    " frequency       inoise_spectrum onoise_spectrum\n 2.44000000e+09  1.4060x094e-09  4.9e-10\n",
-    " frequency       onoise_spectrum\n 2.44000000e+09  4.97127836e-10\n",
-])
+@pytest.mark.parametrize("text", GARBLED_NOISE_FILES)
 def test_garbled_noise_file_fails(tmp_path, run_module, text):
     (tmp_path / "noise.txt").write_text(text)
-    result = run_module("noise", tmp_path, "--temp", "27")
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
+    assert_refused(run_module("noise", tmp_path, "--temp", "27"), "noise.txt")
 
 
 def test_missing_noise_file_fails(tmp_path, capsys):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure import noise_diff
+from tests.conftest import GARBLED_NOISE_FILES, assert_refused
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -80,25 +81,13 @@ def test_temperature_from_the_environment(tmp_path, write_wrdata, run_module):
 
 def test_missing_temperature_fails(tmp_path, write_wrdata, run_module):
     write_noise(write_wrdata, tmp_path, [inoise(2.0, 300.0)] * 3)
-    result = run_module("noise_diff", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "SIGNOFF_TEMP" in result.stderr
+    assert_refused(run_module("noise_diff", tmp_path), "SIGNOFF_TEMP")
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    " frequency       inoise_spectrum onoise_spectrum\n 5.15e9 1e-9\n",
-    " frequency       inoise_spectrum onoise_spectrum\n 5.15e9 1.4x-09 1e-9\n",
-    " frequency       onoise_spectrum\n 5.15e9 1e-9\n 5.5e9 1e-9\n 5.85e9 1e-9\n",
-])
+@pytest.mark.parametrize("text", GARBLED_NOISE_FILES)
 def test_garbled_noise_file_fails(tmp_path, run_module, text):
     (tmp_path / "noise.txt").write_text(text)
-    result = run_module("noise_diff", tmp_path, "--temp", "27")
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert "noise.txt" in result.stderr
+    assert_refused(run_module("noise_diff", tmp_path, "--temp", "27"), "noise.txt")
 
 
 BALUN_DECK = """differential source through an ideal balun at 84.85 C

@@ -6,6 +6,7 @@ import pytest
 
 from measure import sp
 from measure.cli import MeasureError
+from tests.conftest import assert_refused, rollett, run_main
 
 BAND = 2.400e9 + 0.5e6 * np.arange(168)
 WIDE = np.geomspace(0.1e9, 10e9, 41)
@@ -46,22 +47,8 @@ def write_run(write, folder, hg=None, lg=None, band=BAND, wide=WIDE, band_ports=
     return folder
 
 
-def rollett(ports):
-    s11, s21, s12, s22 = (np.asarray(ports[key]) for key in ("s11", "s21", "s12", "s22"))
-    delta = abs(s11 * s22 - s12 * s21)
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + delta ** 2) / (2 * abs(s12 * s21))
-    return k, delta
-
-
 def run(folder, capsys):
-    code = sp.main([str(folder)])
-    captured = capsys.readouterr()
-    assert code == 0, captured.err
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_main(sp.main, capsys, folder)
 
 
 def test_figures_of_a_plain_amplifier(tmp_path, write_wrdata, capsys):
@@ -212,19 +199,12 @@ def test_truncated_sweep_fails_from_the_command_line(tmp_path, write_wrdata, run
     path = write_run(write_wrdata, tmp_path) / "sp_hg_band.txt"
     text = path.read_text()
     path.write_text(text[:text.rstrip().rfind(" ")] + "\n")
-    result = run_module("sp", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert "fields" in result.stderr
+    assert_refused(run_module("sp", tmp_path), "fields")
 
 
 def test_missing_file_fails_from_the_command_line(tmp_path, write_wrdata, run_module):
     (write_run(write_wrdata, tmp_path) / "sp_lg_wide.txt").unlink()
-    result = run_module("sp", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "sp_lg_wide.txt" in result.stderr
+    assert_refused(run_module("sp", tmp_path), "sp_lg_wide.txt")
 
 
 @pytest.mark.parametrize("damage", ["field", "header"])
@@ -236,10 +216,7 @@ def test_garbled_file_fails_from_the_command_line(tmp_path, write_wrdata, run_mo
     else:
         lines = lines[1:]
     path.write_text("\n".join(lines) + "\n")
-    result = run_module("sp", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
+    assert_refused(run_module("sp", tmp_path))
 
 
 def test_run_folder_from_the_environment(tmp_path, write_wrdata, run_module):

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 import skrf
 
-from measure import sp4
+from measure import sp, sp4
 from measure.cli import MeasureError
+from tests.conftest import assert_refused, rollett, run_main
 
 BAND = 5.15e9 + 1e6 * np.arange(701)
 WIDE = np.geomspace(0.1e9, 20e9, 47)
@@ -59,24 +60,13 @@ def write_run(write, folder, hg=None, lg=None, band=BAND, wide=WIDE, band_ports=
 
 def renumber(path, order):
     # order[new port] = old port, zero-based
-    network = sp4.read_network(path, 4)
+    network = sp.read_network(path, 4)
     index = np.asarray(order)
     return network.f, network.s[:, index][:, :, index]
 
 
-def rollett(ports):
-    s11, s21, s12, s22 = (np.asarray(ports[key]) for key in ("s11", "s21", "s12", "s22"))
-    delta = abs(s11 * s22 - s12 * s21)
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + delta ** 2) / (2 * abs(s12 * s21))
-    return k, delta
-
-
 def run(folder, capsys):
-    code = sp4.main([str(folder)])
-    captured = capsys.readouterr()
-    assert code == 0, captured.err
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in captured.out.splitlines())}
+    return run_main(sp4.main, capsys, folder)
 
 
 def refused(folder, capsys, *words):
@@ -163,9 +153,9 @@ def test_missing_port_is_refused(tmp_path, write_wrdata, capsys):
 
 
 def test_band_checks_accept():
-    sp4.check_band(BAND, "band", sp4.BAND)
-    sp4.check_band(np.linspace(5.15e9, 5.85e9, 1401), "band", sp4.BAND)
-    sp4.check_wide(WIDE, "wide", sp4.WIDE_START, sp4.WIDE_STOP)
+    sp.check_band(BAND, "band", sp4.BAND)
+    sp.check_band(np.linspace(5.15e9, 5.85e9, 1401), "band", sp4.BAND)
+    sp.check_wide(WIDE, "wide", sp4.WIDE_START, sp4.WIDE_STOP)
 
 
 @pytest.mark.parametrize("freq, reason", [
@@ -178,13 +168,13 @@ def test_band_checks_accept():
 ])
 def test_band_checks_refuse(freq, reason):
     with pytest.raises(MeasureError, match=reason):
-        sp4.check_band(freq, "band", sp4.BAND)
+        sp.check_band(freq, "band", sp4.BAND)
 
 
 def test_edges_within_half_a_step_pass():
     # end points 0.4 MHz inside the band, with steps of at most 1 MHz
     freq = np.concatenate([[5.1504e9], 5.151e9 + 1e6 * np.arange(699), [5.8496e9]])
-    sp4.check_band(freq, "band", sp4.BAND)
+    sp.check_band(freq, "band", sp4.BAND)
 
 
 @pytest.mark.parametrize("wide, reason", [
@@ -289,19 +279,12 @@ def test_garbled_file_fails_from_the_command_line(tmp_path, write_wrdata, run_mo
     else:
         lines = lines[1:]
     path.write_text("\n".join(lines) + "\n")
-    result = run_module("sp4", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert "sp_hg_band.txt" in result.stderr
+    assert_refused(run_module("sp4", tmp_path), "sp_hg_band.txt")
 
 
 def test_missing_file_fails_from_the_command_line(tmp_path, write_wrdata, run_module):
     (write_run(write_wrdata, tmp_path) / "sp_lg_wide.txt").unlink()
-    result = run_module("sp4", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "sp_lg_wide.txt" in result.stderr
+    assert_refused(run_module("sp4", tmp_path), "sp_lg_wide.txt")
 
 
 BALANCED_DECK = """balanced amplifier of controlled sources, {mode}

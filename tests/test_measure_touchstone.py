@@ -6,6 +6,7 @@ import skrf
 
 from measure import touchstone
 from measure.cli import MeasureError
+from tests.conftest import assert_refused
 
 CASES = Path(__file__).resolve().parent / "cases"
 NAMES = ["frequency", "s_1_1", "s_2_1", "s_1_2", "s_2_2"]
@@ -40,12 +41,8 @@ def convert(run_module, folder, out, corner="tt"):
     return run_module("touchstone", folder, "--corner", corner, "--out", out)
 
 
-def assert_refused(result, out, *words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    for word in words:
-        assert word in result.stderr
+def refused(result, out, *words):
+    assert_refused(result, *words)
     assert not list(Path(out).glob("*.s2p"))
 
 
@@ -93,7 +90,7 @@ def test_disagreeing_duplicate_is_refused(tmp_path, write_wrdata, run_module):
     values = ports(wide, "lg")
     values[1] = np.where(wide == 2.44e9, 0.5, values[1])
     write_mode(write_wrdata, folder, "lg", "wide", wide, values)
-    assert_refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out",
+    refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out",
                    "disagree", "2.44 GHz")
 
 
@@ -101,12 +98,12 @@ def test_disagreeing_duplicate_is_refused(tmp_path, write_wrdata, run_module):
 def test_missing_mode_file_fails(tmp_path, write_wrdata, run_module, name):
     folder = write_run(write_wrdata, tmp_path / "run")
     (folder / name).unlink()
-    assert_refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out", name)
+    refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out", name)
 
 
 def test_truncated_case_fails(tmp_path, run_module):
     result = convert(run_module, CASES / "truncated", tmp_path / "out")
-    assert_refused(result, tmp_path / "out", "sp_hg_band.txt", "fields")
+    refused(result, tmp_path / "out", "sp_hg_band.txt", "fields")
 
 
 def test_valid_case_converts(tmp_path, run_module):
@@ -131,20 +128,20 @@ def test_garbled_file_fails(tmp_path, write_wrdata, run_module, damage):
     else:
         lines[0] = lines[0].replace("s_2_1", "s_3_1")
     path.write_text("\n".join(lines) + "\n")
-    assert_refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out",
+    refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out",
                    "sp_lg_band.txt")
 
 
 def test_short_wide_sweep_fails(tmp_path, write_wrdata, run_module):
     folder = write_run(write_wrdata, tmp_path / "run", wide=np.geomspace(0.1e9, 6e9, 41))
-    assert_refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out",
+    refused(convert(run_module, folder, tmp_path / "out"), tmp_path / "out",
                    "short of 10 GHz")
 
 
 @pytest.mark.parametrize("corner", ["", "TT", "../tt", "tt hot"])
 def test_bad_corner_name_fails(tmp_path, write_wrdata, run_module, corner):
     folder = write_run(write_wrdata, tmp_path / "run")
-    assert_refused(convert(run_module, folder, tmp_path / "out", corner), tmp_path / "out",
+    refused(convert(run_module, folder, tmp_path / "out", corner), tmp_path / "out",
                    "corner")
 
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import tran
+from tests.conftest import assert_refused, run_main
 
 TONE = 2.44e9
 PERIOD = 1 / TONE
@@ -53,11 +54,7 @@ def write_record(write, folder, columns, names=NAMES):
 
 
 def run(folder, capsys, *options):
-    code = tran.main([str(folder), *options])
-    captured = capsys.readouterr()
-    assert code == 0, captured.err
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in captured.out.splitlines())}
+    return run_main(tran.main, capsys, folder, *options)
 
 
 def expected_settle(toggles, stop, gains, tails, settle=100e-9):
@@ -114,11 +111,7 @@ def test_command_line_run(tmp_path, write_wrdata, run_module):
 
 def refusal(tmp_path, write_wrdata, run_module, columns, names=NAMES):
     write_record(write_wrdata, tmp_path, columns, names)
-    result = run_module("tran", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    return result.stderr
+    return assert_refused(run_module("tran", tmp_path))
 
 
 def test_third_toggle_fails(tmp_path, write_wrdata, run_module):
