@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import argparse
-import json
 import time
 from pathlib import Path
 
@@ -10,7 +8,8 @@ import lee_shaeffer as lee
 from device_fit import fit_device, phase_check
 from kit import CORNERS, Runner
 from linearity import VDS, corner_capacitance, instance_sweep
-from size_input import LENGTH, NF_LIMIT, OTHER_STAGES, TOXO, WORKERS, Report, parallel
+from size_input import (LENGTH, NF_LIMIT, OTHER_STAGES, TOXO, WORKERS, Report, command_line, parallel,
+                        report_sweeps, save_width_plot, width_axes, write_results)
 from width_sweep import EBENOR_5, Stage, evaluate, evaluate_fixed_coils, load_resistance
 
 CIRCUIT = EBENOR_5
@@ -209,11 +208,7 @@ def choose(tt_rows, hot_rows):
 
 
 def plot(path, hand, sweeps, classical_width, loss_width, chosen):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    figure, axis = width_axes()
     colours = {"tt": "tab:blue", "ss_hot": "tab:red"}
     for name, rows in sweeps.items():
         axis.plot([row["width"] * 1e6 for row in rows], [row["nf_db"] for row in rows], "o-", color=colours[name],
@@ -224,27 +219,12 @@ def plot(path, hand, sweeps, classical_width, loss_width, chosen):
     axis.axvline(classical_width * 1e6, color="gray", linestyle="-.", label=f"Wopt {classical_width * 1e6:.0f} um")
     axis.axvline(loss_width * 1e6, color="gray", linestyle="--",
                  label=f"least hand F, tt, {loss_width * 1e6:.0f} um")
-    axis.axvline(chosen * 1e6, color="black", linewidth=0.8, label=f"chosen {chosen * 1e6:.0f} um")
-    axis.set_xlim(40, 260)
-    axis.set_xlabel("M1 total width (um)")
-    axis.set_ylabel("input stage NF at 5.50 GHz (dB)")
-    axis.set_title("Ebenor 5 half circuit: M1 width at 2.5 mA, coils Q = 10 at 5.50 GHz", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save_width_plot(figure, axis, path, chosen, (40, 260), "input stage NF at 5.50 GHz (dB)",
+                    "Ebenor 5 half circuit: M1 width at 2.5 mA, coils Q = 10 at 5.50 GHz")
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/sizing5")
-    parser.add_argument("--figure", default=str(Path(__file__).resolve().parent.parent / "doc" / "figures"
-                                                / "sizing5_nf_width.png"))
-    arguments = parser.parse_args()
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
+    arguments, out = command_line("build/sizing5", "sizing5_nf_width.png")
     runner = Runner(out)
     started = time.time()
     corners = {name: CORNERS[name] for name in CORNER_NAMES}
@@ -311,12 +291,7 @@ def main():
     say(f"  {load_resistance(CIRCUIT):.1f} ohm at resonance and noiseless; Lg and Ls matched for Zin = "
         f"{BAND.rs:g} ohm at 5.50 GHz;")
     say("  Cres = 1 / (omega0^2 (Lg + Ls) - 1 / Cblock) from the match; S11 in dB and NF in dB at 5.15, 5.50, 5.85 GHz")
-    for name, rows in sweeps.items():
-        say()
-        say(f"  {name}, {CURRENT * 1e3:.1f} mA")
-        sweep_table(say, rows)
-    gap = max(abs(row["unaccounted"]) for rows in sweeps.values() for row in rows)
-    say(f"  the noise shares of every row add up to the total output noise within {gap:.1e}")
+    report_sweeps(say, sweeps, sweep_table, f", {CURRENT * 1e3:.1f} mA")
 
     # choice
     index, least = choose(sweeps["tt"], sweeps["ss_hot"])
@@ -393,8 +368,7 @@ def main():
                                                  for (label, sign), value in textbook.items()},
         hand_optimum=optimum, sweeps=sweeps, chosen_width=chosen.width, chosen_fingers=chosen.instances,
         ss_hot_tt_coils=hot_tt_coils, s11_from_qs=edges, runs=runner.count, seconds=elapsed)
-    (out / "results.json").write_text(json.dumps(summary, indent=1, default=lambda value: (
-        [value.real, value.imag] if isinstance(value, complex) else str(value))))
+    write_results(out / "results.json", summary)
     plot(Path(arguments.figure), hand, sweeps, q_classical["width"], optimum["tt"]["width"], chosen.width)
 
 

@@ -52,6 +52,54 @@ def parallel(function, jobs):
         return list(pool.map(lambda job: function(*job), jobs))
 
 
+def command_line(out, figure):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--figure", default=str(Path(__file__).resolve().parent.parent / "doc" / "figures" / figure))
+    arguments = parser.parse_args()
+    folder = Path(arguments.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    return arguments, folder
+
+
+def write_results(path, summary):
+    path.write_text(json.dumps(summary, indent=1, default=lambda value: (
+        [value.real, value.imag] if isinstance(value, complex) else str(value))))
+
+
+def report_sweeps(say, sweeps, table, suffix=""):
+    for label, rows in sweeps.items():
+        say()
+        say(f"  {label}{suffix}")
+        table(say, rows)
+    gap = max(abs(row["unaccounted"]) for rows in sweeps.values() for row in rows)
+    say(f"  the noise shares of every row add up to the total output noise within {gap:.1e}")
+
+
+def width_axes():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt.subplots(figsize=(6.0, 3.6), dpi=100)
+
+
+def save_width_plot(figure, axis, path, chosen, limits, ylabel, title):
+    import matplotlib.pyplot as plt
+
+    axis.axvline(chosen * 1e6, color="black", linewidth=0.8, label=f"chosen {chosen * 1e6:.0f} um")
+    axis.set_xlim(*limits)
+    axis.set_xlabel("M1 total width (um)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def whole_instances(width, finger):
     count = width / (finger * FINGERS_PER_INSTANCE)
     return abs(count - round(count)) < 1e-6
@@ -159,12 +207,7 @@ def report_sweep(say, sweeps, cox, lee_result, w_kit):
     say("  Cres = 1 / (omega0^2 (Lg + Ls) - 1 / 6 pF) from the match, Qs = 1 / (omega0 Rs Cin),")
     say("  Gm = gm1 Qs / 2, Ls,hand = Rs Cin / gm1.")
     say("  F = 1 + (inoise^2 - 4 k T Rs) / (4 k 290 K Rs) with T the corner temperature")
-    for label, rows in sweeps.items():
-        say()
-        say(f"  {label}")
-        sweep_table(say, rows)
-    gap = max(abs(row["unaccounted"]) for rows in sweeps.values() for row in rows)
-    say(f"  the noise shares of every row add up to the total output noise within {gap:.1e}")
+    report_sweeps(say, sweeps, sweep_table)
 
     say()
     say("optimum")
@@ -276,40 +319,21 @@ def report_recommendation(say, chosen, row, hot_row):
 
 
 def plot(path, sweeps, w_opt, w_opt_kit, chosen):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     styles = {"tt, 4.0 mA": ("o-", "tab:blue", 1.0), "ss_hot, 4.0 mA": ("s-", "tab:red", 1.0),
               "ss_hot, gate bias kept at its tt value": ("^--", "tab:red", 0.6)}
-    figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    figure, axis = width_axes()
     for label, rows in sweeps.items():
         marker, colour, alpha = styles[label]
         axis.plot([row["width"] * 1e6 for row in rows], [row["nf_db"] for row in rows], marker, color=colour,
                   alpha=alpha, markersize=3, label=label.replace("gate bias kept at its tt value", "tt gate bias"))
     axis.axvline(w_opt * 1e6, color="gray", linestyle=":", label=f"Wopt {w_opt * 1e6:.0f} um (2/3 W L Cox)")
     axis.axvline(w_opt_kit * 1e6, color="gray", linestyle="-.", label=f"Wopt {w_opt_kit * 1e6:.0f} um (kit C_in)")
-    axis.axvline(chosen * 1e6, color="black", linewidth=0.8, label=f"chosen {chosen * 1e6:.0f} um")
-    axis.set_xlim(100, 660)
-    axis.set_xlabel("M1 total width (um)")
-    axis.set_ylabel("input stage NF (dB)")
-    axis.set_title("sizing bench, schematic devices: M1 width at 4.0 mA, coils Q = 10, 2.44 GHz", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save_width_plot(figure, axis, path, chosen, (100, 660), "input stage NF (dB)",
+                    "sizing bench, schematic devices: M1 width at 4.0 mA, coils Q = 10, 2.44 GHz")
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/sizing")
-    parser.add_argument("--figure", default=str(Path(__file__).resolve().parent.parent / "doc" / "figures"
-                                                / "sizing_nf_width.png"))
-    arguments = parser.parse_args()
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
+    arguments, out = command_line("build/sizing", "sizing_nf_width.png")
     runner = Runner(out)
     started = time.time()
     tt, hot = CORNERS["tt"], CORNERS["ss_hot"]
@@ -408,8 +432,7 @@ def main():
     summary = dict(fit=fit.table(), long_channel=long_fit.table(), lee_shaeffer=lee_result, w_opt_kit=w_kit,
                    chosen_width=chosen.width, sweeps=sweeps,
                    linearity={name: linear[name]["rows"] for name in LINEARITY_CORNERS})
-    (out / "results.json").write_text(json.dumps(summary, indent=1, default=lambda value: (
-        [value.real, value.imag] if isinstance(value, complex) else str(value))))
+    write_results(out / "results.json", summary)
     plot(Path(arguments.figure), sweeps, lee_result["w_opt"], w_kit["c_in"], chosen.width)
 
 
