@@ -178,7 +178,7 @@ make check                    # signoff run on every configuration in signoff/, 
 
 `make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), and `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 1854 s on 8 cores while other simulations shared the machine, before Ebenor 5 was added: `signoff run signoff/ebenor.toml` spent 723 s on the rows of Ebenor 2.4 and 1078 s on its three faults, and `signoff/ebenor_core.toml` 28 s. `signoff run signoff/ebenor5.toml` on the schematic of Ebenor 5, with its fault, took 36 s on the same cores.
+A whole `.ci/run` on a clean clone with an empty HOME took 1808 s on 8 cores with nothing else running. For Ebenor 2.4, `signoff run signoff/ebenor.toml` spent 607 s on its rows and 1114 s on its three faults, and `signoff/ebenor_core.toml` took 21 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the schematic took 31 s with its fault. The tests took 25 s.
 
 ## Tools
 
