@@ -391,7 +391,7 @@ Figures from the benches
      - 0.72
      - 0.48
 
-At tt, power_hg is 10.85 mW (limit 12 mW) and function_tt 16.44 dB (limit 11 dB). Over 20 mismatch samples at tt the gain step runs from 10.36 to 10.69 dB, and the output balance is at worst 0.24 dB and 2.5 degrees (limits 0.5 dB and 5 degrees). The largest abs(Delta) lies at 20 MHz, the first point of the wide sweep, where both ports see their coupling capacitors. From 0.1 GHz up it is at most 0.990 at tt. The planted fault ``tests/faults/ebenor5_dump_drain_p.patch`` (the dump-side drain of the p half on its load) gives a gain step of 4.25 dB at tt, and the faults check of the same run counts it as caught.
+At tt, power_hg is 10.85 mW (limit 12 mW) and function_tt 16.44 dB (limit 11 dB). Over 20 mismatch samples at tt the gain step runs from 10.36 to 10.69 dB, and the output balance is at worst 0.24 dB and 2.5 degrees (limits 0.5 dB and 5 degrees). The largest abs(Delta) lies at 20 MHz, the first point of the wide sweep, where both ports see their coupling capacitors. From 0.1 GHz up it is at most 0.990 at tt. The planted fault ``tests/faults/ebenor5_dump_drain_p.patch`` (the dump-side drain of the p half on its load) gives a gain step of 4.25 dB at tt, and the faults check of the same run counts it as caught. The patch changes ``spice/`` alone, which the rows see only while they run on the schematic. Once the core is drawn, the slip must go into the layout script as well, and the fault entry must rebuild the layout, as with the faults of Ebenor 2.4.
 
 Bench times
 -----------
