@@ -136,3 +136,13 @@ Ebenor 5 input match centred high
 ---------------------------------
 
 With Lg of 3.1 nH, Sdd11 was -15.7 dB at 5.15 GHz and -21.3 dB at 5.85 GHz on the schematic at tt. Lg was raised to 3.2 nH, which gives a worst in-band Sdd11 of -13.9 dB in high gain.
+
+Low-gain cubic read near compression
+------------------------------------
+
+The first fit of the low-gain record took every level whose gain had moved by less than 0.3 dB, as in high gain. In low gain the gain moves by less than 0.3 dB up to about -11 dBm at tt, where terms above the third already act, so the model's iip3_lg came out 1.3 dB low at tt and 3.0 dB low at ff_cold against the transistor two-tone on the schematic. Both modes now fit their cubic from the levels at or below -24 dBm (``fit.CUBIC_TOP_DBM``), and the model gives 2.80 dBm at tt on the extraction against 2.57 dBm from the transistor two-tone (doc/model.rst).
+
+Compression points at the slow corners
+--------------------------------------
+
+The stretch rows p1db_hg (at least -20 dBm) and p1db_lg (at least -10 dBm) hold at tt and ff_cold but miss at ss_hot (-20.11 and -10.81 dBm) and ss_cold (-20.99 and -11.88 dBm) in ``signoff run signoff/ebenor.toml``. The slow corners carry the most gain and the least sink current, so the follower runs out of current at a lower input. No change was made for a stretch row, and both stand in ``signoff/pending``.
