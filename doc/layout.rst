@@ -30,8 +30,21 @@ Floorplan
      - ``draw_load``
      - Ct, Rq, M3, M4, Cout
      - 131.2 by 52.8
+   * - supply damping
+     - ``draw_damping``
+     - three cap_cmim plates and one rppd in series, from vdd to vss
+     - 253.6 by 30.0
 
-The input block sits at the lower left with Cin on its left edge and the M1 row along its top. The cascode block is mirrored and placed 1.5 um above the M1 row, so the cascode array sits directly over M1 and its two bypass caps over Cin. The load block is flipped about its horizontal axis and placed to the right, so its ld spine lies level with the ld band of the cascode array. The core measures 261.4 by 114.1 um (29,822 um2).
+The input block sits at the lower left with Cin on its left edge and the M1 row along its top. The cascode block is mirrored and placed 1.5 um above the M1 row, so the cascode array sits directly over M1 and its two bypass caps over Cin. The load block is flipped about its horizontal axis and placed to the right, so its ld spine lies level with the ld band of the cascode array. The supply damping strip runs along the top edge, 1 um above the cascode block and the upper decoupling plates. The core measures 261.4 by 145.1 um (37,925 um2).
+
+Supply damping
+--------------
+
+The damping network (``spice/lna_damping.spice``) is 10.0 pF of cap_cmim in series with 22.0 ohm of rppd from vdd to vss. Its three plates of 77 by 28.8 um sit in a row with their top plates on vdd. A gap of 10.8 um is left between the first and second plates, over the mode and vdd pins of the cascode block, so that these pins can still be reached from above on Metal3 and Metal4. Only a Metal5 link between the bottom plates along the top edge of the strip and the TopMetal2 bar cross it.
+
+The rppd is 15 um wide and 1 um long, turned so that its width runs up the strip beside the last plate. At tt it measures 21.99 ohm (an ngspice operating point on the kit's rppd model with the typical resistor corner: 260 ohm per square and 35 ohm um at each end). Its plate end joins the bottom plates on Metal5, and its vss end is joined by a Metal5 tab, 2.1 um wide, to the bottom plate of the decoupling bank under it. A ptap of 1 by 15 um on the vss end ties the substrate under the resistor, and the extraction puts the rppd's bulk terminal on vss.
+
+The values are set by two constants in ``layout/ebenor_lna.py``, which must agree with the subcircuit, since LVS compares them. ``DAMPING_PLATE`` gives the width and length of each plate, and ``DAMPING_RESISTOR`` the width and length of the rppd. The plate length sets the capacitance (57.6 um gives 20 pF, and the strip grows with it), and the rppd width sets the resistance at 1 um of length (22 um gives 15 ohm at tt). Every plate stays under the kit's largest MIM device of 5,625 um2 at 20 pF.
 
 Matching
 --------
@@ -65,7 +78,7 @@ Wiring
    * - rfout
      - TopMetal1 and Metal5 strip on the right edge, beside Cout
    * - vdd
-     - TopMetal2 trunk, 3 um wide, through the load's Metal5 plane, with branches to the cascode block and to the gate of MR
+     - TopMetal2 trunk, 3 um wide, through the load's Metal5 plane, with branches to the cascode block and to the gate of MR, and up to a 3 um TopMetal2 bar over the damping plates
    * - vss
      - ptap rows beside every NMOS row, Metal2 and Metal3 rails in each block, joined by a Metal3 strip and a Metal4 run under the x bridge
    * - nbias
@@ -96,13 +109,13 @@ The port labels are on metal in the top cell, in the order of the schematic's su
      - right edge
    * - mode
      - Metal3
-     - top edge
+     - top of the cascode block, in the channel through the damping strip
    * - iref
      - Metal3
      - bottom edge
    * - vdd
      - Metal4
-     - top edge
+     - top of the cascode block, in the channel through the damping strip
    * - vss
      - Metal3
      - strip between the input and load blocks

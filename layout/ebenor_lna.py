@@ -785,6 +785,50 @@ def draw_decap(layout, name, plates, gap=2.4):
     return cell, boxes
 
 
+# damping network, the same as spice/lna_damping.spice: 10.0 pF and 22.0 ohm at tt
+# The plate length sets the capacitance (28.8 um for 10 pF, 57.6 um for 20 pF) and the rppd width the
+# resistance at l = 1 um (15 um for 22 ohm, 22 um for 15 ohm). Change both files together, since LVS compares them.
+DAMPING_PLATE = (77.0, 28.8)
+DAMPING_RESISTOR = (15.0, 1.0)
+
+
+def draw_damping(layout, lefts):
+    """MIM plates in a row with top plates on vdd and an rppd from their bottom plates to vss; returns the plates and the vss Metal5."""
+    cell = layout.create_cell("lna_damping")
+    width, length = DAMPING_PLATE
+    height = length + 2 * PLATE_MARGIN
+    plates = []
+    for left in lefts:
+        put(cell, device(layout, "cmim", w=f"{width}u", l=f"{length}u"), left + PLATE_MARGIN, PLATE_MARGIN)
+        plates.append(db.DBox(left + PLATE_MARGIN, PLATE_MARGIN, left + PLATE_MARGIN + width, PLATE_MARGIN + length))
+
+    # bottom plates joined along the top edge, away from the pins below the strip
+    for left, right in zip(plates, plates[1:]):
+        rect(cell, "Metal5", left.right, height - 2.0, right.left, height)
+
+    # rppd beside the last plate, turned so that its width runs up the strip
+    resistor_width, resistor_length = DAMPING_RESISTOR
+    assert resistor_width + 2 * PLATE_MARGIN <= height, "the damping resistor is wider than the strip is tall"
+    body_left = plates[-1].right + PLATE_MARGIN + 2.2
+    body_right = body_left + resistor_length
+    bottom, top = PLATE_MARGIN, PLATE_MARGIN + resistor_width
+    put(cell, device(layout, "rppd", w=f"{resistor_width}u", l=f"{resistor_length}u"), body_right, bottom, rotation=90)
+    rows = via_rows(resistor_width - 0.6)
+
+    # plate side: Metal1 pad, stack and a Metal5 link into the last bottom plate
+    rect(cell, "Metal1", body_left - 1.4, bottom + 0.02, body_left - 0.13, top - 0.02)
+    plate_stack = via(cell, body_left - 0.8, (bottom + top) / 2, "Metal1", "Metal5", 2, rows)
+    rect(cell, "Metal5", plates[-1].right, plate_stack.bottom, plate_stack.right, plate_stack.top)
+
+    # vss side: pad joined to a ptap that ties the substrate under the resistor
+    tap_x = body_right + 1.6
+    put(cell, device(layout, "ptap1", w="1u", l=f"{resistor_width}u"), tap_x, bottom)
+    rect(cell, "Metal1", body_right + 0.13, bottom + 0.02, tap_x + 1.0, top - 0.02)
+    via(cell, body_right + 1.5, (bottom + top) / 2, "Metal1", "Metal5", 4, rows)
+    vss = rect(cell, "Metal5", body_right + 0.5, bottom, tap_x + 1.0, top)
+    return cell, plates, vss
+
+
 def placed_ports(ports, trans):
     """A block's port boxes in the top cell's coordinates."""
     return {net: {metal: trans * box for metal, box in pieces} for net, pieces in ports.items()}
@@ -924,6 +968,34 @@ def draw_top(layout):
     high_left = high_trans * high_plates[0]
     tab = rect(top, "Metal5", strip.left + 0.1, over, strip.left + 1.7, high_left.bottom)
     lift(top, strip.left + 0.8, over + 0.75, "Metal3", "Metal5", 2)
+
+    # damping strip along the top edge
+    # a channel is left over the mode and vdd pins, so that they can still be reached from above on Metal3 and Metal4
+    core = top.dbbox()
+    mode = cascodes["mode"]["Metal3"]
+    channel_left = snap(min(spine.left, mode.left) - 1.5)
+    channel_right = snap(max(spine.right, mode.right) + 1.5)
+    pitch = DAMPING_PLATE[0] + 2 * PLATE_MARGIN + 2.4
+    assert core.left + pitch - 2.4 <= channel_left, "the left damping plate runs into the pin channel"
+    damping, damping_plates, damping_vss = draw_damping(layout, [core.left, channel_right, channel_right + pitch])
+    damping_trans = db.DCplxTrans(db.DVector(0, snap(core.top + 1.0)))
+    assert damping.dbbox().right <= core.right, "the damping strip is wider than the core"
+    top.insert(db.DCellInstArray(damping.cell_index(), damping_trans))
+
+    # top plates onto a TopMetal2 bar, joined to the trunk
+    plates = [damping_trans * plate for plate in damping_plates]
+    bar_y = snap(plates[0].center().y)
+    rect(top, "TopMetal2", plates[0].left + 1.0, bar_y - 1.5, plates[-1].right - 1.0, bar_y + 1.5)
+    rect(top, "TopMetal2", trunk_x - 1.5, core.top - 1.5, trunk_x + 1.5, bar_y + 1.5)
+    for plate in plates:
+        for index in range(int((plate.width() - 4.0) / 4.0) + 1):
+            via(top, snap(plate.left + 2.0 + 4.0 * index), bar_y, "TopMetal1", "TopMetal2")
+
+    # resistor's vss end down onto the bank's bottom plate
+    damping_tab = damping_trans * damping_vss
+    bank = high_trans * high_plates[-1]
+    assert bank.left < damping_tab.left and damping_tab.right < bank.right, "the damping resistor is off the bank"
+    rect(top, "Metal5", damping_tab.left, bank.top + PLATE_MARGIN - 0.3, damping_tab.right, damping_tab.bottom)
 
     # port labels
     pins = {

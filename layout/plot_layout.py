@@ -24,6 +24,7 @@ BLOCK_NAMES = {
     "lna_decap": "decoupling",
     "lna_decap_low": "decoupling",
     "lna_decap_high": "decoupling",
+    "lna_damping": "supply damping",
     "lna_enable": "power-down",
 }
 

@@ -33,7 +33,8 @@ Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 
 | current-mirror bias and power-down | spice/lna_bias.spice | MB, MR, Rb (rppd), sink gate filter, power-down switch and its inverter |
 | tuned load and follower | spice/lna_load_follower.spice | Ct, Rq (rppd), M3, M4, Cout |
 | supply decoupling | spice/lna_decap.spice | four cap_cmim plates, 10.4 pF from vdd to vss |
-| top | spice/ebenor_lna.spice | the five blocks and the decoupling bank |
+| supply damping | spice/lna_damping.spice | three cap_cmim plates in series with an rppd, 10.0 pF and 22.0 ohm from vdd to vss |
+| top | spice/ebenor_lna.spice | the five blocks, the decoupling bank and the damping network |
 | layout | layout/ebenor_lna.py | the drawn core, one function a block and a top function |
 | application coil | spice/coil_q10.spice | L with its Q = 10 series loss, outside the IP |
 | behavioural model | veriloga/ebenor_lna.va | the amplifier with its application circuit, fitted at each corner by model/fit.py |
@@ -86,7 +87,7 @@ The receiver rows below are the project's own (signoff/ebenor.toml), judged in t
 
 Outside CI (doc/outside_ci.rst), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and with 1 nH of wire on both supply pins K in high gain falls to 0.27, so the datasheet asks for at most 0.5 nH on each. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm, and with a tone the output is 0.07 dB under its final value at the wake-up time.
 
-The drawn core, without the three coils, measures 261.4 by 114.1 um (29,822 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
+The drawn core, without the three coils, measures 261.4 by 145.1 um (37,925 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
 
 ![layout of the core](doc/figures/layout.png)
 
