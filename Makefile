@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout layout-plot rules sim typical sizing sizing5 crossings input-match twotone touchstone budget receiver enable-crossings supply-wire wake-up-tone lg-twotone signoff datasheet test pending check clean
+.PHONY: all setup build layout layout-plot rules sim typical sizing sizing5 crossings input-match twotone touchstone budget receiver enable-crossings test-chip wake-up-tone lg-twotone signoff datasheet test pending check clean
 
 all: build
 
@@ -71,16 +71,17 @@ touchstone-%: build
 	$(PYTHON) -m measure.touchstone build/signoff/touchstone-$*/spec/sp/$* --corner $* --out build/touchstone
 
 # power-down, supply and low-gain runs of the receiver additions; make -j4 receiver runs them side by side
-receiver: enable-crossings supply-wire wake-up-tone lg-twotone
+receiver: enable-crossings test-chip wake-up-tone lg-twotone
 
 # both corners run even where the first misses off_current, which they are expected to
 enable-crossings: build
 	status=0; for corner in ff_hot_low ff_hot_high; do \
 	  signoff sim benches/outside_ci.toml enable --corner $$corner --samples 0 --out build/signoff/enable-$$corner || status=1; done; exit $$status
 
-supply-wire: build
+# the output to a 50 ohm instrument on the board's ground, supplies through bond wires
+test-chip: build
 	for corner in tt ff_cold; do \
-	  signoff sim benches/outside_ci.toml sp_supply_wire --corner $$corner --samples 0 --out build/signoff/supply_wire-$$corner || exit 1; done
+	  signoff sim benches/outside_ci.toml sp_testchip --corner $$corner --samples 0 --out build/signoff/test_chip-$$corner || exit 1; done
 
 wake-up-tone: build
 	signoff sim benches/outside_ci.toml enable_tone --corner tt --samples 0 --out build/signoff/enable_tone-tt

@@ -5,9 +5,8 @@
 .include board.spice
 
 vsupply vdd 0 dc {vdd}
-* the ip's pin and the load coil are sensed apart, so the reference and the drivers stay out of both
+* the ip's pin carries the load coil too; the reference and the drivers stay off it
 vpin vdd pin dc 0
-vcoil vdd coil dc 0
 vreturn return 0 dc 0
 
 * the board's inverter drives en: off while enable is high, on from 0.5 us
@@ -16,13 +15,13 @@ vdrive drive 0 dc 0
 rsource in 0 50
 cmixer rfout 0 250f
 rload rfout 0 50
-xboard in rfout drive mode enable en vdd pin coil return 0 board
+xboard in rfout drive mode enable en vdd pin return 0 board
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 4u 0 1n
-wrdata enable.txt v(en) v(xboard.iref) i(vreturn) i(vpin) i(vcoil)
+wrdata enable.txt v(en) v(xboard.iref) i(vreturn) i(vpin)
 .endc
 
 .end

@@ -9,7 +9,6 @@
 
 vsupply vdd 0 dc {vdd}
 vpin vdd pin dc 0
-vcoil vdd coil dc 0
 vreturn return 0 dc 0
 
 * en rises at 0.3 us, so the off interval is only long enough to start from
@@ -19,7 +18,7 @@ vsource vs 0 dc 0 sin(0 {tone} 2.44e9)
 rsource vs in 50
 cmixer rfout 0 250f
 rload rfout 0 50
-xboard in rfout drive mode enable en vdd pin coil return 0 board
+xboard in rfout drive mode enable en vdd pin return 0 board
 
 .control
 set wr_singlescale

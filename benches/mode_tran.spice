@@ -13,7 +13,7 @@ vsource vs 0 dc 0 sin(0 {tone} 2.44e9)
 rsource vs in 50
 cmixer rfout 0 250f
 rload rfout 0 50
-xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board
+xboard in rfout drive mode 0 en vdd vdd 0 0 board
 
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ vsource source 0 dc 0 ac 1
 rsource source in 50
 cmixer rfout 0 250f
 rload rfout 0 50 noisy=0
-xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board
+xboard in rfout drive mode 0 en vdd vdd 0 0 board
 
 .control
 noise v(rfout) vsource lin 1 2.44e9 2.44e9 1

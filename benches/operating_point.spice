@@ -11,7 +11,7 @@ vdrive drive 0 dc 0
 rsource in 0 50
 cmixer rfout 0 250f
 rload rfout 0 50
-xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board
+xboard in rfout drive mode 0 en vdd vdd 0 0 board
 
 .control
 * high gain

@@ -9,7 +9,7 @@ vdrive drive 0 dc 0
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 cmixer rfout 0 250f
-xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board
+xboard in rfout drive mode 0 en vdd vdd 0 0 board
 
 .control
 sp lin 251 2.2e9 2.7e9

@@ -12,7 +12,7 @@ vsense return 0 dc 0
 rsource in 0 50
 cmixer rfout 0 250f
 rload rfout 0 50
-xboard in rfout drive mode 0 en vdd vdd vdd return 0 board
+xboard in rfout drive mode 0 en vdd vdd return 0 board
 
 * the gate bias settles through rb and cin with tau up to 240 ns at ss_cold, so idle is read after 12 tau
 .tran 1n 3u

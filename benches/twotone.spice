@@ -15,7 +15,7 @@ vupper upper 0 dc 0 sin(0 {tone} 2.441e9)
 rsource vs in 50
 cmixer rfout 0 250f
 rload rfout 0 50
-xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board
+xboard in rfout drive mode 0 en vdd vdd 0 0 board
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-* ebenor s-parameters with vdd and vss each reached through 1 nh of wire
+* ebenor s-parameters on a test chip: bond wires on vdd and vss, output to a 50 ohm instrument on the board
 
 .include ../spice/coil_q10.spice
 .include ../spice/ebenor_lna.spice
@@ -7,14 +7,19 @@
 .csparam supply = {vdd}
 
 vsupply vdd 0 dc {vdd}
-* the ip's pins only; the coils, the reference and the drivers stay on the board's supply
-xvdd_wire vdd pin coil_q10 l=1n
-xvss_wire vss 0 coil_q10 l=1n
-vdrive drive 0 dc 0
+
+* bond wires, with the loss of a real wire near 1 GHz
+lvdd_wire vdd vdd_wire 1n
+rvdd_wire vdd_wire pin 0.05
+lvss_wire vss_wire 0 1n
+rvss_wire vss vss_wire 0.05
+
+* the instrument, the input port, lg and ls are all on the board's ground
+vdrive drive vss dc 0
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 cmixer rfout 0 250f
-xboard in rfout drive mode 0 en vdd pin vdd 0 vss board
+xboard in rfout drive mode 0 en vdd pin 0 vss board
 
 .control
 set wr_singlescale
