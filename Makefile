@@ -3,21 +3,27 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout layout-plot rules sim typical sizing sizing5 crossings input-match twotone touchstone budget receiver enable-crossings supply-wire wake-up-tone lg-twotone signoff datasheet test pending check clean
+.PHONY: all setup build layout ip-extracted layout-plot rules sim typical sizing sizing5 crossings input-match twotone touchstone budget receiver enable-crossings supply-wire wake-up-tone lg-twotone signoff datasheet test pending check clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: layout
+build: layout ip-extracted
 	mkdir -p build/veriloga
 	openvaf veriloga/ebenor_lna.va -o build/veriloga/ebenor_lna.osdi
 	$(PYTHON) -m compileall -q measure sizing model
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 layout:
-	$(PYTHON) layout/ebenor_lna.py --out build/gds/ebenor_lna.gds
+	$(PYTHON) layout/ebenor_lna.py --out build/gds/ebenor_lna.gds --ip-out build/gds/ebenor_ip.gds --esd-out build/gds/rf_esd.gds
+
+# the joined top's extraction, from the core's Magic extraction, rf_esd's own netlist and the top cell's wires
+ip-extracted: layout
+	signoff extract signoff/ebenor_core.toml ebenor_lna
+	$(PYTHON) layout/ip_extracted.py --core build/extracted/ebenor_lna.spice --esd spice/rf_esd_extracted.spice \
+	  --gds build/gds/ebenor_ip.gds --out build/ip/ebenor_ip_extracted.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/ebenor_lna.gds doc/figures/layout.png

@@ -65,9 +65,9 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
     return stack.dbbox().moved(x, y)
 
 
-def label(cell, name, x, y, text):
-    """A port label on the pin purpose of a metal, placed in the top cell."""
-    cell.shapes(layer(cell.layout(), name, 2)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+def label(cell, name, x, y, text, purpose=2):
+    """A port label on the pin purpose of a metal (or another purpose), placed in the top cell."""
+    cell.shapes(layer(cell.layout(), name, purpose)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 def finger_row(cell, x, y, width, fingers, kind="nmos"):
@@ -945,13 +945,97 @@ def draw_top(layout):
     return top
 
 
+# space between the core and the pad cell, and the width of the supply links under the core
+PAD_GAP = 3.0
+SUPPLY_WIDTH = 4.0
+
+
+def draw_ip(layout, core):
+    """The joined top ebenor_ip: the core, rf_esd beside its rfin pin, the rfin wire and the pad cell's supplies.
+
+    Pins come from the core's own labels and shapes, so the top follows the core when it changes.
+    The supplies run under the core's bottom edge, vdd on TopMetal2 and vss on Metal3, and rise onto each net
+    where a column from below reaches it lowest without meeting another shape of that metal, nearest the pad cell.
+    """
+    import pads
+
+    top = layout.create_cell("ebenor_ip")
+    put(top, core, 0, 0)
+    pins = pads.pins(core)
+    metal, _, rfin = pins["rfin"]
+    assert metal == "TopMetal1", "the core's rfin is no longer on TopMetal1"
+
+    # rf_esd left of the rfin strip, bottoms level, its pad bar straight across to the strip
+    esd, esd_ports = pads.draw_rf_esd(layout)
+    extent = esd.dbbox()
+    esd_trans = db.DCplxTrans(db.DVector(round(rfin.left - PAD_GAP - extent.right, 2), round(rfin.bottom - extent.bottom, 2)))
+    assert not (esd_trans * extent).overlaps(core.dbbox()), "rfin is no longer on the core's left edge"
+    top.insert(db.DCellInstArray(esd.cell_index(), esd_trans))
+    esd_pins = placed_ports(esd_ports, esd_trans)
+    bar = esd_pins["pad"]["TopMetal1"]
+    assert rfin.bottom + 1.0 <= bar.bottom and bar.top <= rfin.top - 1.0, "the pad bar misses the core's rfin strip"
+    rect(top, "TopMetal1", bar.right - 1.0, bar.bottom, rfin.left + min(1.0, rfin.width()), bar.top)
+
+    # supply band under the core
+    band_top = core.dbbox().bottom - 2.0
+    band_bottom = band_top - SUPPLY_WIDTH
+    places = {}
+    for net, metal in (("vdd", "TopMetal2"), ("vss", "Metal3")):
+        wanted, point, _ = pins[net]
+        places[net] = pads.reach_from_below(core, pads.traced(core, wanted, point), metal, SUPPLY_WIDTH, rfin.left)
+
+    # vdd: up from the pad cell's vdd column to TopMetal2, down to the band, along it and up onto the core's vdd
+    column = esd_pins["vdd"]["Metal3"]
+    stack = lift(top, column.center().x, column.bottom + 2.0, "Metal3", "TopMetal2", 2, patch=1.0)
+    x, hit = places["vdd"]
+    rect(top, "TopMetal2", column.left, band_bottom, column.right, stack.top + 0.5)
+    rect(top, "TopMetal2", column.left, band_bottom, x + SUPPLY_WIDTH, band_top)
+    rect(top, "TopMetal2", x, band_bottom, x + SUPPLY_WIDTH, hit + 1.0)
+
+    # vss: down from the pad cell's bottom rail on Metal3, along the band and up onto the core's vss
+    rail = esd_pins["vss"]["Metal3"]
+    x, hit = places["vss"]
+    drop = rail.right - SUPPLY_WIDTH
+    rect(top, "Metal3", drop, band_bottom, rail.right, rail.top)
+    rect(top, "Metal3", drop, band_bottom, x + SUPPLY_WIDTH, band_top)
+    rect(top, "Metal3", x, band_bottom, x + SUPPLY_WIDTH, hit + 1.0)
+
+    # ports as the core's, with rfin on the pad cell's pad; the kit's LVS deck, which takes the ESD diodes, reads purpose 25
+    for net, (metal, point, _) in pins.items():
+        if net != "rfin":
+            label(top, metal, point.x, point.y, net, pads.LABEL_PURPOSE)
+    label(top, "TopMetal1", bar.center().x, bar.center().y, "rfin", pads.LABEL_PURPOSE)
+
+    corner = top.dbbox().p1
+    top.transform(db.DTrans(db.DVector(-corner.x, -corner.y)))
+    return top, esd
+
+
+def write_tree(layout, cell, path):
+    """Write one cell and what it places, leaving out the other top cells of the layout."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds/ebenor_lna.gds")
+    parser.add_argument("--ip-out", help="also write the joined top ebenor_ip (core, rf_esd and their wires) here")
+    parser.add_argument("--esd-out", help="also write the pad protection cell rf_esd on its own here")
     arguments = parser.parse_args()
     layout = new_layout()
     top = draw_top(layout)
     write(layout, top, arguments.out)
+    if arguments.ip_out or arguments.esd_out:
+        # pads imports this module's helpers: hand it the running script, not a second copy that would wait on LOCK
+        sys.modules.setdefault("ebenor_lna", sys.modules[__name__])
+        ip, esd = draw_ip(layout, top)
+        if arguments.ip_out:
+            write_tree(layout, ip, arguments.ip_out)
+        if arguments.esd_out:
+            write_tree(layout, esd, arguments.esd_out)
 
 
 if __name__ == "__main__":

@@ -34,6 +34,8 @@ Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 
 | tuned load and follower | spice/lna_load_follower.spice | Ct, Rq (rppd), M3, M4, Cout |
 | supply decoupling | spice/lna_decap.spice | four cap_cmim plates, 10.4 pF from vdd to vss |
 | top | spice/ebenor_lna.spice | the five blocks and the decoupling bank |
+| RF pad protection | spice/rf_esd.spice | the kit's diodevdd_2kv and diodevss_2kv at rfin, drawn by layout/pads.py |
+| joined top | spice/ebenor_ip.spice | the core and rf_esd, drawn by layout/ebenor_lna.py beside the core |
 | layout | layout/ebenor_lna.py | the drawn core, one function a block and a top function |
 | application coil | spice/coil_q10.spice | L with its Q = 10 series loss, outside the IP |
 | behavioural model | veriloga/ebenor_lna.va | the amplifier with its application circuit, fitted at each corner by model/fit.py |
