@@ -78,7 +78,10 @@ def figures(folder, partial=False):
     iref = table.require("v(xboard.iref)", "real")
     m1 = table.require("i(vreturn)", "real")
     pin = table.require("i(vpin)", "real")
-    coil = table.require("i(vcoil)", "real")
+
+    # the load coils return through the ip's pin; a board that still feeds them apart writes i(vcoil),
+    # which then counts as supply current too
+    coil = table.require("i(vcoil)", "real") if "i(vcoil)" in table else None
 
     crossing, edge_start = rising_edge(time, en)
     off_stop = edge_start - EDGE_GUARD
@@ -87,17 +90,18 @@ def figures(folder, partial=False):
         raise MeasureError(f"the off interval before {edge_start * 1e9:.1f} ns is shorter than "
                            f"{(OFF_WINDOW + EDGE_GUARD) * 1e9:.0f} ns")
     off_pin = window_mean(time, pin, off_start, off_stop)
-    off_coil = window_mean(time, coil, off_start, off_stop)
+    off_coil = 0.0 if coil is None else window_mean(time, coil, off_start, off_stop)
 
     result = {
         "off_current_ua": (off_pin + off_coil) * 1e6,
         "off_pin_ua": off_pin * 1e6,
-        "off_coil_ua": off_coil * 1e6,
         "v_iref_off_mv": window_mean(time, iref, off_start, off_stop) * 1e3,
         "on_m1_ma": window_mean(time, m1, time[-1] - FINAL_WINDOW, time[-1]) * 1e3,
         "on_pin_ma": window_mean(time, pin, time[-1] - FINAL_WINDOW, time[-1]) * 1e3,
-        "on_coil_ma": window_mean(time, coil, time[-1] - FINAL_WINDOW, time[-1]) * 1e3,
     }
+    if coil is not None:
+        result["off_coil_ua"] = off_coil * 1e6
+        result["on_coil_ma"] = window_mean(time, coil, time[-1] - FINAL_WINDOW, time[-1]) * 1e3
 
     # an amplifier that never settles still has its off current judged; the wake-up is then left out
     try:

@@ -6,12 +6,14 @@ import pytest
 from measure import enable
 from measure.cli import MeasureError
 
-NAMES = ["time", "v(en)", "v(xboard.iref)", "i(vreturn)", "i(vpin)", "i(vcoil)"]
+NAMES = ["time", "v(en)", "v(xboard.iref)", "i(vreturn)", "i(vpin)"]
+COIL_NAMES = NAMES + ["i(vcoil)"]
 EDGE = 0.5e-6
 RAMP = 0.2e-9
 
 
-def record(tau_m1=240e-9, tau_pin=300e-9, stop=4e-6, rising=True, off=(20e-9, 15e-9), final=(4e-3, 3.6e-3)):
+def record(tau_m1=240e-9, tau_pin=300e-9, stop=4e-6, rising=True, off=(20e-9, 15e-9), final=(4e-3, 7.5e-3),
+           coil=False):
     time = np.unique(np.round(np.concatenate([np.arange(0, EDGE, 1e-9), np.arange(EDGE, EDGE + RAMP, 0.02e-9),
                                               np.arange(EDGE + RAMP, stop + 1e-12, 1e-9)]), 13))
     ramp = np.clip((time - EDGE) / RAMP, 0, 1)
@@ -20,9 +22,11 @@ def record(tau_m1=240e-9, tau_pin=300e-9, stop=4e-6, rising=True, off=(20e-9, 15
     after = np.clip(time - crossing, 0, None)
     m1 = final[0] * (1 - np.exp(-after / tau_m1))
     pin = off[0] + (final[1] - off[0]) * (1 - np.exp(-after / tau_pin))
-    coil = off[1] + (3.9e-3 - off[1]) * (1 - np.exp(-after / tau_m1))
     iref = np.where(time < crossing, 2.6e-3, 0.55)
-    return time, [en, iref, m1, pin, coil]
+    columns = [en, iref, m1, pin]
+    if coil:
+        columns.append(off[1] + (3.9e-3 - off[1]) * (1 - np.exp(-after / tau_m1)))
+    return time, columns
 
 
 def write(folder, write_wrdata, columns, names=NAMES):
@@ -44,15 +48,25 @@ def test_the_slower_current_sets_the_wake_up_in_either_order(tmp_path, write_wrd
     assert slow_m1["wake_up_us"] == pytest.approx(expected, rel=0.01)
 
 
-def test_off_currents_add_pin_and_coil(tmp_path, write_wrdata):
+def test_off_current_is_the_pin_current(tmp_path, write_wrdata):
     time, columns = record(off=(20e-9, 5e-9))
     figures = enable.figures(write(tmp_path, write_wrdata, [time] + columns))
     assert figures["off_pin_ua"] == pytest.approx(0.020, rel=1e-3)
-    assert figures["off_coil_ua"] == pytest.approx(0.005, rel=1e-3)
-    assert figures["off_current_ua"] == pytest.approx(0.025, rel=1e-3)
+    assert figures["off_current_ua"] == pytest.approx(0.020, rel=1e-3)
+    assert "off_coil_ua" not in figures
     assert figures["v_iref_off_mv"] == pytest.approx(2.6, rel=1e-3)
     assert figures["on_m1_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["on_pin_ma"] == pytest.approx(7.5, rel=1e-3)
+
+
+def test_a_coil_fed_apart_adds_to_the_off_current(tmp_path, write_wrdata):
+    time, columns = record(off=(20e-9, 5e-9), final=(4e-3, 3.6e-3), coil=True)
+    figures = enable.figures(write(tmp_path, write_wrdata, [time] + columns, names=COIL_NAMES))
+    assert figures["off_pin_ua"] == pytest.approx(0.020, rel=1e-3)
+    assert figures["off_coil_ua"] == pytest.approx(0.005, rel=1e-3)
+    assert figures["off_current_ua"] == pytest.approx(0.025, rel=1e-3)
     assert figures["on_pin_ma"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["on_coil_ma"] == pytest.approx(3.9, rel=1e-3)
 
 
 def test_a_falling_en_fails(tmp_path, write_wrdata):
@@ -67,11 +81,17 @@ def test_a_record_too_short_to_settle_fails(tmp_path, write_wrdata):
         enable.figures(write(tmp_path, write_wrdata, [time] + columns))
 
 
-def test_a_missing_column_fails(tmp_path, write_wrdata):
+def test_a_missing_pin_current_fails(tmp_path, write_wrdata):
     time, columns = record()
     with pytest.raises(Exception, match="i\\(vpin\\)"):
+        enable.figures(write(tmp_path, write_wrdata, [time] + columns[:3], names=NAMES[:4]))
+
+
+def test_a_coil_current_alone_does_not_stand_for_the_pin(tmp_path, write_wrdata):
+    time, columns = record(coil=True)
+    with pytest.raises(Exception, match="i\\(vpin\\)"):
         enable.figures(write(tmp_path, write_wrdata, [time] + columns[:3] + columns[4:],
-                             names=NAMES[:4] + NAMES[5:]))
+                             names=COIL_NAMES[:4] + COIL_NAMES[5:]))
 
 
 def test_a_garbled_file_fails(tmp_path, run_module):
@@ -86,6 +106,6 @@ def test_an_unsettled_record_still_gives_its_off_current_from_the_command(tmp_pa
     write(tmp_path, write_wrdata, [time] + columns)
     result = run_module("enable", tmp_path)
     assert result.returncode == 0
-    assert "off_current_ua = 0.035" in result.stdout
+    assert "off_current_ua = 0.02" in result.stdout
     assert "wake_up_us" not in result.stdout
     assert "does not settle" in result.stderr

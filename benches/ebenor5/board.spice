@@ -5,14 +5,16 @@
 .param ld = 4n
 .param iref_start = 100u
 
-* both sources return through src_return and both load coils feed from coil, so a bench senses each pair as one
-.subckt board5 rfport_p rfport_n rfout_p rfout_n drive mode enable en vdd pin coil src_return vss
+* both sources return through src_return, so a bench senses the pair as one
+* the load coils return at the ip's own vdd pin: a tank split between that pin and the board's supply
+* is driven by the supply wire's voltage, and its common mode oscillates
+.subckt board5 rfport_p rfport_n rfout_p rfout_n drive mode enable en vdd pin src_return vss
 xlgp rfport_p rfin_p coil5_q10 l={lg}
 xlgn rfport_n rfin_n coil5_q10 l={lg}
 xlsp src_p src_return coil5_q10 l={ls}
 xlsn src_n src_return coil5_q10 l={ls}
-xldp ld_p coil coil5_q10 l={ld}
-xldn ld_n coil coil5_q10 l={ld}
+xldp ld_p pin coil5_q10 l={ld}
+xldn ld_n pin coil5_q10 l={ld}
 iref vdd iref pwl(0 {iref_start} 100n 100u)
 xdriver mode drive vdd vss sg13g2_inv_1
 xenable en enable vdd vss sg13g2_inv_1

@@ -5,9 +5,8 @@
 .include board.spice
 
 vsupply vdd 0 dc {vdd}
-* the ip's pin and both load coils are sensed apart, so the reference and the drivers stay out of both
+* the ip's pin carries both load coils, while the reference and the drivers stay out of it
 vpin vdd pin dc 0
-vcoil vdd coil dc 0
 vreturn return 0 dc 0
 
 * the board's inverter drives en: off while enable is high, on from 0.5 us
@@ -19,13 +18,13 @@ cmixer_p rfout_p 0 250f
 cmixer_n rfout_n 0 250f
 rload_p rfout_p 0 50
 rload_n rfout_n 0 50
-xboard in_p in_n rfout_p rfout_n drive mode enable en vdd pin coil return 0 board5
+xboard in_p in_n rfout_p rfout_n drive mode enable en vdd pin return 0 board5
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 4u 0 1n
-wrdata enable.txt v(en) v(xboard.iref) i(vreturn) i(vpin) i(vcoil)
+wrdata enable.txt v(en) v(xboard.iref) i(vreturn) i(vpin)
 .endc
 
 .end

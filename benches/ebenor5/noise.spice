@@ -17,7 +17,7 @@ cmixer_p rfout_p 0 250f
 cmixer_n rfout_n 0 250f
 rload_p rfout_p 0 50 noisy=0
 rload_n rfout_n 0 50 noisy=0
-xboard in_p in_n rfout_p rfout_n drive mode 0 en vdd vdd vdd 0 0 board5
+xboard in_p in_n rfout_p rfout_n drive mode 0 en vdd vdd 0 0 board5
 
 .control
 set wr_singlescale

@@ -15,7 +15,7 @@ cmixer_p rfout_p 0 250f
 cmixer_n rfout_n 0 250f
 rload_p rfout_p 0 50
 rload_n rfout_n 0 50
-xboard in_p in_n rfout_p rfout_n drive mode 0 en vdd vdd vdd return 0 board5
+xboard in_p in_n rfout_p rfout_n drive mode 0 en vdd vdd return 0 board5
 
 * both sources return through vsense, so each half's currents are half of the sums
 .tran 1n 3u

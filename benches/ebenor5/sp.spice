@@ -16,7 +16,7 @@ vport3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 vport4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 cmixer_p rfout_p 0 250f
 cmixer_n rfout_n 0 250f
-xboard in_p in_n rfout_p rfout_n drive mode 0 en vdd vdd vdd 0 0 board5
+xboard in_p in_n rfout_p rfout_n drive mode 0 en vdd vdd 0 0 board5
 
 .control
 set wr_singlescale
