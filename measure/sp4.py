@@ -68,17 +68,18 @@ def stability(networks, what):
 
 def figures(folder):
     results = {}
-    common = []
     for mode in MODES:
         (band_dd, band_cc), (wide_dd, wide_cc) = mode_networks(folder, mode)
         result = band_figures(band_dd)
         result["k_min"], result["delta_max"] = stability([wide_dd, band_dd], f"Sdd, {mode}")
+        result["k_cm_min"], result["delta_cm_max"] = stability([wide_cc, band_cc], f"Scc, {mode}")
         results[mode] = result
-        common += [wide_cc, band_cc]
 
-    k_cm_min, _ = stability(common, "Scc")
     named = spec_figures(results, gain="s21_min", step="s21_centre")
-    named["k_cm_min"] = k_cm_min
+    named["k_cm_min"] = min(results[mode]["k_cm_min"] for mode in MODES)
+    for mode in MODES:
+        named[f"k_cm_{mode}_min"] = results[mode]["k_cm_min"]
+        named[f"delta_cm_{mode}_max"] = results[mode]["delta_cm_max"]
     return named
 
 

@@ -12,7 +12,8 @@ BAND = 5.15e9 + 1e6 * np.arange(701)
 WIDE = np.geomspace(0.1e9, 20e9, 47)
 NAMES = ["frequency"] + [f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
 FIGURES = ["s21_hg_db", "s21_lg_db", "gain_step_db", "s11_hg_max_db", "s11_lg_max_db",
-           "k_hg_min", "k_lg_min", "delta_hg_max", "delta_lg_max", "k_cm_min"]
+           "k_hg_min", "k_lg_min", "delta_hg_max", "delta_lg_max", "k_cm_min",
+           "k_cm_hg_min", "delta_cm_hg_max", "k_cm_lg_min", "delta_cm_lg_max"]
 
 # rows are d1, d2, c1, c2 in terms of the single-ended waves 1 to 4
 MIXING = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2)
@@ -103,6 +104,10 @@ def test_balanced_network(tmp_path, write_wrdata, capsys):
         assert figures[f"k_{mode}_min"] == pytest.approx(k, rel=1e-5)
         assert figures[f"delta_{mode}_max"] == pytest.approx(delta, rel=1e-5)
     assert figures["k_cm_min"] == pytest.approx(rollett(common(5))[0], rel=1e-5)
+    for mode, gain in (("hg", 5), ("lg", 2)):
+        k, delta = rollett(common(gain))
+        assert figures[f"k_cm_{mode}_min"] == pytest.approx(k, rel=1e-5)
+        assert figures[f"delta_cm_{mode}_max"] == pytest.approx(delta, rel=1e-5)
 
 
 def test_common_mode_gain_does_not_reach_sdd(tmp_path, write_wrdata, capsys):
@@ -234,6 +239,15 @@ def test_least_common_mode_k_in_either_mode(tmp_path, write_wrdata, capsys, weak
     assert figures["k_cm_min"] == pytest.approx(rollett(weak_common_mode())[0], rel=1e-5)
     assert figures["k_cm_min"] < rollett(common(5))[0]
 
+    other = "lg" if weak == "hg" else "hg"
+    k_weak, delta_weak = rollett(weak_common_mode())
+    k_other, delta_other = rollett(common(5))
+    assert delta_weak > delta_other
+    assert figures[f"k_cm_{weak}_min"] == pytest.approx(k_weak, rel=1e-5)
+    assert figures[f"delta_cm_{weak}_max"] == pytest.approx(delta_weak, rel=1e-5)
+    assert figures[f"k_cm_{other}_min"] == pytest.approx(k_other, rel=1e-5)
+    assert figures[f"delta_cm_{other}_max"] == pytest.approx(delta_other, rel=1e-5)
+
 
 def potentially_unstable():
     return two_port(0.9 + 0j, 5 + 0j, 0.05j, 0.8 + 0j)
@@ -262,24 +276,58 @@ def test_least_k_and_largest_delta_in_either_mode_and_sweep(tmp_path, write_wrda
         rollett(differential(15 if other == "hg" else 5))[0], rel=1e-6)
 
 
+@pytest.mark.parametrize("mode", ["hg", "lg"])
+@pytest.mark.parametrize("where", ["wide", "band"])
+def test_least_common_mode_k_and_largest_delta_in_either_mode_and_sweep(tmp_path, write_wrdata, capsys,
+                                                                       mode, where):
+    write_run(write_wrdata, tmp_path)
+    freq = WIDE if where == "wide" else BAND
+    odd = np.zeros(len(freq), dtype=bool)
+    odd[2 * len(freq) // 3] = True
+    gain = 15 if mode == "hg" else 5
+    common_gain = 5 if mode == "hg" else 2
+    scc = {key: np.where(odd, potentially_unstable()[key], common(common_gain)[key])
+           for key in ("s11", "s21", "s12", "s22")}
+    write_sweep(write_wrdata, tmp_path / f"sp_{mode}_{where}.txt", freq,
+                single_ended(freq, differential(gain), scc))
+    figures = run(tmp_path, capsys)
+
+    k, delta = rollett(potentially_unstable())
+    other = "lg" if mode == "hg" else "hg"
+    k_other, delta_other = rollett(common(2 if other == "lg" else 5))
+    assert figures[f"k_cm_{mode}_min"] == pytest.approx(k, rel=1e-5)
+    assert figures[f"delta_cm_{mode}_max"] == pytest.approx(delta, rel=1e-5)
+    assert figures["k_cm_min"] == pytest.approx(k, rel=1e-5)
+    assert figures[f"k_cm_{other}_min"] == pytest.approx(k_other, rel=1e-5)
+    assert figures[f"delta_cm_{other}_max"] == pytest.approx(delta_other, rel=1e-5)
+    assert figures[f"k_{mode}_min"] == pytest.approx(rollett(differential(gain))[0], rel=1e-5)
+
+
+def test_unilateral_common_mode_in_one_mode_is_refused(tmp_path, write_wrdata, capsys):
+    silent = two_port(linear(-3), linear(5, 2.0), 0j, linear(-6))
+    write_run(write_wrdata, tmp_path, lg=(differential(5), silent))
+    refused(tmp_path, capsys, "Scc, lg", "infinite")
+
+
 def test_unilateral_common_mode_is_refused(tmp_path, write_wrdata, capsys):
     silent = two_port(linear(-3), linear(5, 2.0), 0j, linear(-6))
     write_run(write_wrdata, tmp_path, hg=(differential(15), silent), lg=(differential(5), silent))
     refused(tmp_path, capsys, "Scc", "infinite")
 
 
+@pytest.mark.parametrize("name", ["sp_hg_band.txt", "sp_lg_wide.txt"])
 @pytest.mark.parametrize("damage", ["field", "row", "header"])
-def test_garbled_file_fails_from_the_command_line(tmp_path, write_wrdata, run_module, damage):
-    path = write_run(write_wrdata, tmp_path) / "sp_hg_band.txt"
+def test_garbled_file_fails_from_the_command_line(tmp_path, write_wrdata, run_module, damage, name):
+    path = write_run(write_wrdata, tmp_path) / name
     lines = path.read_text().splitlines()
     if damage == "field":
-        lines[300] = lines[300].replace("e-", "x-", 1)
+        lines[30] = lines[30].replace("e-", "x-", 1)
     elif damage == "row":
         lines[-1] = lines[-1][:lines[-1].rstrip().rfind(" ")]
     else:
         lines = lines[1:]
     path.write_text("\n".join(lines) + "\n")
-    assert_refused(run_module("sp4", tmp_path), "sp_hg_band.txt")
+    assert_refused(run_module("sp4", tmp_path), name)
 
 
 def test_missing_file_fails_from_the_command_line(tmp_path, write_wrdata, run_module):
@@ -373,3 +421,9 @@ def test_balanced_amplifier_simulated_by_ngspice(tmp_path, capsys):
     k_cm = [rollett(two_port(s[:, 2, 2], s[:, 3, 2], s[:, 2, 3], s[:, 3, 3]))[0]
             for s in (balanced_mixed_mode(both, *TRANSCONDUCTANCE[mode]) for mode in ("hg", "lg"))]
     assert figures["k_cm_min"] == pytest.approx(np.min(np.concatenate(k_cm)), rel=1e-4)
+
+    for mode, (gd, gc) in TRANSCONDUCTANCE.items():
+        s = balanced_mixed_mode(both, gd, gc)
+        k, delta = rollett(two_port(s[:, 2, 2], s[:, 3, 2], s[:, 2, 3], s[:, 3, 3]))
+        assert figures[f"k_cm_{mode}_min"] == pytest.approx(np.min(k), rel=1e-4)
+        assert figures[f"delta_cm_{mode}_max"] == pytest.approx(np.max(delta), rel=1e-4)
