@@ -82,6 +82,14 @@ supply-wire: build
 	for corner in tt ff_cold; do \
 	  signoff sim benches/outside_ci.toml sp_supply_wire --corner $$corner --samples 0 --out build/signoff/supply_wire-$$corner || exit 1; done
 
+.PHONY: test-chip5
+
+# make -j2 test-chip5 runs both corners side by side
+test-chip5: $(addprefix test-chip5-,tt ff_cold)
+
+test-chip5-%: build
+	signoff sim benches/ebenor5/outside_ci.toml sp_test_chip --corner $* --samples 0 --out build/signoff/test_chip5-$*
+
 wake-up-tone: build
 	signoff sim benches/outside_ci.toml enable_tone --corner tt --samples 0 --out build/signoff/enable_tone-tt
 

@@ -35,6 +35,9 @@ One block a file under ``spice/ebenor5/``. The top cell ``ebenor5_lna`` (``spice
    * - ebenor5_decap.spice
      - ebenor5_decap
      - vdd vss
+   * - ebenor5_damping.spice
+     - ebenor5_damping
+     - vdd vss
    * - ebenor5_lna.spice
      - ebenor5_lna
      - rfin_p rfin_n src_p src_n ld_p ld_n rfout_p rfout_n mode en iref vdd vss
@@ -50,7 +53,7 @@ One block a file under ``spice/ebenor5/``. The top cell ``ebenor5_lna`` (``spice
    * - src_p, src_n
      - sources of M1p and M1n, each to its own external Ls and vss
    * - ld_p, ld_n
-     - load nodes, each to its own external Ld and vdd
+     - load nodes, each to its own external Ld, which returns at the vdd pin
    * - rfout_p, rfout_n
      - AC-coupled outputs to the mixer (250 fF each)
    * - mode
@@ -145,6 +148,14 @@ Sizes are per half where a device has a p and an n copy.
      - ebenor5_decap
      - two cap_cmim 60 um square, 10.8 pF
      - supply bypass inside the core
+   * - damping capacitor
+     - ebenor5_damping
+     - three cap_cmim 57.7 um square, 15 pF
+     - carries the damping resistor across the supply near 1 GHz
+   * - damping resistor
+     - ebenor5_damping
+     - rppd 20 um by 1 um, 16.5 ohm
+     - damps the resonance of the supply wires against the decoupling bank
 
 The finger width of M1 is the parameter ``m1_finger`` at the head of ``ebenor5_input.spice``. MB and the sinks M4 use the same finger, so a new width of M1 keeps the mirror ratios and the currents. With ``m1_finger = 2.0u`` the operating point gives 2.43 mA in M1 and 2.03 mA in M4 at tt, as with 2.4 um.
 
@@ -161,11 +172,11 @@ Application circuit
    * - Part
      - Value, each half
    * - Lg
-     - 3.2 nH, Q = 10 at 5.50 GHz
+     - 2.65 nH, Q = 10 at 5.50 GHz
    * - Ls
-     - 0.5 nH, Q = 10
+     - 0.8 nH, Q = 10, returned to the board's ground
    * - Ld
-     - 4.0 nH, Q = 10, from ld to vdd
+     - 4.0 nH, Q = 10, from ld to the IP's vdd pin
    * - iref
      - 100 uA into the iref pin (one for both halves)
    * - source
@@ -173,12 +184,14 @@ Application circuit
    * - load
      - 250 fF and 50 ohm at each output
 
+Ld returns at the IP's own vdd pin, as a coil placed beside the IP would. Ct, Rq and the cascode gates return there too, so the tank closes on one node and no supply-wire voltage drives it. Lg and Ls are matched with the pad cell ``rf_esd`` at both inputs (see `In the chip`_), and ``board5`` has no separate supply port for the coils.
+
 The coil model with its series loss fixed for Q = 10 at 5.50 GHz is ``coil5_q10`` in ``spice/ebenor5/coil_q10_5g5.spice``.
 
 First-cut figures
 -----------------
 
-Every figure below is from the schematic at tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C) with the kit's models and OSDI loaded as ``signoff sim`` loads them. The decks were run as ``ngspice -b DECK`` on one thread from a scratch folder of the working copy. They are not part of the project. The benches under ``benches/ebenor5/`` now give the figures of the next section. Each drives mode and en from ideal sources unless stated.
+Every figure below is from the schematic at tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C) with the kit's models and OSDI loaded as ``signoff sim`` loads them. The decks were run as ``ngspice -b DECK`` on one thread from a scratch folder of the working copy. They are not part of the project. They used the first application circuit (Lg 3.2 nH, Ls 0.5 nH, Ld to the bench's supply) and no damping network. The benches under ``benches/ebenor5/`` now give the figures of the next section. Each drives mode and en from ideal sources unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +326,7 @@ At ss_cold (ss, wcs, 1.08 V, -40 C) the off deck gives V(iref) of 3.05 mV with e
 Figures from the benches
 ------------------------
 
-``signoff run signoff/ebenor5.toml`` runs the benches under ``benches/ebenor5/`` at the four corners of Ebenor 2.4, on the schematic with the estimated wire loads, with the application circuit of ``benches/ebenor5/board.spice`` (Lg 3.2 nH, Ls 0.5 nH, Ld 4 nH a half, 100 uA reference). Every binding row is met. The two model rows are not built.
+``signoff run signoff/ebenor5.toml`` runs the benches under ``benches/ebenor5/`` at the four corners of Ebenor 2.4, on the schematic with the estimated wire loads, with the application circuit of ``benches/ebenor5/board.spice`` (Lg 2.65 nH, Ls 0.8 nH, Ld 4 nH a half, 100 uA reference) and without the input pads, which are not wired in yet. Every binding row is met. The two model rows are not built. The rows of the chip bench are given in `In the chip`_.
 
 .. list-table::
    :header-rows: 1
@@ -326,58 +339,58 @@ Figures from the benches
      - ff_cold
    * - nf_hg (dB)
      - at most 4.0
-     - 2.58
-     - 3.05
-     - 2.06
-     - 2.06
+     - 2.69
+     - 3.18
+     - 2.13
+     - 2.15
    * - s21_hg, least in band (dB)
      - at least 11
-     - 16.01
-     - 15.66
-     - 17.31
-     - 16.41
+     - 14.53
+     - 14.25
+     - 15.79
+     - 14.90
    * - gain_step at 5.50 GHz (dB)
      - 8 to 12
-     - 10.47
-     - 10.35
-     - 10.49
-     - 10.57
+     - 10.70
+     - 10.58
+     - 10.68
+     - 10.78
    * - s11_hg, worst in band (dB)
      - at most -8
-     - -13.89
-     - -14.40
-     - -13.13
-     - -13.17
+     - -10.68
+     - -10.64
+     - -11.06
+     - -10.90
    * - s11_lg, worst in band (dB)
      - at most -8
-     - -15.52
-     - -15.00
-     - -16.33
-     - -16.77
+     - -8.91
+     - -8.86
+     - -9.51
+     - -9.25
    * - k_hg, least
      - above 1
-     - 13.8
-     - 13.7
-     - 14.2
-     - 14.8
+     - 14.9
+     - 14.7
+     - 15.4
+     - 16.1
    * - k_cm, least
      - above 1
-     - 12.1
-     - 12.3
-     - 12.0
-     - 12.4
+     - 13.0
+     - 13.1
+     - 12.8
+     - 13.3
    * - delta_hg, largest
      - below 1
      - 0.9969
-     - 0.9971
+     - 0.9970
      - 0.9971
      - 0.9967
    * - function, transient step (dB)
      - 8 to 12
-     - 10.35
-     - 10.22
-     - 10.36
+     - 10.58
      - 10.46
+     - 10.56
+     - 10.67
    * - off_current (uA)
      - at most 1
      - 0.015
@@ -387,11 +400,327 @@ Figures from the benches
    * - wake_up (us)
      - at most 2
      - 0.58
+     - 0.70
      - 0.71
-     - 0.72
      - 0.48
 
-At tt, power_hg is 10.85 mW (limit 12 mW) and function_tt 16.44 dB (limit 11 dB). Over 20 mismatch samples at tt the gain step runs from 10.36 to 10.69 dB, and the output balance is at worst 0.24 dB and 2.5 degrees (limits 0.5 dB and 5 degrees). The largest abs(Delta) lies at 20 MHz, the first point of the wide sweep, where both ports see their coupling capacitors. From 0.1 GHz up it is at most 0.990 at tt. The planted fault ``tests/faults/ebenor5_dump_drain_p.patch`` (the dump-side drain of the p half on its load) gives a gain step of 4.25 dB at tt, and the faults check of the same run counts it as caught. The patch changes ``spice/`` alone, which the rows see only while they run on the schematic. Once the core is drawn, the slip must go into the layout script as well, and the fault entry must rebuild the layout, as with the faults of Ebenor 2.4.
+At tt, power_hg is 10.70 mW (limit 12 mW) and function_tt 15.22 dB (limit 11 dB). Over 20 mismatch samples at tt the gain step runs from 10.59 to 10.92 dB, and the output balance is at worst 0.25 dB and 2.4 degrees (limits 0.5 dB and 5 degrees). Without the pads the match of Lg and Ls is off, so s11_lg keeps only 0.86 dB at ss_hot. With the pads it keeps 7.9 dB. The largest abs(Delta) lies at 20 MHz, the first point of the wide sweep, where both ports see their coupling capacitors. From 0.1 GHz up it is at most 0.990 at tt. The planted fault ``tests/faults/ebenor5_dump_drain_p.patch`` (the dump-side drain of the p half on its load) gives a gain step of 4.26 to 4.30 dB, and the faults check of the same run counts it as caught. The patch changes ``spice/`` alone, which the rows see only while they run on the schematic. Once the core is drawn, the slip must go into the layout script as well, and the fault entry must rebuild the layout, as with the faults of Ebenor 2.4.
+
+In the chip
+-----------
+
+In the receiver the IP's vdd and vss reach the package through bond wires of about 1 nH each, the mixer that the outputs drive sits on the IP's own vss, and each RF input is a pad with protection. The chip bench ``benches/ebenor5/sp_chip.spice`` holds the IP that way. It is the sp bench with vdd and vss of the IP each reached through 1 nH in series with 0.05 ohm (ideal parts on the bench), the output ports and the 250 fF loads on the IP's vss, and the input ports, Lg and Ls on the board's ground. Ls has its own return to ground. The sweeps are those of the sp bench. ``measure.sp4`` prints, beside the figures of the sp bench, the least K and the largest abs(Delta) of Scc in each mode (``k_cm_hg_min``, ``k_cm_lg_min``, ``delta_cm_hg_max``, ``delta_cm_lg_max``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Row
+     - Figure of sp_chip, every corner
+     - Limit
+   * - k_chip_hg, k_chip_lg
+     - least K of Sdd, 0.1 to 20 GHz, each mode
+     - above 1
+   * - delta_chip_hg, delta_chip_lg
+     - largest abs(Delta) of Sdd, each mode
+     - below 1
+   * - k_chip_cm_hg, k_chip_cm_lg
+     - least K of Scc, each mode
+     - above 1
+   * - delta_chip_cm_hg, delta_chip_cm_lg
+     - largest abs(Delta) of Scc, each mode
+     - below 1
+   * - s21_chip
+     - least Sdd21 in the band, high gain
+     - at least 11 dB
+   * - step_chip
+     - gain step at 5.50 GHz
+     - 8 to 12 dB
+   * - s11_chip_hg, s11_chip_lg
+     - worst Sdd11 in the band, each mode
+     - at most -8 dB
+
+Supply damping
+~~~~~~~~~~~~~~
+
+The two wires resonate against the decoupling bank near 1 GHz, and 0.05 ohm of wire loss does not damp that resonance. The differential mode does not see it, but the common mode does: without damping, the least K of Scc is below 1 at every corner. ``ebenor5_damping`` places a series RC from vdd to vss beside the bank. The figures below come from ``signoff sim signoff/ebenor5.toml sp_chip --corner C --samples 0`` with the first application circuit (Lg 3.2 nH, Ls 0.5 nH) and no pads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - k_chip_cm_hg, no damping
+     - -0.057
+     - -0.013
+     - -0.028
+     - 0.098
+   * - k_chip_cm_lg, no damping
+     - -0.002
+     - 0.125
+     - 0.041
+     - 0.436
+   * - k_chip_cm_hg, 10 pF and 20 ohm
+     - 2.97
+     - 3.28
+     - 2.77
+     - 2.89
+   * - k_chip_cm_hg, 15 pF and 16.5 ohm
+     - 4.18
+     - 4.48
+     - 3.76
+     - 4.13
+   * - k_chip_cm_lg, 15 pF and 16.5 ohm
+     - 7.60
+     - 8.03
+     - 6.89
+     - 7.52
+
+The damping network leaves every Sdd figure unchanged to the printed digits. With or without it, K of Sdd is at least 13.7, abs(Delta) of Sdd and Scc at most 0.9972 (at 20 MHz), s21_chip 15.67 to 17.32 dB, step_chip 10.35 to 10.57 dB and the worst Sdd11 -13.13 dB in high gain and -15.01 dB in low gain.
+
+The network was sized from runs of the chip bench at tt, with the rppd 20 um wide and its length stepped (0.5 to 2 um give 10.0, 13.3, 16.5, 20.0, 23.0 and 29.5 ohm at tt). The table gives the least K of Scc in high gain, which is the lower of the two modes in every run. "Pads" means stand-ins for the input pads and Lg and Ls matched with them (next section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damping
+     - 10.0 ohm
+     - 13.3 ohm
+     - 16.5 ohm
+     - 20.0 ohm
+     - 23.0 ohm
+   * - 5 pF, no pads
+     -
+     - 0.93
+     - 1.11
+     - 1.27
+     - 1.40
+   * - 10 pF, no pads
+     -
+     - 2.59
+     - 2.89
+     - 2.97
+     - 2.90
+   * - 10 pF, pads
+     - 0.99
+     - 1.28
+     - 1.36
+     - 1.36
+     - 1.36
+   * - 15 pF, pads
+     - 1.99
+     - 2.14
+     - 2.15
+     - 1.98
+     - 1.85
+   * - 20 pF, pads
+     - 2.86
+     - 2.86
+     - 2.61
+     - 2.32
+     - 2.02
+
+Without pads 10 pF and 20 ohm would do. The pads couple the IP's vdd and vss into rfin through their junction and wiring capacitance, and with them 10 pF leaves K at 1.36. The network therefore uses 15 pF (three cap_cmim of 57.7 um square, about 10,000 um2) with 16.5 ohm, where K of Scc is at least 2.15 with the pads at every corner. The optimum is flat, so the resistor's spread over the corners (15.2 to 17.8 ohm) does not matter. A fourth capacitor would raise K to 2.86 for another 3,300 um2.
+
+Input pads
+~~~~~~~~~~
+
+Each input will carry the pad cell ``rf_esd`` (ports pad, vdd and vss) with one diodevdd_2kv and one diodevss_2kv. Until the cell is drawn, a stand-in subcircuit with the two kit diodes and the wiring capacitance of the probe cell (pad to vdd 15.7 fF, pad to vss 18.8 fF, vdd to vss 30.1 fF) was placed at rfin_p and rfin_n, with its vdd and vss on those of the IP, in a scratch copy of ``board5``. The stand-in is not part of the project. Lg and Ls were then stepped at tt over 2.2 to 3.1 nH and 0.6 to 1.0 nH. Lg 2.65 nH and Ls 0.8 nH give the best worst-case Sdd11 of both modes for the least loss of Sdd21, and ``board5`` now carries these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Application circuit, tt
+     - s21_hg (dB)
+     - s11_hg (dB)
+     - s11_lg (dB)
+     - nf_hg (dB)
+   * - Lg 3.2 nH, Ls 0.5 nH, no pads
+     - 16.01
+     - -13.89
+     - -15.52
+     - 2.58
+   * - Lg 3.2 nH, Ls 0.5 nH, pads
+     - 14.68
+     - -7.21
+     - -7.45
+     - 3.07
+   * - Lg 2.65 nH, Ls 0.8 nH, pads
+     - 14.40
+     - -15.76
+     - -16.39
+     - 2.82
+   * - Lg 2.65 nH, Ls 0.8 nH, no pads
+     - 14.53
+     - -10.68
+     - -8.91
+     - 2.69
+
+With the pads and the new match, Sdd21 is 1.61 dB below that of the first circuit without pads at tt and 1.57 dB below at ss_hot. ``signoff run signoff/ebenor5.toml`` with the stand-ins in place meets every row at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, with pads
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - nf_hg (dB)
+     - 2.82
+     - 3.34
+     - 2.23
+     - 2.25
+   * - s21_hg (dB)
+     - 14.40
+     - 14.09
+     - 15.66
+     - 14.80
+   * - gain_step (dB)
+     - 10.61
+     - 10.50
+     - 10.61
+     - 10.69
+   * - s11_hg, s11_lg (dB)
+     - -15.76, -16.39
+     - -15.36, -15.85
+     - -15.76, -16.97
+     - -16.04, -17.37
+   * - k_hg, k_cm
+     - 16.4, 14.3
+     - 16.3, 14.5
+     - 16.9, 14.0
+     - 17.6, 14.5
+   * - function (dB)
+     - 10.51
+     - 10.40
+     - 10.51
+     - 10.61
+   * - off_current (uA)
+     - 0.015
+     - 0.018
+     - 0.0001
+     - 0.009
+   * - wake_up (us)
+     - 0.58
+     - 0.70
+     - 0.71
+     - 0.47
+   * - k_chip_hg, k_chip_lg
+     - 16.4, 175
+     - 16.3, 171
+     - 16.8, 182
+     - 17.6, 191
+   * - k_chip_cm_hg, k_chip_cm_lg
+     - 2.15, 4.24
+     - 2.27, 4.39
+     - 2.18, 4.24
+     - 2.23, 4.37
+   * - s21_chip (dB)
+     - 14.40
+     - 14.10
+     - 15.67
+     - 14.80
+   * - step_chip (dB)
+     - 10.61
+     - 10.50
+     - 10.61
+     - 10.69
+   * - s11_chip_hg, s11_chip_lg (dB)
+     - -15.77, -16.40
+     - -15.36, -15.86
+     - -15.77, -16.98
+     - -16.05, -17.37
+
+In the same run, abs(Delta) of Sdd and Scc is at most 0.9972 in both benches, power_hg 10.70 mW and function_tt 14.94 dB. Over the 20 mismatch samples the gain step runs from 10.50 to 10.83 dB and the balance is at worst 0.25 dB and 2.2 degrees. Without the pads, the same circuit gives the rows of `Figures from the benches`_ and the following chip rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, without pads
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - k_chip_hg, k_chip_lg
+     - 14.9, 156
+     - 14.7, 152
+     - 15.3, 164
+     - 16.1, 172
+   * - k_chip_cm_hg, k_chip_cm_lg
+     - 5.74, 9.91
+     - 6.06, 10.4
+     - 5.26, 9.18
+     - 5.64, 9.73
+   * - s21_chip (dB)
+     - 14.54
+     - 14.26
+     - 15.79
+     - 14.90
+   * - step_chip (dB)
+     - 10.70
+     - 10.58
+     - 10.68
+     - 10.78
+   * - s11_chip_hg, s11_chip_lg (dB)
+     - -10.68, -8.91
+     - -10.64, -8.86
+     - -11.06, -9.50
+     - -10.90, -9.25
+
+Test chip
+~~~~~~~~~
+
+On a test chip the outputs go to 50 ohm instruments on the board's ground while the supplies come through the same wires. ``make test-chip5`` runs ``benches/ebenor5/sp_test_chip.spice`` (the chip bench with every port, and 250 fF at each output for its pad and probe, on the board's ground) at tt and ff_cold through ``benches/ebenor5/outside_ci.toml``, not in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+     - tt, pads
+     - ff_cold, pads
+   * - least Sdd21 in the band, high gain (dB)
+     - 14.54
+     - 14.90
+     - 14.40
+     - 14.80
+   * - gain step (dB)
+     - 10.70
+     - 10.78
+     - 10.61
+     - 10.70
+   * - worst Sdd11, high and low gain (dB)
+     - -10.68, -8.91
+     - -10.90, -9.25
+     - -15.77, -16.40
+     - -16.05, -17.37
+   * - least K of Sdd, high gain
+     - 14.9
+     - 16.1
+     - 16.4
+     - 17.6
+   * - least K of Scc, high gain
+     - -0.046
+     - -0.002
+     - -0.55
+     - -0.50
+   * - largest abs(Delta) of Scc, high gain
+     - 2.65
+     - 2.18
+     - 1.92
+     - 2.14
+   * - least K of Scc, low gain
+     - 1.29
+     - 1.29
+     - 1.13
+     - 1.13
+
+The differential figures hold, but the common mode in high gain is potentially unstable near 7.1 GHz (Scc11 +5.8 dB and Scc22 +6.8 dB at tt without pads). At that frequency the bank ties vdd to vss, so the IP's supply floats on the two wires in parallel, and the followers' common-mode output current returns through them. The damping network cannot reach this mode. Copies of the deck were run at tt with one lever each and not kept. The least K of Scc in either mode was 9.35 with the vdd wire alone made ideal 7.72 with the vss wire alone made ideal, and otherwise: the vss wire halved (0.47), both wires halved (1.02 at tt, 0.97 at ff_cold), a third of each wire (1.87 without pads, 0.62 with them), a quarter of each wire with pads (1.19), 10 ohm in series with each output (0.04) and the body of M1 on the board's ground (0.20). A test chip would need three or four bond wires on each supply pin, or its output probes' grounds on the IP's vss as in the chip bench, so no cheap mend exists and the case stands in ``signoff/pending`` as ``ebenor5_test_chip``.
 
 Bench times
 -----------
@@ -422,6 +751,9 @@ Each bench was timed with ``signoff sim signoff/ebenor5.toml BENCH --corner C --
    * - enable
      - 6.4
      - 3.6
+   * - sp_chip
+     - 2.1
+     - 1.5 to 2.5
 
-The balance bench with its 20 mismatch samples took 5.8 s at tt. The drawn core will make each run about twice as slow, and mode_tran is the longest at about a minute a corner. The whole run of ``signoff/ebenor5.toml``, with the fault, took 36 s on the 8 cores.
+The balance bench with its 20 mismatch samples took 5.8 s at tt. The drawn core will make each run about twice as slow, and mode_tran is the longest at about a minute a corner. The whole run of ``signoff/ebenor5.toml``, with the fault, took 36 s on the 8 cores. The sp_chip bench was timed later, five times at ss_cold and three times at tt, while other runs shared the machine. With it, the whole run took 27 to 47 s.
 

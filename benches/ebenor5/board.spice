@@ -1,7 +1,8 @@
 * application circuit around Ebenor 5: coils of both halves, reference current, mode and enable drivers
 
-.param lg = 3.2n
-.param ls = 0.5n
+* lg and ls are matched with the pad cell rf_esd at both inputs, and without the pads the worst Sdd11 rises to -8.9 dB
+.param lg = 2.65n
+.param ls = 0.8n
 .param ld = 4n
 .param iref_start = 100u
 

@@ -1,7 +1,8 @@
 * supply damping
 
 .subckt ebenor5_damping vdd vss
-xcd1 vdd damp cap_cmim w=57.7u l=57.7u ; 5.0 pF, with xcd2 as large as the decoupling bank, so the resistor damps the bank's resonance with the supply wires
+xcd1 vdd damp cap_cmim w=57.7u l=57.7u ; 5.0 pF each, 15 pF in all: 10 pF left common-mode K at 1.36 once the input pads couple the supply into rfin
 xcd2 vdd damp cap_cmim w=57.7u l=57.7u
-xrd damp vss vss rppd w=20u l=1.25u ; 20 ohm, near 1.45 sqrt(2 nH / 10.8 pF) for a damper as large as the bank; common-mode K is flat within 10% from 16.5 to 23 ohm
+xcd3 vdd damp cap_cmim w=57.7u l=57.7u
+xrd damp vss vss rppd w=20u l=1u ; 16.5 ohm damps the two 1 nH supply wires against the bank near 1 GHz, and common-mode K moves by under 8% from 10 to 20 ohm
 .ends ebenor5_damping

@@ -1,0 +1,46 @@
+* ebenor 5 four-port s-parameters on a test chip: supplies through the bond wires, outputs to 50 ohm instruments on the board's ground
+
+.include ../../spice/ebenor5/coil_q10_5g5.spice
+.include ../../spice/ebenor5/ebenor5_lna.spice
+.include board.spice
+
+.csparam supply = {vdd}
+
+* bond wires
+vsupply vdd 0 dc {vdd}
+lwire_vdd vdd wire_vdd 1n
+rwire_vdd wire_vdd pin 0.05
+lwire_vss chip_vss wire_vss 1n
+rwire_vss wire_vss 0 0.05
+
+* the board's inverter drives mode, so drive low selects high gain
+vdrive drive 0 dc 0
+
+* every port on the board's ground, with 250 fF at each output for its pad and probe
+vport1 in_p 0 dc 0 ac 1 portnum 1 z0 50
+vport2 in_n 0 dc 0 ac 1 portnum 2 z0 50
+vport3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
+vport4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
+cmixer_p rfout_p 0 250f
+cmixer_n rfout_n 0 250f
+xboard in_p in_n rfout_p rfout_n drive mode 0 en vdd pin 0 chip_vss board5
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* high gain
+sp lin 701 5.15e9 5.85e9
+wrdata sp_hg_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+sp dec 20 2e7 2e10
+wrdata sp_hg_wide.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+
+* low gain
+alter vdrive dc = supply
+sp lin 701 5.15e9 5.85e9
+wrdata sp_lg_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+sp dec 20 2e7 2e10
+wrdata sp_lg_wide.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+.endc
+
+.end

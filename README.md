@@ -125,6 +125,7 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
 | mirror for both halves, Rb per half and power-down | spice/ebenor5/ebenor5_bias.spice |
 | tuned loads and followers | spice/ebenor5/ebenor5_load_follower.spice |
 | supply decoupling | spice/ebenor5/ebenor5_decap.spice |
+| supply damping, a series RC beside the decoupling | spice/ebenor5/ebenor5_damping.spice |
 | top | spice/ebenor5/ebenor5_lna.spice |
 | benches and the application circuit | benches/ebenor5/ |
 
@@ -140,29 +141,34 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | supply | 0 V | ground and substrate |
 
-The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at tt (1.2 V, 27 C) on the schematic of the core with estimated wire loads, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n.
+The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at tt (1.2 V, 27 C) on the schematic of the core with estimated wire loads, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n. Lg (2.65 nH) and Ls (0.8 nH) are matched for the input pad cells, which are not wired in yet, and Ld returns at the IP's vdd pin. The chip rows come from the sp_chip bench, which reaches vdd and vss through 1 nH and 0.05 ohm each and puts the outputs on the IP's vss.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 2.58 dB | 3.05 dB, ss_hot | schematic |
-| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 16.01 dB | 15.66 dB, ss_hot | schematic |
-| gain step at 5.50 GHz | 8 to 12 dB | 10.47 dB | 10.57 dB, ff_cold | schematic |
-| gain step, 20 mismatch samples | 8 to 12 dB | 10.36 to 10.69 dB | | schematic |
-| worst Sdd11 in band, high and low gain | at most -8 dB | -13.9 and -15.5 dB | -13.1 dB, ss_cold | schematic |
-| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 13.8 and 142 | 13.7, ss_hot | schematic |
-| largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.997 | 0.997, ss_hot | schematic |
-| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 12.1 | 12.0, ss_cold | schematic |
-| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.24 dB and 2.5 degrees at worst | | schematic |
-| power in high gain | at most 12 mW | 10.85 mW | stated at tt | schematic |
-| transient differential gain, high gain | at least 11 dB | 16.44 dB | stated at tt | schematic |
-| transient gain step | 8 to 12 dB | 10.35 dB | 10.22 dB, ss_hot | schematic |
-| settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | schematic |
-| supply current in power-down, pin and both load coils | at most 1 uA | 0.015 uA | 0.017 uA, ss_hot | schematic |
-| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.58 us | 0.72 us, ss_cold | schematic |
+| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 2.69 dB | 3.18 dB, ss_hot | schematic |
+| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 14.53 dB | 14.25 dB, ss_hot | schematic |
+| gain step at 5.50 GHz | 8 to 12 dB | 10.70 dB | 10.78 dB, ff_cold | schematic |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.59 to 10.92 dB | | schematic |
+| worst Sdd11 in band, high and low gain | at most -8 dB | -10.7 and -8.9 dB | -8.86 dB, ss_hot | schematic |
+| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 14.9 and 156 | 14.7, ss_hot | schematic |
+| largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.997 | 0.997, ss_cold | schematic |
+| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 13.0 | 12.8, ss_cold | schematic |
+| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.25 dB and 2.4 degrees at worst | | schematic |
+| power in high gain | at most 12 mW | 10.70 mW | stated at tt | schematic |
+| transient differential gain, high gain | at least 11 dB | 15.22 dB | stated at tt | schematic |
+| transient gain step | 8 to 12 dB | 10.58 dB | 10.46 dB, ss_hot | schematic |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.004 dB | 0.006 dB, ss_hot | schematic |
+| supply current of the vdd pin in power-down, load coils included | at most 1 uA | 0.015 uA | 0.017 uA, ss_hot | schematic |
+| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.58 us | 0.71 us, ss_cold | schematic |
+| in the chip: least K of Sdd, both modes | above 1 | 14.9 | 14.7, ss_hot | schematic |
+| in the chip: least K of Scc, high and low gain | above 1 | 5.74 and 9.91 | 5.26, ss_cold | schematic |
+| in the chip: largest abs(Delta) of Sdd and Scc | below 1 | 0.997 | 0.997, ss_hot | schematic |
+| in the chip: least Sdd21 in band, gain step | at least 11 dB, 8 to 12 dB | 14.54 dB, 10.70 dB | 14.26 dB, ss_hot | schematic |
+| in the chip: worst Sdd11 in band, high and low gain | at most -8 dB | -10.7 and -8.9 dB | -8.86 dB, ss_hot | schematic |
 | IIP3, high gain, on the model | at least -12 dBm | not built | | |
 | model Sdd21 against transistors | within 0.5 dB | not built | | |
 
-The abs(Delta) of 0.997 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1.
+The abs(Delta) of 0.997 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. With stand-ins for the pads at both inputs every row holds as well, with the least Sdd21 at 14.09 dB (ss_hot) and the least K of Scc in the chip at 2.15 (tt) (doc/ebenor5_design.rst).
 
 The layout, the Verilog-A model with its two rows (model_s21 and iip3_hg) and the layout fault are not built yet, and stand in signoff/pending.
 
@@ -176,9 +182,9 @@ make typical                  # sp, noise, power and mode_tran at tt
 make check                    # signoff run on every configuration in signoff/, the tests, and the pending list
 ```
 
-`make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), and `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
+`make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst), and `make test-chip5` runs Ebenor 5 on a test chip (doc/ebenor5_design.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 1808 s on 8 cores with nothing else running. For Ebenor 2.4, `signoff run signoff/ebenor.toml` spent 607 s on its rows and 1114 s on its three faults, and `signoff/ebenor_core.toml` took 21 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the schematic took 31 s with its fault. The tests took 25 s.
+A whole `.ci/run` on a clean clone with an empty HOME took 1808 s on 8 cores with nothing else running. For Ebenor 2.4, `signoff run signoff/ebenor.toml` spent 607 s on its rows and 1114 s on its three faults, and `signoff/ebenor_core.toml` took 21 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the schematic took 31 s with its fault (27 to 47 s with the sp_chip bench while other work shared the machine). The tests took 25 s.
 
 ## Tools
 
