@@ -334,6 +334,10 @@ used.
      - largest \|Sdd11 Sdd22 - Sdd12 Sdd21\| over the same points
    * - ``k_cm_min``
      - least Rollett K of Scc over every point of both modes and both sweeps
+   * - ``k_cm_hg_min``, ``k_cm_lg_min``
+     - least Rollett K of Scc over every point of the mode's wide and band sweeps
+   * - ``delta_cm_hg_max``, ``delta_cm_lg_max``
+     - largest \|Scc11 Scc22 - Scc12 Scc21\| over the same points
 
 Note that ``s21_hg_db`` is the least value over the band, whereas Ebenor 2.4's figure
 of the same name is read at the centre.
@@ -454,6 +458,9 @@ compares two 100 ohm sides. At 5.50 GHz a window holds 28 tone cycles (5.09 ns) 
 accepts time steps of at most 18.2 ps. Everything else is as described for
 ``measure.tran``, and the printed names are the same.
 
-``measure.enable`` reads no output and is used unchanged. The Ebenor 5 testbench must
-return both Ls through the one source ``vreturn``, feed both load coils through
-``vcoil`` and write the same columns as Ebenor 2.4's, ``v(xboard.iref)`` included.
+``measure.enable`` reads no output and is shared with Ebenor 2.4. The Ebenor 5 testbench
+returns both Ls through the one source ``vreturn`` and feeds the IP's vdd pin through
+``vpin``. The load coils return at that pin, so ``i(vpin)`` alone is the IP's supply
+current, and the testbench writes ``v(en) v(xboard.iref) i(vreturn) i(vpin)``. A record
+that also holds ``i(vcoil)``, from a board that feeds its coils apart, has that current
+added to the off current and printed as ``off_coil_ua`` and ``on_coil_ma``.
