@@ -1,7 +1,7 @@
 * application circuit around the IP: external coils, reference current, mode and enable drivers
 
-.param lg = 8.2n
-.param ls = 0.65n
+.param lg = 7.3n
+.param ls = 0.75n
 .param ld = 3n
 .param iref_start = 100u
 
@@ -13,5 +13,5 @@ xld ld pin coil_q10 l={ld}
 iref vdd iref pwl(0 {iref_start} 100n 100u)
 xdriver mode drive vdd vss sg13g2_inv_1
 xenable en enable vdd vss sg13g2_inv_1
-xdut rfin src ld rfout mode en iref pin vss ebenor_lna
+xdut rfin src ld rfout mode en iref pin vss ebenor_ip
 .ends board

@@ -1,7 +1,7 @@
 * ebenor wake-up with a 2.44 ghz tone at the input
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 * -35 dbm available from 50 ohm

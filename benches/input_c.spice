@@ -13,7 +13,7 @@ xld ld vdd coil_q10 l={ld}
 vin rfin 0 dc 0 ac 1
 cmixer rfout 0 250f
 rload rfout 0 50
-xdut rfin 0 ld rfout mode iref vdd 0 ebenor_lna
+xdut rfin 0 ld rfout mode vdd iref vdd 0 ebenor_lna
 
 * a lone copy of cin at the same corner, so its value can be taken out of the series pair
 vreference reference 0 dc 0 ac 1

@@ -1,7 +1,7 @@
 * ebenor gain step in the time domain with the mode pin toggled
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 .param tone = 6.325m

@@ -1,7 +1,7 @@
 * ebenor noise figure in high gain
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 vsupply vdd 0 dc {vdd}

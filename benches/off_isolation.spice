@@ -1,7 +1,7 @@
 * ebenor isolation in power-down
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 .csparam supply = {vdd}

@@ -1,7 +1,7 @@
 * ebenor supply power in high gain
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 * the reference current rises with the supply, as a reference fed from vdd would

@@ -1,7 +1,7 @@
 * ebenor s-parameters in both modes
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 .csparam supply = {vdd}

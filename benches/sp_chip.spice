@@ -1,7 +1,7 @@
 * ebenor s-parameters as the receiver holds the ip: bond wires on vdd and vss, mixer on the ip's vss
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 .csparam supply = {vdd}

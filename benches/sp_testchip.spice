@@ -1,7 +1,7 @@
 * ebenor s-parameters on a test chip: bond wires on vdd and vss, output to a 50 ohm instrument on the board
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 .csparam supply = {vdd}

@@ -1,7 +1,7 @@
 * ebenor two-tone intercept on transistors in high gain
 
 .include ../spice/coil_q10.spice
-.include ../spice/ebenor_lna.spice
+.include ../spice/ebenor_ip.spice
 .include board.spice
 
 .param tone = 11.25m

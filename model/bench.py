@@ -20,11 +20,15 @@ OSDI = ROOT / "build/veriloga/ebenor_lna.osdi"
 POINTS = (2.400e9, 2.4835e9)
 # each mode's own record: levels up to fit.CUBIC_TOP_DBM for its cubic, then 3 dB steps past its
 # 1 dB point (about -18 dBm in high gain and -7 dBm in low gain at tt on the schematic)
+# the low-gain record ends at -5 dBm, because at -4 dBm it stopped at ff_cold on a too small step at the mode pin
 LEVELS_DBM = {
-    "hg": (-55, -50, -45, -40, -36, -33, -30, -27, -24, -21, -18, -15),
-    "lg": (-40, -30, -24, -13, -10, -7, -4),
+    "hg": (-55, -40, -36, -33, -30, -27, -24, -21, -18, -15),
+    "lg": (-40, -30, -24, -13, -10, -7, -5),
 }
-SEGMENT = 12e-9
+# the gain settles within 0.01 dB some 2 ns after a step, so a level holds for 6 ns and its
+# last 8 cycles are read
+SEGMENT = 6e-9
+READ_CYCLES = 8
 TONE_DBM = -35
 
 
@@ -39,6 +43,14 @@ def environment(name):
     return value
 
 
+def joined_top():
+    """The subcircuit ebenor_ip alone, since its file also includes the schematics of its leaf cells."""
+    lines = (ROOT / "spice/ebenor_ip.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt ebenor_ip "))
+    stop = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
+    return "\n".join(lines[start:stop + 1])
+
+
 def transistor_head(title):
     return "\n".join([
         f"* {title}",
@@ -46,6 +58,7 @@ def transistor_head(title):
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {STDCELLS}",
         f".include {ROOT / 'spice/coil_q10.spice'}",
+        joined_top(),
         f".include {ROOT / 'benches/board.spice'}",
         "vsupply vdd 0 dc {vdd}",
         "",
@@ -87,7 +100,7 @@ def transistor_decks():
         "vport1 in 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
         "cmixer rfout 0 250f",
-        "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
+        "xboard in rfout drive mode 0 en vdd vdd 0 0 board",
     ])
     # the board's inverter drives mode, so drive low selects high gain
     sp = transistor_head("transistor s-parameters, 2.3 to 2.6 GHz") + ports + "\n" + control(
@@ -100,7 +113,7 @@ def transistor_decks():
         "rsource source in 50",
         "cmixer rfout 0 250f",
         "rload rfout 0 50 noisy=0",
-        "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
+        "xboard in rfout drive mode 0 en vdd vdd 0 0 board",
         "",
     ]) + control("noise v(rfout) vsource lin 1 2.44e9 2.44e9", "wrdata transistor_noise_hg.txt onoise_spectrum",
                  "alter vdrive dc = supply",
@@ -123,7 +136,7 @@ def transistor_decks():
                 "rsource vs in 50",
                 "cmixer rfout 0 250f",
                 "rload rfout 0 50",
-                "xboard in rfout drive mode 0 en vdd vdd vdd 0 0 board",
+                "xboard in rfout drive mode 0 en vdd vdd 0 0 board",
                 "",
             ]) + control(f"tran 10p {len(levels) * SEGMENT:.6g} 0 10p",
                          f"wrdata transistor_compression_{mode}.txt v(vs) v(rfout)")
@@ -195,7 +208,8 @@ def compression_fits(folder, modes):
         record = wrdata.read(folder / name)
         try:
             gains = fit.compression_gains(record.scale, record.require("v(vs)", "real"),
-                                          record.require("v(rfout)", "real"), SEGMENT, len(levels))
+                                          record.require("v(rfout)", "real"), SEGMENT, len(levels),
+                                          cycles=READ_CYCLES)
             cubic, points[mode] = fit.mode_compression(levels, gains, modes[mode])
         except fit.FitError as error:
             raise BenchError(f"{name}: {error}") from None

@@ -52,16 +52,16 @@ def cubic_gain(params, a3, b3, extra=None):
     return gain
 
 
-def compression_record(params, a3, b3, levels=LEVELS, step=10e-12, gain=None):
+def compression_record(params, a3, b3, levels=LEVELS, step=10e-12, gain=None, segment=SEGMENT):
     """Source and output of a stepped single tone through a gain given against the level in dBm."""
     gain = gain or cubic_gain(params, a3, b3)
-    time = np.arange(0, len(levels) * SEGMENT, step)
+    time = np.arange(0, len(levels) * segment, step)
     omega = 2 * np.pi * fit.F0
     source = np.zeros_like(time)
     output = np.zeros_like(time)
     for index, level in enumerate(levels):
         amplitude = fit.emf_amplitude(level)
-        inside = (time >= index * SEGMENT) & (time < (index + 1) * SEGMENT)
+        inside = (time >= index * segment) & (time < (index + 1) * segment)
         value = gain(level)
         source[inside] = amplitude * np.cos(omega * time[inside])
         output[inside] = amplitude * np.abs(value) * np.cos(omega * time[inside] + np.angle(value))
@@ -245,7 +245,7 @@ def test_cubic_reads_only_the_levels_below_the_top():
 
 def write_compression(folder, mode, gain, levels=None):
     levels = levels or bench.LEVELS_DBM[mode]
-    time, source, output = compression_record(HIGH, 0, 0, levels=levels, gain=gain)
+    time, source, output = compression_record(HIGH, 0, 0, levels=levels, gain=gain, segment=bench.SEGMENT)
     (folder / f"transistor_compression_{mode}.txt").write_text(
         format_wrdata(["time", "v(vs)", "v(rfout)"], [time, source, output]))
 

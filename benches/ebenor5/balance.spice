@@ -1,7 +1,7 @@
 * ebenor 5 output balance at 5.50 ghz with a differential drive
 
 .include ../../spice/ebenor5/coil_q10_5g5.spice
-.include ../../spice/ebenor5/ebenor5_lna.spice
+.include ../../spice/ebenor5/ebenor5_ip.spice
 .include board.spice
 
 vsupply vdd 0 dc {vdd}

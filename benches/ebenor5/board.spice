@@ -19,5 +19,5 @@ xldn ld_n pin coil5_q10 l={ld}
 iref vdd iref pwl(0 {iref_start} 100n 100u)
 xdriver mode drive vdd vss sg13g2_inv_1
 xenable en enable vdd vss sg13g2_inv_1
-xdut rfin_p rfin_n src_p src_n ld_p ld_n rfout_p rfout_n mode en iref pin vss ebenor5_lna
+xdut rfin_p rfin_n src_p src_n ld_p ld_n rfout_p rfout_n mode en iref pin vss ebenor5_ip
 .ends board5

@@ -1,7 +1,7 @@
 * ebenor 5 gain step in the time domain with the mode pin toggled once each way
 
 .include ../../spice/ebenor5/coil_q10_5g5.spice
-.include ../../spice/ebenor5/ebenor5_lna.spice
+.include ../../spice/ebenor5/ebenor5_ip.spice
 .include board.spice
 
 * -40 dbm available from the 100 ohm differential source

@@ -1,7 +1,7 @@
 * ebenor 5 supply power in high gain
 
 .include ../../spice/ebenor5/coil_q10_5g5.spice
-.include ../../spice/ebenor5/ebenor5_lna.spice
+.include ../../spice/ebenor5/ebenor5_ip.spice
 .include board.spice
 
 * the reference current rises with the supply, as a reference fed from vdd would

@@ -1,7 +1,7 @@
 * ebenor 5 four-port s-parameters in both modes
 
 .include ../../spice/ebenor5/coil_q10_5g5.spice
-.include ../../spice/ebenor5/ebenor5_lna.spice
+.include ../../spice/ebenor5/ebenor5_ip.spice
 .include board.spice
 
 .csparam supply = {vdd}

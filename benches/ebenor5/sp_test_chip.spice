@@ -1,7 +1,7 @@
 * ebenor 5 four-port s-parameters on a test chip: supplies through the bond wires, outputs to 50 ohm instruments on the board's ground
 
 .include ../../spice/ebenor5/coil_q10_5g5.spice
-.include ../../spice/ebenor5/ebenor5_lna.spice
+.include ../../spice/ebenor5/ebenor5_ip.spice
 .include board.spice
 
 .csparam supply = {vdd}
