@@ -26,15 +26,15 @@ MODES = (("hg", "high gain", "tab:blue"), ("lg", "low gain", "tab:orange"))
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 PORTS = [
-    ("rfin", "input", "AC, biased inside near 0.55 V", "RF input after the external Lg"),
+    ("rfin", "input", "AC, 0 V through Lg", "RF pad after the external Lg, with the diodes of rf_esd to vdd and vss"),
     ("src", "return", "0 V through Ls", "source of the input device, to the external Ls"),
-    ("ld", "output", "vdd through Ld", "load node, to the external Ld"),
+    ("ld", "output", "vdd through Ld", "load node, to the external Ld, which returns at the IP's vdd pin"),
     ("rfout", "output", "AC-coupled", "drives 50 ohm and the 250 fF mixer input"),
     ("mode", "input", "CMOS, 0 to vdd", "vdd selects high gain, 0 the low-gain step"),
     ("en", "input", "CMOS, 0 to vdd", "vdd runs the amplifier, 0 powers it down"),
     ("iref", "input", "sinks 100 uA near 0.55 V", "reference current for the bias mirror"),
-    ("vdd", "supply", "1.08 to 1.32 V", "supply"),
-    ("vss", "supply", "0 V", "ground and substrate"),
+    ("vdd", "supply", "1.08 to 1.32 V", "supply, through a bond wire in the receiver"),
+    ("vss", "supply", "0 V", "ground and substrate, through a bond wire; the mixer returns here"),
 ]
 
 DESCRIPTION = (
@@ -90,10 +90,10 @@ def board_params(path):
     return params
 
 
-def core_area(report):
+def cell_area(report, cell="ebenor_lna"):
     if not report.is_file():
         return None
-    return json.loads(report.read_text()).get("figures", {}).get("ebenor_lna.area_um2")
+    return json.loads(report.read_text()).get("figures", {}).get(f"{cell}.area_um2")
 
 
 def list_table(header, body):
@@ -303,12 +303,13 @@ def datasheet(config, run, out, report, board):
     lines += ["", "The rows are defined as follows.", ""]
     lines += list_table(["Row", "Definition"], [[row["name"], escape(row.get("about", ""))] for row in merged["spec"]])
 
-    area = core_area(report)
+    area, joined = cell_area(report), cell_area(report, "ebenor_ip")
     lines += [""]
-    if area is None:
-        lines += [f"The area of the drawn core is not known, because ``{report}`` is missing."]
+    if area is None or joined is None:
+        lines += [f"The area of the drawn core is not known, because ``{report}`` is missing or lacks it."]
     else:
-        lines += [f"The drawn core measures {area:,.0f} um2 without the coils (``{report}``)."]
+        lines += [f"The drawn core measures {area:,.0f} um2 without the coils, and with its pad cell the joined "
+                  f"top ebenor_ip measures {joined:,.0f} um2 (``{report}``)."]
 
     lines += ["", "Ports", "-----", ""]
     lines += list_table(["Port", "Direction", "Level", "Use"], [list(port) for port in PORTS])
@@ -320,16 +321,22 @@ def datasheet(config, run, out, report, board):
     lines += list_table(["Part", "Value", "Connection"], [
         ["Lg", f"{params['lg'] * 1e9:g} nH", "RF port to rfin"],
         ["Ls", f"{params['ls'] * 1e9:g} nH", "src to ground"],
-        ["Ld", f"{params['ld'] * 1e9:g} nH", "ld to vdd"],
+        ["Ld", f"{params['ld'] * 1e9:g} nH", "ld to the IP's vdd pin"],
         ["reference", "100 uA", "sunk by iref"],
         ["mode and enable drivers", "CMOS gates on vdd (sg13g2_inv_1 in the benches)", "mode, en"],
-        ["load", "50 ohm and 250 fF", "rfout to ground"],
+        ["load", "50 ohm and 250 fF", "rfout to the IP's vss"],
+        ["bond wires in the chip rows", "1 nH in series with 0.05 ohm", "vdd and vss pins to the package"],
     ])
 
-    lines += ["", "The vdd and vss pins must each reach the supply and ground through at most 0.5 nH. With 1 nH "
-              "on both, K in high gain falls to 0.27 near 2.6 GHz on the extraction at tt (doc/outside_ci.rst). "
-              "rfin has no protection of its own, so the chip must provide it, and a pad's capacitance adds "
-              "to that of rfin.",
+    lines += ["", "Ld must return at the IP's own vdd pin, as a coil beside the IP would, so that the load tank "
+              "closes on one node. In the receiver the vdd and vss pins each reach the package through a bond "
+              "wire of about 1 nH, and the mixer that rfout drives returns to the IP's vss. The rows named "
+              "``*_chip`` judge that case with 1 nH in series with 0.05 ohm on each supply pin "
+              "(``benches/sp_chip.spice``). A test chip whose output goes to a 50 ohm instrument on the board's "
+              "ground is potentially unstable with such wires (doc/outside_ci.rst), so its probe grounds must be "
+              "taken at the IP's vss. rfin carries the kit's diodevdd_2kv and diodevss_2kv in the pad cell "
+              "rf_esd, which adds about 85 fF at rfin. The supply clamp that completes the protection belongs "
+              "to the chip.",
               "",
               "Touchstone files of both modes at the four corners are made with ``make touchstone`` from the "
               "extracted sp bench (``build/touchstone/ebenor_lna_CORNER_MODE.s2p``). They are generated and not "

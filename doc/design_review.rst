@@ -96,8 +96,8 @@ The plan was reviewed before design against the requirements alone, and a second
    * - 17
      - A sense source in the IP's vdd pin misses M1's current, which reaches vdd through the external Ld, so power_hg would read 4.49 mW instead of 9.32 mW.
      - high
-     - The power bench senses the supply that feeds the pin, Ld and the reference. The enable bench senses the pin and the coil through their own sources and feeds the reference apart, so off_current counts the IP and its coil alone.
-     - The power bench of ``signoff run signoff/ebenor.toml`` at tt. The enable bench prints the pin and coil currents apart, 3.745 mA and 3.922 mA at tt on the extraction (``signoff sim signoff/ebenor.toml enable --corner tt``).
+     - The power bench senses the supply that feeds the pin, Ld and the reference. Ld now returns at the IP's vdd pin, so the enable bench senses the pin alone, which carries M1's current too, and feeds the reference apart, so off_current counts the IP and its coil alone.
+     - The power bench of ``signoff run signoff/ebenor.toml`` at tt. The enable bench gives 7.64 mA in the pin and 4.03 mA in M1 at tt on the extraction (``signoff sim signoff/ebenor.toml enable --corner tt``).
    * - 18
      - A wake-up read from a 2.44 GHz tone needs a 2.5 us record at the tone's step, about 40 minutes at tt on the extraction.
      - high
@@ -140,3 +140,39 @@ Three findings of the later rounds bear on Ebenor 5. Its core is not drawn yet, 
      - medium
      - M1 is sized from Qs to C_in to the width with the loss terms restated (``make sizing5``, doc/sizing.rst): 112 um, Qs 2.29, C_in 252.8 fF. The circuit uses 120 um (C_in 261 fF, Qs 2.4).
      - ``tests/test_sizing.py`` for the Qs, C_in and loss arithmetic, and the noise bench of ``signoff run signoff/ebenor5.toml`` at the four corners.
+
+In a chip
+---------
+
+A fourth round read the plan for both IPs as the receiver holds them, with bond wires on the supplies, the mixer on the IP's vss and protected RF pads. Rows 22 to 25 are covered here, and row 26 belongs to the drawing of Ebenor 5's core, which is not done yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The load tank returned half to the board's supply (Ld) and half to the IP's vdd (Ct, Rq, cascode gates). With 1 nH on vdd and vss, Ebenor 5's common mode oscillated in band and Ebenor 2.4's step reached 14.9 dB with the output on the IP's vss.
+     - high
+     - Ld returns at the IP's vdd pin in ``benches/board.spice`` and ``benches/ebenor5/board.spice``, in both application circuits of the README and in doc/datasheet.rst.
+     - The sp_chip rows step_chip, k_chip_hg and k_chip_lg of ``signoff run signoff/ebenor.toml`` (extraction) and ``signoff run signoff/ebenor5.toml`` (schematic) at the four corners. Ebenor 2.4's step in the chip is 9.29 to 9.40 dB.
+   * - 23
+     - The Q = 10 wire model put 1.5 ohm in each wire and hid the 1.05 GHz resonance of 2 nH against the bank. With 0.05 ohm wires Ebenor 2.4's extraction gave K -0.197 at tt, and Ebenor 5's common-mode K was -0.057 at tt.
+     - high
+     - sp_chip uses 1 nH in series with 0.05 ohm. Ebenor 2.4 carries ``lna_damping`` (10 pF of cmim in series with 22 ohm of rppd), drawn in the core. Ebenor 5 carries ``ebenor5_damping`` (15 pF with 16.5 ohm) on its schematic, sized with its pads.
+     - The damping sweep in doc/failures.rst, and the sp_chip rows at the four corners: Ebenor 2.4 least K 1.67 (ff_cold, high gain) on the extraction with its pad, Ebenor 5 least common-mode K 2.31 (tt, high gain) on the schematic with its pads.
+   * - 24
+     - The sink fault's model bench at ss_cold ran past its 20-minute cap on a clean clone, so the faults check saw no catch and CI ended red.
+     - high
+     - The compression records hold a level for 6 ns and read its last 8 cycles, and the high-gain record drops its -50 and -45 dBm levels, so they shrink from 144 and 84 ns to 60 and 42 ns.
+     - The model bench timed at ss_cold on one thread, faulted and unfaulted, and the figures before and after at the four corners (doc/model.rst). The faults check of ``signoff run signoff/ebenor.toml``.
+   * - 25
+     - Signoff judges leaf cells, so with the pads in their own cell nothing checks the rfin wire from the core to the pad, the space between the cells or LU.b around the diodes.
+     - medium
+     - ``layout/ebenor_lna.py`` also writes the joined top ``ebenor_ip`` (core, ``rf_esd`` and the wires between them). Its extraction is put together by ``make ip-extracted`` from the core's Magic extraction, the pad cell's own netlist and the top cell's wires.
+     - ``signoff run signoff/ebenor_core.toml``: DRC, LVS (through the kit's KLayout deck), pex and the rule script's rows ip_lu_b_far_area and ip_wide_space on ``ebenor_ip``. Ebenor 5's joined top waits for its drawn core.
+

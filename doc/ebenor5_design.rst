@@ -671,6 +671,82 @@ In the same run, abs(Delta) of Sdd and Scc is at most 0.9972 in both benches, po
      - -11.06, -9.50
      - -10.90, -9.25
 
+With the drawn pad cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The stand-ins are now replaced by the drawn pad cell ``rf_esd``. ``signoff/ebenor5.toml`` lists it as a leaf cell beside ``ebenor5_lna`` with its own extraction (``spice/rf_esd_extracted.spice``), and the benches include ``spice/ebenor5/ebenor5_ip.spice``, which places one at each input. The drawn cell adds 84.6 fF at each input at tt, against about 89 fF for the stand-in. ``signoff run signoff/ebenor5.toml`` meets every row at the four corners with it, on the schematic of the core and the pad cell's own extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, drawn pads
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - nf_hg (dB)
+     - 2.80
+     - 3.31
+     - 2.21
+     - 2.24
+   * - s21_hg (dB)
+     - 14.42
+     - 14.12
+     - 15.69
+     - 14.82
+   * - gain_step (dB)
+     - 10.61
+     - 10.50
+     - 10.61
+     - 10.70
+   * - s11_hg, s11_lg (dB)
+     - -16.50, -16.20
+     - -16.09, -15.94
+     - -16.45, -17.54
+     - -16.75, -17.07
+   * - k_hg, k_cm
+     - 16.4, 14.2
+     - 16.2, 14.4
+     - 16.8, 13.9
+     - 17.5, 14.5
+   * - function (dB)
+     - 10.51
+     - 10.40
+     - 10.51
+     - 10.61
+   * - off_current (uA)
+     - 0.015
+     - 0.018
+     - 0.0001
+     - 0.009
+   * - wake_up (us)
+     - 0.58
+     - 0.70
+     - 0.71
+     - 0.48
+   * - k_chip_cm_hg, k_chip_cm_lg
+     - 2.31, 4.49
+     - 2.43, 4.65
+     - 2.32, 4.49
+     - 2.40, 4.61
+   * - s21_chip (dB)
+     - 14.43
+     - 14.13
+     - 15.69
+     - 14.83
+   * - step_chip (dB)
+     - 10.61
+     - 10.50
+     - 10.61
+     - 10.70
+   * - s11_chip_hg, s11_chip_lg (dB)
+     - -16.51, -16.20
+     - -16.09, -15.94
+     - -16.46, -17.54
+     - -16.76, -17.07
+
+In the same run, K of Sdd in the chip is at least 16.2, abs(Delta) of Sdd and Scc at most 0.9972, power_hg 10.70 mW, function_tt 14.98 dB and settle at most 0.007 dB. Over the 20 mismatch samples the gain step runs from 10.50 to 10.84 dB and the balance is at worst 0.25 dB and 2.2 degrees. The test chip of the next section, run again with the drawn pads (``make test-chip5``), gives a least K of Scc in high gain of -0.541 at tt and -0.483 at ff_cold.
+
 Test chip
 ~~~~~~~~~
 

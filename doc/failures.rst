@@ -115,7 +115,65 @@ At ff and 85 C the enable bench gives 1.29 uA at 1.08 V and 1.48 uA at 1.32 V ag
 Supply wires of 1 nH
 --------------------
 
-With 1 nH of Q = 10 wire on both the vdd and the vss pin, K in high gain falls to 0.266 at 2.63 GHz at tt and 0.259 at 2.75 GHz at ff_cold on the extraction. Either wire alone keeps K above 3.9, and 0.5 nH on each keeps it at 1.59 at tt. The core is not changed for it, and the datasheet asks for at most 0.5 nH on each supply pin (doc/outside_ci.rst).
+With 1 nH of Q = 10 wire on both the vdd and the vss pin, K in high gain fell to 0.266 at 2.63 GHz at tt and 0.259 at 2.75 GHz at ff_cold on the extraction, and the datasheet asked for at most 0.5 nH on each supply pin. Two faults of that bench hid the real case. The load coil returned to the bench's ideal supply while Ct, Rq and the cascode gates returned to the IP's vdd, so the wire voltage between the two nodes drove the tank. The output was also taken against the board's ground, while the mixer sits on the IP's vss. The board now returns Ld at the IP's vdd pin, and the chip bench ``benches/sp_chip.spice`` puts the output port and the 250 fF on the IP's vss. The fix of the low-loss resonance is the next note.
+
+Supply loop of the bond wires undamped
+--------------------------------------
+
+The Q = 10 coil model put 1.5 ohm in each wire. A bond wire has about 0.05 ohm, and with that loss the 2 nH of the two wires resonate against the 10.4 pF bank near 1.05 GHz. ``signoff sim signoff/ebenor.toml sp_chip --corner tt`` on the extraction gave K of -0.197 in high gain and -0.031 in low gain. A damping network of cap_cmim in series with rppd from vdd to vss was tried at the IP's pins before it was drawn (tt, extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - least K, high gain
+     - least K, low gain
+     - S21, high gain (dB)
+   * - none
+     - -0.197
+     - -0.031
+     - 14.07
+   * - 5 pF, 22 ohm
+     - 0.901
+     - 1.94
+     - 14.13
+   * - 10 pF, 15 ohm
+     - 1.84
+     - 3.83
+     - 14.15
+   * - 10 pF, 22 ohm
+     - 1.99
+     - 4.28
+     - 14.06
+   * - 10 pF, 33 ohm
+     - 1.76
+     - 3.85
+     - 14.02
+   * - 15 pF, 22 ohm
+     - 2.58
+     - 5.75
+     - 14.03
+   * - 20 pF, 15 ohm
+     - 3.44
+     - 7.64
+     - 14.09
+
+10 pF with 22 ohm gave K of at least 1.89 over the four corners and costs 6,650 um2 of MIM, against 13,300 um2 for 20 pF. It is drawn as ``lna_damping`` in a strip along the top of the core, which grew from 114.1 um to 145.1 um in height. With the pad and the new match, the chip rows hold at the four corners with K of at least 1.67 (doc/datasheet.rst).
+
+Model bench past its own time cap
+---------------------------------
+
+On a clean clone the faults check failed because the sink fault's model bench at ss_cold had not finished within its 20 minute cap while the other benches shared the cores. The two transistor compression records were 144 ns and 84 ns at a 10 ps largest step, and a faulted record needs more steps where the follower clips. Read from the 12 ns record at ss_cold, the gain at each level settles within 0.003 dB of its final value some 2 ns after its step, so a level now holds for 6 ns and its last 8 cycles are read. The high-gain levels at -50 and -45 dBm were dropped. The levels at -36 and -33 dBm stay, because without them the faulted record at ss_cold has only one level within 0.3 dB of the smallest and the cubic cannot be fitted. A 20 ps largest step was tried and moved iip3_hg by 0.47 dB at ss_cold, so the step stays at 10 ps. The figures before and after are in doc/model.rst.
+
+Low-gain record stopped at the fast cold corner
+-----------------------------------------------
+
+With 6 ns levels the low-gain record stopped at ff_cold with "Timestep too small" at 39.28 ns, in the -4 dBm level, on the mode pin. The same deck ran with a largest step of 9 ps, with the top level at -5 dBm, and with reltol of 5e-4. The top level is now -5 dBm. The 1 dB point in low gain lies between -10 and -7 dBm at every corner, so that level only closes the record.
+
+Low-gain intercept set by the solver's tolerance
+------------------------------------------------
+
+A run with reltol of 5e-4 on both compression records gave iip3_lg of -0.77 dBm at tt against 2.82 dBm with ngspice's default of 1e-3, while ss_hot and ff_cold moved by under 0.03 dB. In low gain the gain moves by only 0.01 to 0.05 dB up to -24 dBm, the top of the cubic's levels, and a relative error of 1e-3 in the waveform is near 0.01 dB. The figure keeps over 10 dB of margin on the -12 dBm row, and the transistor two-tone at tt gave 2.57 dBm on the extraction before the pad was placed. The records keep the default tolerance, and the sensitivity is listed in doc/model.rst.
 
 Load resistor stated with the wrong value
 -----------------------------------------
@@ -146,3 +204,29 @@ Compression points at the slow corners
 --------------------------------------
 
 The stretch rows p1db_hg (at least -20 dBm) and p1db_lg (at least -10 dBm) hold at tt and ff_cold but miss at ss_hot (-20.11 and -10.81 dBm) and ss_cold (-20.99 and -11.88 dBm) in ``signoff run signoff/ebenor.toml``. The slow corners carry the most gain and the least sink current, so the follower runs out of current at a lower input. No change was made for a stretch row, and both stand in ``signoff/pending``.
+
+Ebenor 5 common mode in the chip
+--------------------------------
+
+With 1 nH of Q = 10 wire on vdd and vss and the load coils returned to the bench's supply, the common mode of Ebenor 5 oscillated in band (least K of Scc -0.43 at tt, Scc11 +4.2 dB at 5.02 GHz at ss_cold on the schematic). Its pseudo-differential halves have full common-mode gain, so the wire voltage between the coils' return and the IP's vdd drove both tanks together. The load coils now return at the IP's vdd pin. With 0.05 ohm wires the least K of Scc was still -0.057 at tt near 1 GHz, so Ebenor 5 carries its own damping network, ``ebenor5_damping``.
+
+Ebenor 5 damping too small once the pads were placed
+----------------------------------------------------
+
+10 pF with 20 ohm gave a least common-mode K of 2.77 to 3.28 in the chip without pads, but the pads at both inputs tie rfin_p and rfin_n to the supply pins, and the same network then gave 1.36 at tt. The network is now 15 pF (three 57.7 um plates) with an rppd of 20 um by 1 um (16.5 ohm at tt), which gives at least 2.31 in high gain with the drawn pad cell (``signoff run signoff/ebenor5.toml``).
+
+Ebenor 5 input match lost with the pads
+---------------------------------------
+
+The pads add about 85 fF at each input. With the first Lg of 3.2 nH and Ls of 0.5 nH, the worst Sdd11 rose to -7.21 dB in high gain at tt, over the -8 dB row. Lg and Ls were stepped from 2.2 to 3.1 nH and 0.6 to 1.0 nH, and the board now uses 2.65 nH and 0.8 nH. With the drawn pad cell the worst Sdd11 is -16.09 dB, at ss_hot, and the least Sdd21 is 14.12 dB.
+
+Ebenor 2.4 input match with the pad
+-----------------------------------
+
+The pad adds 84.6 fF at rfin at tt, about 55 fF of it the diodes' junctions and the rest the cell's wiring, more than the 17 fF of wiring that the first estimate held. Lg and Ls were stepped from 7.0 to 7.9 nH and 0.75 to 0.95 nH on the extraction at tt with the pad cell's own netlist, and the board now uses 7.3 nH and 0.75 nH. S21 at 2.44 GHz falls from 14.46 dB to 13.78 dB at tt, the worst S11 is -18.3 dB, and the noise figure stays at 1.87 dB at tt and 2.17 dB at ss_hot. A larger Ls improved S11 further but cost 0.35 dB of S21 for each 0.1 nH.
+
+Joined top read no pin labels
+-----------------------------
+
+The first LVS of ``ebenor_ip`` reported that the port rfin had no label on a shape of the top cell, and likewise for every port. LVS of a cell with the kit's ESD diodes runs through the kit's KLayout deck, which reads labels on the pin purpose 25 only. The joined top's labels are now on purpose 25. The same run found a bare via stack under the Metal4 minimum area (M4.d), which is now drawn with a landing pad.
+

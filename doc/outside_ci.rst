@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-These runs are made once with ``make crossings``, ``make input-match``, ``make twotone``, ``make budget`` and ``make receiver``, not in CI. Their configuration ``benches/outside_ci.toml`` includes the project's configuration and adds five corners and the two-tone, operating-point, noise-budget, input-capacitance, peak, supply-wire and toned wake-up benches. Since the project's configuration has a layout key, every run is on the extraction of the drawn core unless ``--schematic`` is given. The operating point and the noise budget read device probes, so ``make budget`` runs them on the schematic, and they are reported in doc/design.rst.
+These runs are made once with ``make crossings``, ``make input-match``, ``make twotone``, ``make budget`` and ``make receiver``, not in CI. Their configuration ``benches/outside_ci.toml`` includes the project's configuration and adds five corners and the two-tone, operating-point, noise-budget, input-capacitance, peak, test-chip and toned wake-up benches. Since the project's configuration has a layout key, every run is on the extraction of the drawn core unless ``--schematic`` is given. The operating point and the noise budget read device probes, so ``make budget`` runs them on the schematic, and they are reported in doc/design.rst.
 
 Crossings of the ranges
 -----------------------
@@ -205,10 +205,10 @@ Power-down at the hot fast crossings
 
 The switch holds iref within 3.4 mV of vss, so the leakage is that of M1 and the sink M4 with their gates near 0 V. The pin share is the sink M4 under the followers, and the coil share is M1 through the cascode group into Ld. Neither is mended in the circuit: pulling the steering and cascode gates low in power-down would cut the coil share and a footer on M4 the pin share, but both change the signal path and the drawn core. The miss stands in ``signoff/pending`` as ``off_current_ff_hot``.
 
-Supply wires
-------------
+Test chip
+---------
 
-``make supply-wire`` runs ``benches/sp_supply_wire.spice`` on the extraction: the sp bench with the IP's vdd pin and its vss pin each reached through 1 nH of Q = 10 wire (``coil_q10``), while the coils, the reference and the board's drivers stay on the ideal supply. K and abs(Delta) are taken from 0.1 to 10 GHz, S21 and S11 over the band.
+In the receiver the mixer sits on the IP's own vss, and that case is judged in CI by the sp_chip bench. A test chip on a probe station takes the output to a 50 ohm instrument on the board's ground instead. ``make test-chip`` runs ``benches/sp_testchip.spice`` at tt and ff_cold on the extraction with the pad: the sp_chip bench (1 nH in series with 0.05 ohm on vdd and on vss, Ld on the IP's vdd pin) with the output port and the 250 fF on the board's ground.
 
 .. list-table::
    :header-rows: 1
@@ -216,65 +216,22 @@ Supply wires
    * - Figure
      - tt
      - ff_cold
-   * - least K, high gain
-     - 0.266 at 2.63 GHz
-     - 0.259 at 2.75 GHz
-   * - K below 1, high gain
-     - 2.29 to 3.02 GHz
-     - 2.40 to 3.16 GHz
-   * - least K, low gain
-     - 2.15
-     - 2.12
+   * - least K, high and low gain
+     - 0.674, 1.79
+     - 0.593, 1.77
    * - S21 at 2.44 GHz, high and low gain (dB)
-     - 16.18, 1.42
-     - 15.48, 2.07
+     - 12.89, 4.94
+     - 12.63, 5.00
    * - gain step (dB)
-     - 14.76
-     - 13.41
+     - 7.95
+     - 7.62
    * - worst S11 in band, high and low gain (dB)
-     - -8.94, -15.40
-     - -11.67, -17.87
-   * - run time on one thread (s)
-     - 9.7
-     - 10.2
+     - -14.27, -11.23
+     - -12.79, -11.10
 
-With 1 nH on both supply pins the amplifier is potentially unstable in high gain inside and just above the band. To find how much wire it takes, the wire lines of a copy of the deck were edited by hand and run at tt on the extraction (the copies are not kept):
+M1's signal current returns to the board through Ls, so the whole of it leaves the core through the two supply wires. In the chip the output is read against the IP's vss and that voltage cancels. On a test chip it adds to the output, which raises the low-gain S21 by about 1 dB and shrinks the step. Before the pad was placed, with the earlier match (Lg 8.2 nH, Ls 0.65 nH), the same bench gave K 1.13 at tt and 1.00 at ff_cold with steps of 8.05 and 7.74 dB, so the pad's diodes, which tie rfin to both supply pins, take K below 1. A larger bank or damping network does not reach this path, because the current must return through the wires whatever the core holds. The case is not mended and stands in ``signoff/pending`` as ``test_chip``. A test chip needs its probe grounds on the IP's vss, or several bond wires on each supply pin.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Wires
-     - least K, high gain
-     - S21 high gain (dB)
-     - gain step (dB)
-     - worst S11, high gain (dB)
-   * - 1 nH on vdd, vss direct
-     - 4.61
-     - 13.78
-     - 8.34
-     - -19.9
-   * - vdd direct, 1 nH on vss
-     - 3.91
-     - 13.97
-     - 9.23
-     - -16.5
-   * - 0.5 nH on each
-     - 1.59
-     - 14.95
-     - 11.65
-     - -16.3
-   * - 0.25 nH on each
-     - 3.03
-     - 13.65
-     - 9.32
-     - -20.4
-   * - 0.1 nH on each
-     - 4.74
-     - 14.64
-     - 10.89
-     - -22.5
-
-Either wire alone leaves K above 3.9, but it moves the gain step by up to 1.9 dB. With wire on both pins, the supply of the core floats on the decoupling bank between two inductors, and the loop through it closes around the amplifier. The datasheet therefore asks for at most 0.5 nH on each supply pin, where K is 1.59 and every in-band row holds at tt. The core is not mended for 1 nH, and the case stands in ``signoff/pending`` as ``supply_wire``.
+Ebenor 5 has the same case, run with ``make test-chip5`` and described in doc/ebenor5_design.rst.
 
 Wake-up with a tone
 -------------------

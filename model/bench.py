@@ -26,9 +26,15 @@ LEVELS_DBM = {
     "lg": (-40, -30, -24, -13, -10, -7, -5),
 }
 # the gain settles within 0.01 dB some 2 ns after a step, so a level holds for 6 ns and its
-# last 8 cycles are read
+# last 8 cycles are read; past the cubic the bias still drifts, and low gain's 1 dB point moved by
+# 0.11 dB at ff_cold against 12 ns holds, so those levels of low gain hold for 8 ns
 SEGMENT = 6e-9
+LONG_SEGMENT = {"hg": 6e-9, "lg": 8e-9}
 READ_CYCLES = 8
+
+
+def holds(mode):
+    return [SEGMENT if level <= fit.CUBIC_TOP_DBM else LONG_SEGMENT[mode] for level in LEVELS_DBM[mode]]
 TONE_DBM = -35
 
 
@@ -122,11 +128,12 @@ def transistor_decks():
     decks = {"transistor_sp": sp, "transistor_noise": noise}
     for mode, drive in (("hg", "0"), ("lg", "{vdd}")):
         levels = LEVELS_DBM[mode]
+        ends = np.cumsum(holds(mode))
         steps = []
         for index, level in enumerate(levels):
             amplitude = fit.emf_amplitude(level)
-            steps += [f"{index * SEGMENT + (0.5e-9 if index else 0):.6g}", f"{amplitude:.6g}",
-                      f"{(index + 1) * SEGMENT:.6g}", f"{amplitude:.6g}"]
+            start = ends[index - 1] + 0.5e-9 if index else 0.0
+            steps += [f"{start:.6g}", f"{amplitude:.6g}", f"{ends[index]:.6g}", f"{amplitude:.6g}"]
         title = {"hg": "high", "lg": "low"}[mode]
         decks[f"transistor_compression_{mode}"] = transistor_head(
             f"transistor single-tone compression in {title} gain") + "\n".join([
@@ -138,7 +145,7 @@ def transistor_decks():
                 "rload rfout 0 50",
                 "xboard in rfout drive mode 0 en vdd vdd 0 0 board",
                 "",
-            ]) + control(f"tran 10p {len(levels) * SEGMENT:.6g} 0 10p",
+            ]) + control(f"tran 10p {ends[-1]:.6g} 0 10p",
                          f"wrdata transistor_compression_{mode}.txt v(vs) v(rfout)")
     return decks
 
@@ -208,7 +215,7 @@ def compression_fits(folder, modes):
         record = wrdata.read(folder / name)
         try:
             gains = fit.compression_gains(record.scale, record.require("v(vs)", "real"),
-                                          record.require("v(rfout)", "real"), SEGMENT, len(levels),
+                                          record.require("v(rfout)", "real"), holds(mode), len(levels),
                                           cycles=READ_CYCLES)
             cubic, points[mode] = fit.mode_compression(levels, gains, modes[mode])
         except fit.FitError as error:

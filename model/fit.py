@@ -143,13 +143,22 @@ def phasor(time, values, start, tone, cycles):
 
 
 def compression_gains(time, source, output, segment, count, tone=F0, cycles=12, margin=0.5e-9):
-    """Complex gain of each drive level, read over the last whole cycles of its segment."""
+    """Complex gain of each drive level, read over the last whole cycles of its segment.
+
+    segment is the hold of every level, or a sequence of count holds in the order of the record.
+    """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 4 or np.any(np.diff(time) < 0):
         raise FitError("the compression record is not a rising time series")
+    segments = np.asarray(segment, dtype=float)
+    if segments.ndim == 0:
+        segments = np.full(count, float(segments))
+    if segments.shape != (count,) or not np.all(segments > 0):
+        raise FitError(f"{count} levels were given with holds {segment}")
+    ends = np.cumsum(segments)
     gains = []
     for index in range(count):
-        start = (index + 1) * segment - margin - cycles / tone
+        start = ends[index] - margin - cycles / tone
         drive = phasor(time, np.asarray(source), start, tone, cycles)
         if abs(drive) == 0:
             raise FitError(f"level {index} has no drive")

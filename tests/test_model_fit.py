@@ -55,13 +55,14 @@ def cubic_gain(params, a3, b3, extra=None):
 def compression_record(params, a3, b3, levels=LEVELS, step=10e-12, gain=None, segment=SEGMENT):
     """Source and output of a stepped single tone through a gain given against the level in dBm."""
     gain = gain or cubic_gain(params, a3, b3)
-    time = np.arange(0, len(levels) * segment, step)
+    ends = np.cumsum(np.broadcast_to(np.asarray(segment, dtype=float), (len(levels),)))
+    time = np.arange(0, ends[-1], step)
     omega = 2 * np.pi * fit.F0
     source = np.zeros_like(time)
     output = np.zeros_like(time)
     for index, level in enumerate(levels):
         amplitude = fit.emf_amplitude(level)
-        inside = (time >= index * segment) & (time < (index + 1) * segment)
+        inside = (time >= (ends[index - 1] if index else 0.0)) & (time < ends[index])
         value = gain(level)
         source[inside] = amplitude * np.cos(omega * time[inside])
         output[inside] = amplitude * np.abs(value) * np.cos(omega * time[inside] + np.angle(value))
@@ -230,6 +231,19 @@ def test_record_with_a_garbled_number_fails():
         fit.mode_compression(LEVELS, gains, HIGH)
 
 
+def test_unequal_holds_read_each_level_in_its_own_hold():
+    holds = [6e-9] * 6 + [8e-9] * 4
+    time, source, output = compression_record(HIGH, 17.0, 3.3, segment=holds)
+    gains = fit.compression_gains(time, source, output, holds, len(LEVELS), cycles=8)
+    expected = [cubic_gain(HIGH, 17.0, 3.3)(level) for level in LEVELS]
+    assert np.allclose(gains, expected, rtol=1e-3)
+    # read as equal holds, the last levels are taken from their neighbours
+    uniform = fit.compression_gains(time, source, output, 6e-9, len(LEVELS), cycles=8)
+    assert not np.allclose(uniform, expected, rtol=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.compression_gains(time, source, output, holds[:-1], len(LEVELS), cycles=8)
+
+
 def test_cubic_reads_only_the_levels_below_the_top():
     """Levels above fit.CUBIC_TOP_DBM serve the 1 dB point and leave the cubic alone."""
     levels = (-40, -30, -24, -13, -10, -7, -4)
@@ -245,7 +259,7 @@ def test_cubic_reads_only_the_levels_below_the_top():
 
 def write_compression(folder, mode, gain, levels=None):
     levels = levels or bench.LEVELS_DBM[mode]
-    time, source, output = compression_record(HIGH, 0, 0, levels=levels, gain=gain, segment=bench.SEGMENT)
+    time, source, output = compression_record(HIGH, 0, 0, levels=levels, gain=gain, segment=bench.holds(mode))
     (folder / f"transistor_compression_{mode}.txt").write_text(
         format_wrdata(["time", "v(vs)", "v(rfout)"], [time, source, output]))
 

@@ -8,21 +8,24 @@ Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 
 
 ```
  RF port --- Lg* --- rfin ---||--- g --- M1 gate          M1: drain x, source src --- Ls* --- vss
-                            Cin    |
+                     |      Cin    |
+                     rf_esd: diodes to vdd and vss
  iref --+-- Rb 30k ----------------+
         +-- MR replica (gate vdd) --- MB (gate iref) --- vss
         +-- 5k, 2 pF filter --- nbias
         +-- power-down switch (gate = not en) --- vss
 
  x --+-- M2  (gate vdd) --------+
-     +-- Msl (gate = mode) -----+-- ld --- Ld* --- vdd      Ct and Rq from ld to vdd
+     +-- Msl (gate = mode) -----+-- ld --- Ld* --- vdd pin  Ct and Rq from ld to vdd
      +-- Msd (gate = not mode) ---- vdd
 
  ld --- M3 follower (drain vdd) --- s ---||--- rfout --- mixer, 250 fF
                                     |   Cout
                                     M4 sink (gate nbias) --- vss
 
- * external coil, Q = 10 at 2.44 GHz
+ vdd --- decoupling 10.4 pF --- vss      vdd --- 10 pF --- 22 ohm --- vss (damping)
+
+ * external coil, Q = 10 at 2.44 GHz; Ld returns at the IP's vdd pin
 ```
 
 | block | file | devices |
@@ -43,15 +46,15 @@ Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 
 
 | port | direction | level | use |
 |---|---|---|---|
-| rfin | input | AC, biased inside at about 0.55 V | RF input after the external Lg |
+| rfin | input | AC, 0 V through Lg | RF pad after the external Lg, protected by rf_esd (84.6 fF at tt) |
 | src | return | 0 V through Ls | source of M1, to the external Ls |
-| ld | output | vdd through Ld | load node, to the external Ld |
+| ld | output | vdd through Ld | load node, to the external Ld, whose top returns at the IP's vdd pin |
 | rfout | output | AC-coupled | drives 50 ohm and the mixer's 250 fF |
 | mode | input | CMOS, 0 to vdd | vdd selects high gain, 0 the low-gain step |
 | en | input | CMOS, 0 to vdd | vdd runs the amplifier, 0 powers it down |
 | iref | input | sinks 100 uA, about 0.55 V | reference current for the mirror |
-| vdd | supply | 1.08 to 1.32 V | supply |
-| vss | supply | 0 V | ground and substrate |
+| vdd | supply | 1.08 to 1.32 V | supply, through a bond wire in the receiver |
+| vss | supply | 0 V | ground and substrate, through a bond wire; the mixer returns here |
 
 ## Results at tt
 
@@ -110,7 +113,7 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
         +-- power-down switch (gate = not en) --- vss
 
  x_p --+-- M2p  (gate vdd) ------+
-       +-- Mslp (gate = mode) ---+-- ld_p --- Ld_p* --- vdd     Ct and Rq from ld_p to vdd
+       +-- Mslp (gate = mode) ---+-- ld_p --- Ld_p* --- vdd pin  Ct and Rq from ld_p to vdd
        +-- Msdp (gate = not mode) --- vdd
 
  ld_p --- M3p follower --- s_p ---||--- rfout_p --- mixer, 250 fF
@@ -130,13 +133,14 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
 | supply decoupling | spice/ebenor5/ebenor5_decap.spice |
 | supply damping, a series RC beside the decoupling | spice/ebenor5/ebenor5_damping.spice |
 | top | spice/ebenor5/ebenor5_lna.spice |
+| core with a pad cell rf_esd at each input | spice/ebenor5/ebenor5_ip.spice |
 | benches and the application circuit | benches/ebenor5/ |
 
 | port | direction | level | use |
 |---|---|---|---|
-| rfin_p, rfin_n | input | AC, biased inside | RF inputs after the external Lg of each half |
+| rfin_p, rfin_n | input | AC, 0 V through Lg | RF pads after the external Lg of each half, each protected by an rf_esd |
 | src_p, src_n | return | 0 V through Ls | sources of M1p and M1n, each to its own external Ls |
-| ld_p, ld_n | output | vdd through Ld | load nodes, each to its own external Ld |
+| ld_p, ld_n | output | vdd through Ld | load nodes, each to its own external Ld, whose top returns at the IP's vdd pin |
 | rfout_p, rfout_n | output | AC-coupled | each drives 50 ohm and a 250 fF mixer input |
 | mode | input | CMOS, 0 to vdd | vdd selects high gain, 0 the low-gain step |
 | en | input | CMOS, 0 to vdd | vdd runs the amplifier, 0 powers it down |
@@ -144,34 +148,34 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | supply | 0 V | ground and substrate |
 
-The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at tt (1.2 V, 27 C) on the schematic of the core with estimated wire loads, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n. Lg (2.65 nH) and Ls (0.8 nH) are matched for the input pad cells, which are not wired in yet, and Ld returns at the IP's vdd pin. The chip rows come from the sp_chip bench, which reaches vdd and vss through 1 nH and 0.05 ohm each and puts the outputs on the IP's vss.
+The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at tt (1.2 V, 27 C) on the schematic of the core with estimated wire loads and the pad cell rf_esd at each input on its own extraction, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n. Lg (2.65 nH) and Ls (0.8 nH) are matched with the pads, and Ld returns at the IP's vdd pin. The chip rows come from the sp_chip bench, which reaches vdd and vss through 1 nH and 0.05 ohm each and puts the outputs on the IP's vss.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 2.69 dB | 3.18 dB, ss_hot | schematic |
-| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 14.53 dB | 14.25 dB, ss_hot | schematic |
-| gain step at 5.50 GHz | 8 to 12 dB | 10.70 dB | 10.78 dB, ff_cold | schematic |
-| gain step, 20 mismatch samples | 8 to 12 dB | 10.59 to 10.92 dB | | schematic |
-| worst Sdd11 in band, high and low gain | at most -8 dB | -10.7 and -8.9 dB | -8.86 dB, ss_hot | schematic |
-| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 14.9 and 156 | 14.7, ss_hot | schematic |
-| largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.997 | 0.997, ss_cold | schematic |
-| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 13.0 | 12.8, ss_cold | schematic |
-| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.25 dB and 2.4 degrees at worst | | schematic |
-| power in high gain | at most 12 mW | 10.70 mW | stated at tt | schematic |
-| transient differential gain, high gain | at least 11 dB | 15.22 dB | stated at tt | schematic |
-| transient gain step | 8 to 12 dB | 10.58 dB | 10.46 dB, ss_hot | schematic |
-| settling 100 ns after a toggle | 0.5 dB stretch | 0.004 dB | 0.006 dB, ss_hot | schematic |
-| supply current of the vdd pin in power-down, load coils included | at most 1 uA | 0.015 uA | 0.017 uA, ss_hot | schematic |
-| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.58 us | 0.71 us, ss_cold | schematic |
-| in the chip: least K of Sdd, both modes | above 1 | 14.9 | 14.7, ss_hot | schematic |
-| in the chip: least K of Scc, high and low gain | above 1 | 5.74 and 9.91 | 5.26, ss_cold | schematic |
-| in the chip: largest abs(Delta) of Sdd and Scc | below 1 | 0.997 | 0.997, ss_hot | schematic |
-| in the chip: least Sdd21 in band, gain step | at least 11 dB, 8 to 12 dB | 14.54 dB, 10.70 dB | 14.26 dB, ss_hot | schematic |
-| in the chip: worst Sdd11 in band, high and low gain | at most -8 dB | -10.7 and -8.9 dB | -8.86 dB, ss_hot | schematic |
+| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 2.80 dB | 3.31 dB, ss_hot | schematic, pads extracted |
+| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 14.42 dB | 14.12 dB, ss_hot | schematic, pads extracted |
+| gain step at 5.50 GHz | 8 to 12 dB | 10.61 dB | 10.70 dB, ff_cold | schematic, pads extracted |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.50 to 10.84 dB | | schematic, pads extracted |
+| worst Sdd11 in band, high and low gain | at most -8 dB | -16.5 and -16.2 dB | -15.9 dB, ss_hot | schematic, pads extracted |
+| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 16.4 and 174 | 16.2, ss_hot | schematic, pads extracted |
+| largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.997 | 0.997, ss_cold | schematic, pads extracted |
+| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 14.2 | 13.9, ss_cold | schematic, pads extracted |
+| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.25 dB and 2.2 degrees at worst | | schematic, pads extracted |
+| power in high gain | at most 12 mW | 10.70 mW | stated at tt | schematic, pads extracted |
+| transient differential gain, high gain | at least 11 dB | 14.98 dB | stated at tt | schematic, pads extracted |
+| transient gain step | 8 to 12 dB | 10.51 dB | 10.40 dB, ss_hot | schematic, pads extracted |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | schematic, pads extracted |
+| supply current of the vdd pin in power-down, load coils included | at most 1 uA | 0.015 uA | 0.018 uA, ss_hot | schematic, pads extracted |
+| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.58 us | 0.71 us, ss_cold | schematic, pads extracted |
+| in the chip: least K of Sdd, both modes | above 1 | 16.3 | 16.2, ss_hot | schematic, pads extracted |
+| in the chip: least K of Scc, high and low gain | above 1 | 2.31 and 4.49 | 2.31, tt | schematic, pads extracted |
+| in the chip: largest abs(Delta) of Sdd and Scc | below 1 | 0.997 | 0.997, ss_hot | schematic, pads extracted |
+| in the chip: least Sdd21 in band, gain step | at least 11 dB, 8 to 12 dB | 14.43 dB, 10.61 dB | 14.13 dB, ss_hot | schematic, pads extracted |
+| in the chip: worst Sdd11 in band, high and low gain | at most -8 dB | -16.5 and -16.2 dB | -15.9 dB, ss_hot | schematic, pads extracted |
 | IIP3, high gain, on the model | at least -12 dBm | not built | | |
 | model Sdd21 against transistors | within 0.5 dB | not built | | |
 
-The abs(Delta) of 0.997 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. With stand-ins for the pads at both inputs every row holds as well, with the least Sdd21 at 14.09 dB (ss_hot) and the least K of Scc in the chip at 2.15 (tt) (doc/ebenor5_design.rst).
+The abs(Delta) of 0.997 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. On a test chip whose outputs go to instruments on the board's ground, the common mode is potentially unstable near 7.1 GHz (least K of Scc -0.54 at tt), and the case stands in signoff/pending (doc/ebenor5_design.rst).
 
 The layout, the Verilog-A model with its two rows (model_s21 and iip3_hg) and the layout fault are not built yet, and stand in signoff/pending.
 
