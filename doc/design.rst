@@ -86,19 +86,21 @@ Application circuit
    * - Part
      - Value
    * - Lg
-     - 8.2 nH, Q = 10 at 2.44 GHz
+     - 7.3 nH, Q = 10 at 2.44 GHz, from the RF port to the pad rfin
    * - Ls
-     - 0.65 nH, Q = 10
+     - 0.75 nH, Q = 10, from src to the board's ground
    * - Ld
-     - 3.0 nH, Q = 10, from ld to vdd
+     - 3.0 nH, Q = 10, from ld to the IP's vdd pin
    * - iref
      - 100 uA into the iref pin
    * - mode driver
      - sg13g2_inv_1 on vdd
    * - load
-     - 250 fF and 50 ohm at rfout
+     - 250 fF and 50 ohm at rfout, returned to the IP's vss in the receiver
+   * - supply wires, chip rows only
+     - 1 nH in series with 0.05 ohm on vdd and on vss
 
-The coils are in ``benches/board.spice`` and ``spice/coil_q10.spice``. Lg and Ls were matched on the extracted core at tt (doc/failures.rst).
+The coils are in ``benches/board.spice`` and ``spice/coil_q10.spice``. The benches simulate ``ebenor_ip`` (``spice/ebenor_ip.spice``), the core with the pad cell ``rf_esd`` at rfin. Lg and Ls were matched on the extracted core with the pad cell's own netlist at tt (doc/failures.rst). Ld returns at the IP's vdd pin, so the load tank closes on one node whatever the supply wire does. The damping network ``lna_damping`` (10 pF of cmim in series with a 22 ohm rppd, from vdd to vss) holds the loop of the bond wires and the 10.4 pF bank near 1.05 GHz, which the chip rows judge.
 
 Gain step
 ---------

@@ -59,7 +59,7 @@ Fit
      - the ``.noise`` output density at 2.44 GHz in the same mode
      - the density less the source resistor's share through the fitted gain, over the tank's transfer to rfout
    * - ``a3``, ``b3``
-     - a single-tone record at 2.44 GHz in the same mode, 12 ns a level of available power (table below)
+     - a single-tone record at 2.44 GHz in the same mode, one level of available power every 6 or 8 ns (table below)
      - the complex gain of each level against the smallest one, fitted by a line through the origin in abs(V)^2 over the levels at or below -24 dBm that lie within 0.3 dB of the smallest, with the mode's own fitted input network
 
 Each mode has its own compression record, in ``model/bench.py`` (``LEVELS_DBM``):
@@ -71,19 +71,74 @@ Each mode has its own compression record, in ``model/bench.py`` (``LEVELS_DBM``)
      - Levels (dBm)
      - Fitted for the cubic
    * - high gain
-     - -55, -50, -45, -40, -36, -33, -30, -27, -24, -21, -18, -15
-     - -50 to -24 against -55
+     - -55, -40, -36, -33, -30, -27, -24, -21, -18, -15
+     - -40 to -24 against -55
    * - low gain
-     - -40, -30, -24, -13, -10, -7, -4
+     - -40, -30, -24, -13, -10, -7, -5
      - -30 and -24 against -40
 
-The levels above -24 dBm step by 3 dB to past the mode's 1 dB point, with about 2 dB to spare at the corner where it lies highest on the schematic (ff_cold, -17.2 and -6.2 dBm).
+The levels above -24 dBm step by 3 dB to past the mode's 1 dB point, and the low-gain record closes at -5 dBm. On the extraction with the pad, the 1 dB point lies highest at ff_cold, at -17.8 dBm in high gain and -7.0 dBm in low gain.
+
+Each level holds for 6 ns, and its gain is read over its last 8 cycles, ending 0.5 ns before the next step. Levels of low gain above -24 dBm hold for 8 ns, because the bias still drifts there after a step. A record of 12 ns levels at ss_cold showed the small levels' gain within 0.003 dB of its value at 12 ns once 2 ns had passed, while low gain's -7 dBm level still moved by 0.03 dB between 6 and 12 ns. The records are 60 ns in high gain and 50 ns in low gain, against 144 and 84 ns before. The figures of the model bench before and after that change, on the same extraction (the core before the pad, with Lg 8.2 nH and Ls 0.65 nH), from ``signoff sim signoff/ebenor.toml model --corner C --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dBm)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - iip3_hg, 12 ns levels
+     - -8.413
+     - -9.123
+     - -10.389
+     - -7.632
+   * - iip3_hg, now
+     - -8.382
+     - -9.098
+     - -10.339
+     - -7.605
+   * - iip3_lg, 12 ns levels
+     - 2.804
+     - -0.250
+     - -1.513
+     - 4.803
+   * - iip3_lg, now
+     - 2.752
+     - -0.218
+     - -1.497
+     - 4.868
+   * - p1db_hg, 12 ns levels
+     - -19.518
+     - -20.109
+     - -20.987
+     - -18.648
+   * - p1db_hg, now
+     - -19.465
+     - -20.069
+     - -20.954
+     - -18.572
+   * - p1db_lg, 12 ns levels
+     - -9.018
+     - -10.814
+     - -11.877
+     - -7.623
+   * - p1db_lg, now
+     - -8.991
+     - -10.788
+     - -11.854
+     - -7.568
+
+Every figure moves by 0.076 dB or less, and the magnitude of each fitted cubic (a3 + j b3) by 0.065 dB or less. With 6 ns holds for every level, p1db_lg at ff_cold moved by 0.107 dB, which is why low gain's upper levels hold longer.
 
 The levels near and past the 1 dB point are recorded but never fitted, because a cubic drawn through them misstates the third-order products. In low gain the gain moves by less than 0.3 dB up to about -11 dBm at tt, where terms above the third already move it: at -13 dBm it falls by 0.16 dB, where the cubic read at -24 dBm gives 0.12 dB. The cubic is therefore read at or below -24 dBm (``fit.CUBIC_TOP_DBM``) in both modes. In high gain the -21 dBm level falls by 0.300 dB (ff_cold) to 0.59 dB (ss_cold) on the schematic, so the limit leaves its cubic as it was at the four corners. The two modes have different cubics: M1 carries the same signal in both, but in low gain the tank carries about 10 dB less, and the gain falls by 1 dB about 10 dB later at the input, so most of the high-gain compression comes after M1.
 
 The 1 dB point of each mode (``fit.compression_point``) is the available power where the gain has fallen by 1 dB from that of the record's smallest level, interpolated linearly in dBm between the two levels around the first such fall. On the schematic at the four corners, this reading with 3 dB steps lies between 0.01 dB above and 0.27 dB below the one from 1 dB steps. A record whose gain never falls by 1 dB stops the bench with an error that names the record; the point is never extrapolated.
 
 A fit that finds no series resonance at the input, no noise above the source's, or fewer than two levels within 0.3 dB stops with an error.
+
+The low-gain cubic rests on gain changes of 0.01 to 0.05 dB, near the size of ngspice's default relative tolerance of 1e-3. A run with reltol of 5e-4 on both records gave iip3_lg of -0.77 dBm at tt against 2.82 dBm with the default, while ss_hot and ff_cold moved by under 0.03 dB. The records keep the default, and iip3_lg is read as good to a few dB at tt, well above its -12 dBm row.
 
 Model bench
 -----------
