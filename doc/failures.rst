@@ -230,3 +230,8 @@ Joined top read no pin labels
 
 The first LVS of ``ebenor_ip`` reported that the port rfin had no label on a shape of the top cell, and likewise for every port. LVS of a cell with the kit's ESD diodes runs through the kit's KLayout deck, which reads labels on the pin purpose 25 only. The joined top's labels are now on purpose 25. The same run found a bare via stack under the Metal4 minimum area (M4.d), which is now drawn with a landing pad.
 
+
+Switch fault stopped the enable bench again
+-------------------------------------------
+
+With the pad and the new match, the first whole run caught the switch fault at only three corners: its faulted enable bench stopped at ff_cold with "Timestep too small" at 501.0 ns, on the node of Ls, right at the end of the en edge. Under the fault the amplifier turns off at that edge instead of on, a transition that the unfaulted bench never sees. The bench's 1 ns largest step is longer than the period of the input tank at 2.44 GHz, and the trapezoidal rule rings there. Variants were run faulted and unfaulted at the four corners on the extraction. Gear integration (alone, with a 10 ns edge, and with reltol of 1e-4), more Newton iterations (itl4 of 100, with a 10 ns edge), a 0.25 ns largest step, xmu of 0.3 alone, and 3, 5 or 10 ns input edges each stopped at least one of the eight runs. Moving the 1 ns edge to 0.52 us let all eight finish, but for no reason that would hold after the next change. The bench now takes ``xmu=0.3``, which blends the trapezoidal rule with backward Euler to damp that ringing, and the board inverter's input falls over 10 ns, and all eight runs finish. The unfaulted figures move by under 0.002 us in wake_up and not at all in off_current.
