@@ -203,7 +203,7 @@ The first fit of the low-gain record took every level whose gain had moved by le
 Compression points at the slow corners
 --------------------------------------
 
-The stretch rows p1db_hg (at least -20 dBm) and p1db_lg (at least -10 dBm) hold at tt and ff_cold but miss at ss_hot (-20.11 and -10.81 dBm) and ss_cold (-20.99 and -11.88 dBm) in ``signoff run signoff/ebenor.toml``. The slow corners carry the most gain and the least sink current, so the follower runs out of current at a lower input. No change was made for a stretch row, and both stand in ``signoff/pending``.
+The stretch rows p1db_hg (at least -20 dBm) and p1db_lg (at least -10 dBm) hold at tt and ff_cold but miss at ss_hot (-20.11 and -10.81 dBm) and ss_cold (-20.99 and -11.88 dBm) in ``signoff run signoff/ebenor.toml``. The slow corners carry the most gain and the least sink current, so the follower runs out of current at a lower input. No change was made for a stretch row, and both stand in ``signoff/pending``. With the pad and the new match the gain is lower, and p1db_hg now misses only at ss_cold (-20.49 dBm), p1db_lg at ss_hot and ss_cold (-10.07 and -11.44 dBm).
 
 Ebenor 5 common mode in the chip
 --------------------------------

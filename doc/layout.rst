@@ -46,6 +46,15 @@ The rppd is 15 um wide and 1 um long, turned so that its width runs up the strip
 
 The values are set by two constants in ``layout/ebenor_lna.py``, which must agree with the subcircuit, since LVS compares them. ``DAMPING_PLATE`` gives the width and length of each plate, and ``DAMPING_RESISTOR`` the width and length of the rppd. The plate length sets the capacitance (57.6 um gives 20 pF, and the strip grows with it), and the rppd width sets the resistance at 1 um of length (22 um gives 15 ohm at tt). Every plate stays under the kit's largest MIM device of 5,625 um2 at 20 pF.
 
+Pad cell and joined top
+-----------------------
+
+The pad cell ``rf_esd`` (ports pad, vdd and vss) is drawn by ``layout/pads.py`` from the kit's esd PCell: a diodevdd_2kv turned over on the left and a diodevss_2kv on the right, so that their pad combs meet in the middle. A Metal3 strap joins the pad combs and rises through a via stack to a TopMetal1 bar that leaves by the cell's right edge. vdd runs on Metal3 over the comb of diodevdd_2kv and across the top onto the guard ring of diodevss_2kv, and vss likewise across the bottom. The labels are on Metal3 with purpose 25, because the cell's LVS runs through the kit's KLayout deck. The cell measures 904.76 um2.
+
+Magic cannot extract the ESD diodes, so the cell names its own extraction, ``spice/rf_esd_extracted.spice``: the two kit diodes and the wiring capacitance that Magic finds between its ports (pad to vdd 13.85 fF, pad to vss 16.03 fF, vdd to vss 27.33 fF). An .ac run on that netlist reads 84.6 fF at the pad at tt, 87.5 fF at ss_hot and 81.1 fF at ff_cold.
+
+``layout/ebenor_lna.py`` also writes the joined top ``ebenor_ip``: the core, one ``rf_esd`` 3 um to the left of the core's rfin pin with a TopMetal1 wire across, and the pad cell's supplies taken under the core's bottom edge, vdd on TopMetal2 and vss on Metal3. The script finds rfin and the supply nets from the core's own labels, so the joined top follows the core when it changes. Its extraction is written by ``make ip-extracted`` (``layout/ip_extracted.py``) from the core's Magic extraction, the pad cell's own netlist and the capacitance of the top cell's wires to the substrate. ``signoff/ebenor_core.toml`` judges the core, the pad cell and the joined top for DRC, LVS and extraction, and runs the rule script on both the core and the joined top.
+
 Matching
 --------
 

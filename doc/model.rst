@@ -151,7 +151,7 @@ The bench ``model`` in ``signoff/ebenor.toml`` is the command ``python3 -m model
 
 It prints ``s21_err_db``, the largest of the four differences of abs(S21) in dB between model and transistors at 2.400 and 2.4835 GHz in both modes, ``iip3_hg_dbm`` and ``iip3_lg_dbm``, read by ``measure.twotone`` from the model's two-tone in each mode, and ``p1db_hg_dbm`` and ``p1db_lg_dbm``, the 1 dB point of each mode's transistor record. Nothing is shared with another bench or kept for a later run. A failed simulation or fit makes the command exit with an error.
 
-Before the low-gain record, one run at tt on the extraction took 157 s on one thread while two other simulations shared the machine, 144 s of it in the one high-gain record. At tt on the schematic the two records take 2.1 times the transient iterations of that one (76,400 against 36,440); the -15 dBm level of high gain adds 4,500 and the -4 dBm level of low gain alone takes 10,100, three times a small level. One run at tt on the schematic took 21 to 26 s on one thread, against 10 to 16 s before, while about three other simulations shared the machine. The model's two-tone takes about 1 s a mode. With both records, one run at tt on the extraction took 323 s on one thread while three other simulations shared the machine.
+With 12 ns levels the whole bench took 7 min 41 s at ss_cold on one thread on the extraction, and 10 min 41 s with the planted sink fault, while other runs shared the machine; in the faults check of a clean CI run the faulted one passed its 20 minute cap. With the records above and the pad in place, ``signoff sim signoff/ebenor.toml model --corner ss_cold --samples 0`` took 3 min 50 s, and 3 min 46 s on a copy with the sink fault patched in, the two run side by side on an otherwise idle machine. Most of the time is in the two records: the levels past the 1 dB point take two to three times the steps of a small level, and the model's two-tone takes about 1 s a mode.
 
 .. list-table:: Model bench on the schematic
    :header-rows: 1

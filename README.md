@@ -58,45 +58,57 @@ Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 
 
 ## Results at tt
 
-Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 V, 27 C), on the extracted layout of the drawn core (capacitance only) with the application circuit of doc/design.rst. The rows at every corner, the ports, the application circuit and the plots are in doc/datasheet.rst, which `make datasheet` writes from that run.
+Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 V, 27 C), on the extracted layout of the drawn core (capacitance only) with the pad cell rf_esd at rfin on its own extraction, and with the application circuit of doc/design.rst (Lg 7.3 nH, Ls 0.75 nH, Ld 3 nH returned at the IP's vdd pin). The rows at every corner, the ports, the application circuit and the plots are in doc/datasheet.rst, which `make datasheet` writes from that run.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
 | NF at 2.44 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 1.87 dB | 2.17 dB, ss_hot | extracted |
-| S21 at 2.44 GHz, high gain | at least 11 dB | 14.46 dB | 14.18 dB, ff_cold | extracted |
-| gain step at 2.44 GHz | 8 to 12 dB | 10.21 dB | 10.15 dB, ss_cold | extracted |
-| gain step, 20 mismatch samples | 8 to 12 dB | 10.12 to 10.40 dB | | extracted |
-| worst S11 in band, high gain | at most -8 dB | -22.1 dB | -19.1 dB, ss_cold | extracted |
-| worst S11 in band, low gain | at most -8 dB | -23.4 dB | -21.8 dB, ss_hot | extracted |
-| least K, 0.1 to 10 GHz, high and low gain | above 1 | 60.1 and 664 | 60.1, tt | extracted |
+| S21 at 2.44 GHz, high gain | at least 11 dB | 13.78 dB | 13.52 dB, ff_cold | extracted |
+| gain step at 2.44 GHz | 8 to 12 dB | 10.22 dB | 10.17 dB, ss_cold | extracted |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.10 to 10.38 dB | | extracted |
+| worst S11 in band, high gain | at most -8 dB | -18.3 dB | -18.2 dB, ss_hot | extracted |
+| worst S11 in band, low gain | at most -8 dB | -19.6 dB | -18.6 dB, ss_hot | extracted |
+| least K, 0.1 to 10 GHz, high and low gain | above 1 | 65.8 and 731 | 65.8, tt | extracted |
 | largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.986 | 0.988, ff_cold | extracted |
-| power in high gain | at most 10 mW | 9.32 mW | stated at tt | extracted |
-| transient gain, high gain | at least 11 dB | 14.45 dB | stated at tt | extracted |
-| transient gain step | 8 to 12 dB | 10.20 dB | 10.14 dB, ss_cold | extracted |
-| settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | extracted |
-| idle current of M1 | 3.64 to 4.36 mA stretch | 4.06 mA | 4.26 mA, ff_cold | extracted |
+| power in high gain | at most 10 mW | 9.28 mW | stated at tt | extracted |
+| transient gain, high gain | at least 11 dB | 13.77 dB | stated at tt | extracted |
+| transient gain step | 8 to 12 dB | 10.20 dB | 10.16 dB, ss_hot | extracted |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.007 dB | 0.008 dB, ss_hot | extracted |
+| idle current of M1 | 3.64 to 4.36 mA stretch | 4.03 mA | 4.22 mA, ff_cold | extracted |
 | idle current of the sink M4 | 3.25 to 3.89 mA stretch | 3.61 mA | 3.77 mA, ff_cold | extracted |
-| IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -8.41 dBm | -10.39 dBm, ss_cold | model fitted to the extraction |
-| model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0013 dB | 0.0018 dB, ss_hot | model and extraction |
+| IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -7.72 dBm | -9.71 dBm, ss_cold | model fitted to the extraction |
+| model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0010 dB | 0.0013 dB, ss_hot | model and extraction |
 
 The receiver rows below are the project's own (signoff/ebenor.toml), judged in the same run.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| supply current in power-down, pin and load coil | at most 1 uA | 0.024 uA | 0.029 uA, ss_hot | extracted |
+| supply current in power-down, pin with the load coil | at most 1 uA | 0.024 uA | 0.029 uA, ss_hot | extracted |
 | wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 1.12 us | 1.39 us, ss_cold | extracted |
-| S21 at 2.44 GHz in power-down, worse mode | at most -20 dB | -54.8 dB | -54.2 dB, ss_cold | extracted |
-| IIP3, low gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | 2.80 dBm | -1.51 dBm, ss_cold | model fitted to the extraction |
-| input 1 dB compression, high gain | -20 dBm stretch | -19.52 dBm | -20.99 dBm, ss_cold (missed) | extracted |
-| input 1 dB compression, low gain | -10 dBm stretch | -9.02 dBm | -11.88 dBm, ss_cold (missed) | extracted |
+| S21 at 2.44 GHz in power-down, worse mode | at most -20 dB | -54.6 dB | -54.0 dB, ss_cold | extracted |
+| IIP3, low gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | 2.33 dBm | -1.60 dBm, ss_cold | model fitted to the extraction |
+| input 1 dB compression, high gain | -20 dBm stretch | -18.67 dBm | -20.49 dBm, ss_cold (missed) | extracted |
+| input 1 dB compression, low gain | -10 dBm stretch | -8.55 dBm | -11.44 dBm, ss_cold (missed) | extracted |
 
-Outside CI (doc/outside_ci.rst), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and with 1 nH of wire on both supply pins K in high gain falls to 0.27, so the datasheet asks for at most 0.5 nH on each. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm, and with a tone the output is 0.07 dB under its final value at the wake-up time.
+The chip rows hold the IP as the receiver does (benches/sp_chip.spice): vdd and vss each through 1 nH in series with 0.05 ohm, Ld's top on the IP's vdd pin, the output port and the 250 fF on the IP's vss, and the input port, Lg and Ls on the board's ground. They are the project's own, judged in the same run.
 
-The drawn core, without the three coils, measures 261.4 by 145.1 um (37,925 um2). It is DRC and LVS clean (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes it.
+| figure | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| least K, 0.1 to 10 GHz, high and low gain | above 1 | 1.74 and 3.81 | 1.67, ff_cold | extracted |
+| largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.986 | 0.988, ff_cold | extracted |
+| S21 at 2.44 GHz, high gain | at least 11 dB | 13.34 dB | 12.88 dB, ff_cold | extracted |
+| gain step at 2.44 GHz | 8 to 12 dB | 9.38 dB | 9.29 dB, ss_cold | extracted |
+| worst S11 in band, high and low gain | at most -8 dB | -10.0 and -9.3 dB | -9.29 dB, tt | extracted |
+
+The pad lowers S21 by 0.68 dB at tt, against 14.46 dB before it was placed, and leaves the noise figure at 1.87 dB at tt and 2.17 dB at ss_hot. The pad adds 84.6 fF at rfin at tt.
+
+Outside CI (doc/outside_ci.rst), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and a test chip whose output goes to a 50 ohm instrument on the board's ground is potentially unstable with 1 nH supply wires (least K 0.674 at tt), so its probes must be grounded at the IP's vss. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm, and with a tone the output is 0.07 dB under its final value at the wake-up time.
+
+The drawn core, without the three coils, measures 261.4 by 145.1 um (37,925 um2), the pad cell rf_esd 904.76 um2, and the joined top ebenor_ip with the pad beside rfin 43,636 um2. All three are DRC and LVS clean and pass the project's rule script (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes them.
 
 ![layout of the core](doc/figures/layout.png)
 
-The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. The board's kit inverters are taken from the kit's standard-cell netlist, so every row of the run is on the extraction. signoff/pending lists every part that is not built, not met or not run yet, each with its reason, and CI prints it. rfin has no protection yet, because the tool's extraction cannot take the kit's ESD diodes.
+The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted transistors by the model bench, which judges the model rows. The board's kit inverters are taken from the kit's standard-cell netlist, so every row of the run is on the extraction. signoff/pending lists every part that is not built, not met or not run yet, each with its reason, and CI prints it. The pad cell rf_esd carries the kit's ESD diodes, which Magic cannot extract, so it is simulated from its own extraction (spice/rf_esd_extracted.spice, the two diodes and Magic's wiring capacitance between its three ports).
 
 ## Ebenor 5
 
