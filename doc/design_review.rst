@@ -169,7 +169,7 @@ A fourth round read the plan for both IPs as the receiver holds them, with bond 
      - The sink fault's model bench at ss_cold ran past its 20-minute cap on a clean clone, so the faults check saw no catch and CI ended red.
      - high
      - The compression records hold a level for 6 ns and read its last 8 cycles, and the high-gain record drops its -50 and -45 dBm levels, so they shrink from 144 and 84 ns to 60 and 42 ns.
-     - The model bench timed at ss_cold on one thread, faulted and unfaulted, and the figures before and after at the four corners (doc/model.rst). The faults check of ``signoff run signoff/ebenor.toml``.
+     - The model bench at ss_cold on one thread took 3 min 50 s unfaulted and 3 min 46 s with the sink fault (``signoff sim signoff/ebenor.toml model --corner ss_cold``), against 7 min 41 s and 10 min 41 s before, and every fitted figure moved by 0.076 dB or less at the four corners (doc/model.rst). The faults check of ``signoff run signoff/ebenor.toml`` catches all three faults in 365 s.
    * - 25
      - Signoff judges leaf cells, so with the pads in their own cell nothing checks the rfin wire from the core to the pad, the space between the cells or LU.b around the diodes.
      - medium

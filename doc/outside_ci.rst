@@ -3,6 +3,8 @@ Runs outside CI
 
 These runs are made once with ``make crossings``, ``make input-match``, ``make twotone``, ``make budget`` and ``make receiver``, not in CI. Their configuration ``benches/outside_ci.toml`` includes the project's configuration and adds five corners and the two-tone, operating-point, noise-budget, input-capacitance, peak, test-chip and toned wake-up benches. Since the project's configuration has a layout key, every run is on the extraction of the drawn core unless ``--schematic`` is given. The operating point and the noise budget read device probes, so ``make budget`` runs them on the schematic, and they are reported in doc/design.rst.
 
+Only the test-chip case below was run on the present application circuit, with the pad cell, the damping network, Ld on the IP's vdd pin and Lg and Ls of 7.3 and 0.75 nH. The crossings, the transistor two-tones, the enable crossings and the toned wake-up were run before those changes, with Lg 8.2 nH and Ls 0.65 nH, and have not been run again. Their figures describe that earlier circuit.
+
 Crossings of the ranges
 -----------------------
 

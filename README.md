@@ -102,7 +102,7 @@ The chip rows hold the IP as the receiver does (benches/sp_chip.spice): vdd and 
 
 The pad lowers S21 by 0.68 dB at tt, against 14.46 dB before it was placed, and leaves the noise figure at 1.87 dB at tt and 2.17 dB at ss_hot. The pad adds 84.6 fF at rfin at tt.
 
-Outside CI (doc/outside_ci.rst), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and a test chip whose output goes to a 50 ohm instrument on the board's ground is potentially unstable with 1 nH supply wires (least K 0.674 at tt), so its probes must be grounded at the IP's vss. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm, and with a tone the output is 0.07 dB under its final value at the wake-up time.
+Outside CI (doc/outside_ci.rst, most runs made before the pad and the damping network were placed and not repeated), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and a test chip whose output goes to a 50 ohm instrument on the board's ground is potentially unstable with 1 nH supply wires (least K 0.674 at tt), so its probes must be grounded at the IP's vss. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm, and with a tone the output is 0.07 dB under its final value at the wake-up time.
 
 The drawn core, without the three coils, measures 261.4 by 145.1 um (37,925 um2), the pad cell rf_esd 904.76 um2, and the joined top ebenor_ip with the pad beside rfin 43,636 um2. All three are DRC and LVS clean and pass the project's rule script (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes them.
 
