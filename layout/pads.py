@@ -6,7 +6,7 @@ pad combs meeting in the middle. Ports pad, vdd and vss, labelled on Metal3 in t
 
 import klayout.db as db
 
-from ebenor_lna import LAYERS, METALS, device, layer, rect, via, via_field
+from drawing import LAYERS, METALS, device, layer, rect, via, via_field
 
 # the cut between each metal and the next one up
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]

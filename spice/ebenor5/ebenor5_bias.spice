@@ -1,8 +1,8 @@
 * current-mirror bias for both halves
 
 .subckt ebenor5_bias iref g_p g_n nbias en vdd vss
-xmb mirror iref vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=2 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u} rfmode=1 ; M1 / 25 a half with the same finger and card, 100 uA in for 2.5 mA
-xmr iref vdd mirror vss sg13_lv_nmos w=4u l=0.13u m=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; replica of a cascode finger, holds MB's drain near node x
+xmb mirror iref vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=1 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u} rfmode=1 ; M1 / 25 a half with the same finger and card, 100 uA in for 2.5 mA
+xmr iref vdd mirror vss sg13_lv_nmos w={m1_finger} l=0.13u m=1 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u} rfmode=1 ; gate on vdd like the cascode, holds MB's drain near node x; a finger of the input row, so it shares MB's diffusion
 xrbp iref g_p vss rppd w=0.5u l=57.7u ; 29 kOhm, by hand about 0.01 of F - 1, and Rb (Cin + C_in) near 100 ns for the wake-up
 xrbn iref g_n vss rppd w=0.5u l=57.7u
 
@@ -11,7 +11,7 @@ xrn iref nbias vss rppd w=0.5u l=9.6u ; 5 kOhm
 xcb nbias vss cap_cmim w=36.5u l=36.5u ; 2 pF, 16 MHz corner keeps diode and reference noise off the sinks
 
 * power-down
-xmoff iref en_b vss vss sg13_lv_nmos w=4u l=0.13u m=6 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; 24 um sinks the whole reference under 5 mV at ss_cold
+xmoff iref en_b vss vss sg13_lv_nmos w=8u l=0.13u m=3 as=1.52p ad=1.52p ps=8.38u pd=8.38u ; 24 um sinks the whole reference under 5 mV at ss_cold
 xmen en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmep en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 

@@ -3,10 +3,10 @@
 .subckt ebenor5_gain_step x_p x_n ld_p ld_n mode vdd vss
 
 * steering pairs
-xmslp ld_p gate_load x_p vss sg13_lv_nmos w=4u l=0.13u m=14 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; 14 against 6 in the main cascode, 20 log(20/6) = 10.5 dB before the output load
-xmsdp vdd gate_dump x_p vss sg13_lv_nmos w=4u l=0.13u m=14 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1 ; same as mslp, so node x sees 20 fingers in both modes
-xmsln ld_n gate_load x_n vss sg13_lv_nmos w=4u l=0.13u m=14 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1
-xmsdn vdd gate_dump x_n vss sg13_lv_nmos w=4u l=0.13u m=14 as=0.76p ad=0.76p ps=4.38u pd=4.38u rfmode=1
+xmslp ld_p gate_load x_p vss sg13_lv_nmos w=8u l=0.13u m=7 as=1.52p ad=1.52p ps=8.38u pd=8.38u rfmode=1 ; 7 against 3 in the main cascode, 20 log(10/3) = 10.5 dB before the output load
+xmsdp vdd gate_dump x_p vss sg13_lv_nmos w=8u l=0.13u m=7 as=1.52p ad=1.52p ps=8.38u pd=8.38u rfmode=1 ; same as mslp, so node x sees 10 fingers in both modes
+xmsln ld_n gate_load x_n vss sg13_lv_nmos w=8u l=0.13u m=7 as=1.52p ad=1.52p ps=8.38u pd=8.38u rfmode=1
+xmsdn vdd gate_dump x_n vss sg13_lv_nmos w=8u l=0.13u m=7 as=1.52p ad=1.52p ps=8.38u pd=8.38u rfmode=1
 
 * mode driver, mode at vdd for high gain
 xmn1 gate_dump mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 2 kOhm against the 2 pF bypass, tau near 4 ns

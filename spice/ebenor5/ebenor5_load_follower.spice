@@ -9,10 +9,10 @@ xrqp ld_p vdd vss rppd w=4u l=7.5u ; 500 ohm beside the coil's 1.38 kOhm gives 3
 xrqn ld_n vdd vss rppd w=4u l=7.5u
 
 * followers
-xm3p vdd ld_p s_p vss sg13_lv_nmos w=5u l=0.13u m=16 as=0.95p ad=0.95p ps=5.38u pd=5.38u rfmode=1 ; 80 um at 2.0 mA, gm 19 mS into 50 ohm with 250 fF
-xm3n vdd ld_n s_n vss sg13_lv_nmos w=5u l=0.13u m=16 as=0.95p ad=0.95p ps=5.38u pd=5.38u rfmode=1
-xm4p s_p nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=40 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u} ; 20 times the mirror diode, 2.0 mA; plain card, since its gate is at RF ground
-xm4n s_n nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=40 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u}
+xm3p vdd ld_p s_p vss sg13_lv_nmos w=20u l=0.13u m=4 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1 ; 80 um in 4 fingers at 2.0 mA, gm 19 mS into 50 ohm with 250 fF
+xm3n vdd ld_n s_n vss sg13_lv_nmos w=20u l=0.13u m=4 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+xm4p s_p nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=20 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u} ; 20 times the mirror diode, 2.0 mA; plain card, since its gate is at RF ground
+xm4n s_n nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=20 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u}
 xcoutp s_p rfout_p cap_cmim w=36.5u l=36.5u ; 2 pF, 14 ohm at 5.50 GHz
 xcoutn s_n rfout_n cap_cmim w=36.5u l=36.5u
 
