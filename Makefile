@@ -18,15 +18,20 @@ build: layout ip-extracted
 
 layout:
 	$(PYTHON) layout/ebenor_lna.py --out build/gds/ebenor_lna.gds --ip-out build/gds/ebenor_ip.gds --esd-out build/gds/rf_esd.gds
+	$(PYTHON) layout/ebenor5_lna.py --out build/gds/ebenor5_lna.gds --ip-out build/gds/ebenor5_ip.gds
 
-# the joined top's extraction, from the core's Magic extraction, rf_esd's own netlist and the top cell's wires
+# the joined tops' extractions, from each core's Magic extraction, rf_esd's own netlist and the top cell's wires
 ip-extracted: layout
 	signoff extract signoff/ebenor_core.toml ebenor_lna
 	$(PYTHON) layout/ip_extracted.py --core build/extracted/ebenor_lna.spice --esd spice/rf_esd_extracted.spice \
 	  --gds build/gds/ebenor_ip.gds --out build/ip/ebenor_ip_extracted.spice
+	signoff extract signoff/ebenor5_core.toml ebenor5_lna
+	$(PYTHON) layout/ip_extracted.py --ip ebenor5_ip --core build/extracted/ebenor5_lna.spice --esd spice/rf_esd_extracted.spice \
+	  --gds build/gds/ebenor5_ip.gds --out build/ip/ebenor5_ip_extracted.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/ebenor_lna.gds doc/figures/layout.png
+	$(PYTHON) layout/plot_layout.py build/gds/ebenor5_lna.gds doc/figures/ebenor5_layout.png
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/ebenor_lna.gds

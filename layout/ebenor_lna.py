@@ -10,6 +10,10 @@ from drawing import (
     TIE_HEIGHT,
     active_width,
     device,
+    draw_damping,
+    draw_decap,
+    draw_enable,
+    draw_load,
     dummy,
     finger_row,
     gate_bar,
@@ -35,134 +39,6 @@ from drawing import (
     write,
     write_tree,
 )
-
-
-def draw_load(layout, tank_side=22.5, load_width=10.0, load_length=5.5,
-              follower_fingers=32, follower_width=10.0,
-              sink_fingers=64, sink_width=4.0, output_side=51.6):
-    cell = layout.create_cell("lna_load_follower")
-
-    # left column: ld spine, Rq below, Ct above
-    spine = 3.0
-    rq_x = spine + 1.2
-    left_width = max(tank_side + 1.2, rq_x + load_width + 0.4)
-
-    # middle column: rows right-aligned, nbias and ld bars to their left
-    nbias_x = left_width + 1.6
-    ld_x = nbias_x + 2.2
-    right = ld_x + 1.8 + max(row_span(sink_fingers), row_span(follower_fingers))
-    sink_x = right - row_span(sink_fingers)
-    follower_x = right - row_span(follower_fingers)
-    s_x = right + 1.0
-
-    # vertical levels
-    bottom_tie = 0.6
-    sink_y = bottom_tie + TIE_HEIGHT + 1.0
-    middle_tie = sink_y + sink_width + 1.4
-    follower_y = middle_tie + TIE_HEIGHT + 1.3
-    top_tie = follower_y + follower_width + 1.3
-    ld_y = middle_tie + TIE_HEIGHT / 2
-
-    # ptap rows
-    bottom = tie(cell, sink_x, right, bottom_tie)
-    middle = tie(cell, min(sink_x, follower_x), right, middle_tie)
-    top = tie(cell, follower_x, right, top_tie)
-
-    # M4 sink: source columns down to the ptap, drains on one s strap
-    gates, columns = row(cell, sink_x, sink_y, sink_width, sink_fingers, bottom.top, middle.bottom)
-    for x in columns[0::2]:
-        rect(cell, "Metal1", x - 0.08, sink_y - 0.6, x + 0.08, sink_y)
-    rect(cell, "Metal1", columns[0] - 0.08, bottom.top - 0.1, columns[-1] + 0.08, sink_y - 0.6)
-    for x in columns[1::2]:
-        via(cell, x, sink_y + sink_width / 2, "Metal1", "Metal2", 1, via_rows(sink_width - 0.6))
-    s_straps = [rect(cell, "Metal2", columns[1] - 0.1, sink_y + 0.3, s_x + 2.0, sink_y + sink_width - 0.3)]
-    nbias = gate_strap(cell, gates, sink_y + sink_width, True, nbias_x - 0.6)
-
-    # M3 follower: bands of s straps and vdd stacks, gates strapped at both ends
-    gates, columns = row(cell, follower_x, follower_y, follower_width, follower_fingers, middle.top, top.bottom)
-    bands = max(2, 2 * round(follower_width / 5))
-    band = follower_width / bands
-    for index in range(bands):
-        low = follower_y + index * band
-        rows = via_rows(band - 0.6)
-        if index % 2 == 0:
-            for x in columns[1::2]:
-                via(cell, x, low + band / 2, "Metal1", "Metal2", 1, rows)
-            s_straps.append(rect(cell, "Metal2", columns[1] - 0.1, low + 0.3, s_x + 2.0, low + band - 0.3))
-        else:
-            for x in columns[0::2]:
-                via(cell, x, low + band / 2, "Metal1", "Metal5", 1, rows)
-    ld_bands = [gate_strap(cell, gates, follower_y, False, ld_x - 0.6),
-                gate_strap(cell, gates, follower_y + follower_width, True, ld_x - 0.6)]
-
-    # vss rail on Metal2 and Metal3 over the bottom ptap
-    rail = db.DBox(sink_x, 0.2, right, 1.9)
-    for name in ("Metal2", "Metal3"):
-        rect(cell, name, rail.left, rail.bottom, rail.right, rail.top)
-    via(cell, rail.center().x, bottom_tie + 0.5, "Metal1", "Metal3", int((rail.width() - 0.4) / 0.41), 2)
-
-    # nbias down to the bottom edge on Metal3
-    rect(cell, "Metal3", nbias_x - 0.6, 0, nbias_x + 0.6, nbias.top)
-    via(cell, nbias_x, nbias.center().y, "Metal2", "Metal3", 2, 1)
-
-    # ld bar joining both gate bands, dropped from TopMetal1 below the vdd plane
-    rect(cell, "Metal3", ld_x - 0.6, ld_y - 0.9, ld_x + 0.6, ld_bands[1].top)
-    for band_box in ld_bands:
-        via(cell, ld_x, band_box.center().y, "Metal2", "Metal3", 2, 1)
-    via(cell, ld_x, ld_y, "Metal3", "TopMetal1", 2, 2)
-
-    # s bar on Metal3 and the link to Cout's top plate
-    rect(cell, "Metal3", s_x, s_straps[0].bottom, s_x + 2.0, s_straps[-1].top)
-    for strap in s_straps:
-        via(cell, s_x + 1.0, strap.center().y, "Metal2", "Metal3", 4, via_rows(strap.height()))
-    s_y = s_straps[0].center().y
-    via(cell, s_x + 1.0, s_y, "Metal3", "TopMetal1", 4, 4)
-    output_x = s_x + 4.0
-    rect(cell, "TopMetal1", s_x + 0.2, s_y - 1.2, output_x + 3.0, s_y + 1.2)
-
-    # Cout with rfout strip on its right
-    put(cell, device(layout, "cmim", w=f"{output_side}u", l=f"{output_side}u"), output_x + 0.6, 0.6)
-    plate_right = output_x + output_side + 1.2
-    rfout_metal5 = rect(cell, "Metal5", plate_right - 0.1, 0, plate_right + 6.0, output_side + 1.2)
-    rfout_top = rect(cell, "TopMetal1", plate_right + 1.2, 0, plate_right + 6.0, output_side + 1.2)
-    for index in range(int((output_side + 1.2 - 1.0) / 4.0) + 1):
-        via(cell, rfout_top.center().x, 1.0 + 4.0 * index, "Metal5", "TopMetal1", 4, 2)
-
-    # Rq with ld at the bottom and vdd at the top
-    rq_y = 2.0
-    put(cell, device(layout, "rppd", w=f"{load_width}u", l=f"{load_length}u"), rq_x, rq_y)
-    rq_center = rq_x + load_width / 2
-    rq_vias = max(1, int((load_width - 0.6) / 0.41))
-    rect(cell, "Metal1", rq_x + 0.02, rq_y - 1.4, rq_x + load_width - 0.02, rq_y - 0.13)
-    rect(cell, "Metal1", rq_x + 0.02, rq_y + load_length + 0.13, rq_x + load_width - 0.02, rq_y + load_length + 1.4)
-    via(cell, rq_center, rq_y - 0.8, "Metal1", "TopMetal1", rq_vias, 2)
-    rq_top = via(cell, rq_center, rq_y + load_length + 0.8, "Metal1", "Metal5", rq_vias, 2)
-
-    # Ct above Rq and the ld link, plate on the vdd plane
-    tank_y = max(rq_top.top + 1.0, ld_y + 2.4)
-    put(cell, device(layout, "cmim", w=f"{tank_side}u", l=f"{tank_side}u"), 0.6, tank_y + 0.6)
-    rect(cell, "Metal5", rq_top.left, rq_top.bottom, rq_top.right, tank_y + 1.0)
-
-    # vdd plane over the follower and the tank
-    # kept under 30 um in one direction, since wider Metal5 needs slits (Slt.c.M5)
-    height = max(output_side + 1.2, tank_y + tank_side + 1.2, top_tie + TIE_HEIGHT + 0.5)
-    plane = rect(cell, "Metal5", 0, follower_y, right, min(height, follower_y + 25.0))
-
-    # ld on TopMetal1: spine, Rq terminal, link to the ld bar
-    rect(cell, "TopMetal1", 0, 0, spine, tank_y + 0.6 + tank_side / 2)
-    rect(cell, "TopMetal1", 0, 0.2, rq_x + load_width, rq_y - 0.8 + 1.0)
-    rect(cell, "TopMetal1", 0, ld_y - 1.0, ld_x + 0.82, ld_y + 1.0)
-
-    width = plate_right + 6.0
-    ports = {
-        "ld": [("TopMetal1", db.DBox(0, 0, spine, rq_y + load_length))],
-        "rfout": [("TopMetal1", rfout_top), ("Metal5", rfout_metal5)],
-        "nbias": [("Metal3", db.DBox(nbias_x - 0.6, 0, nbias_x + 0.6, 2.0))],
-        "vdd": [("Metal5", db.DBox(ld_x + 1.0, follower_y, right, plane.top))],
-        "vss": [("Metal2", rail), ("Metal3", rail)],
-    }
-    assert cell.dbbox().left >= -0.3 and cell.dbbox().right <= width + 0.01
-    return cell, ports
 
 
 def draw_input(layout, fingers=80, finger_width=4.0, cin_side=63.2, bias_fingers=2,
@@ -534,84 +410,9 @@ def draw_cascode(layout, finger_width=8.0, main=6, steer=14, bypass_side=36.5):
     return cell, ports
 
 
-def draw_enable(layout, fingers=6, finger_width=4.0):
-    cell = layout.create_cell("lna_enable")
-    tie_y = 0.6
-    row_y = tie_y + TIE_HEIGHT + 1.0
-    nmos_y = row_y + 0.2
-    pmos_y = nmos_y + 2.4
-    middle = nmos_y + 1.7
-
-    # ntap, inverter, then the switch, left to right
-    ntap_x = 1.2
-    inverter_x = ntap_x + 1.9
-    switch_x = inverter_x + 2.6
-    width = switch_x + active_width(fingers) + 1.0
-    ties = tie(cell, 0, width, tie_y)
-
-    # vss rail on Metal3 over the ptap
-    rail = db.DBox(0, tie_y, width, tie_y + TIE_HEIGHT)
-    rect(cell, "Metal3", rail.left, rail.bottom, rail.right, rail.top)
-    via(cell, snap(width / 2), tie_y + 0.5, "Metal1", "Metal3", int((width - 1.0) / 0.41), 2)
-
-    # switch: sources on the ptap, drains on a Metal2 strap, gates en_b
-    gates, columns = finger_row(cell, switch_x, row_y, finger_width, fingers)
-    for x in columns[0::2]:
-        rect(cell, "Metal1", x - 0.08, ties.top - 0.1, x + 0.08, row_y)
-    for x in columns[1::2]:
-        via(cell, x, row_y + finger_width / 2, "Metal1", "Metal2", 1, via_rows(finger_width - 0.6))
-    iref = rect(cell, "Metal2", columns[1] - 0.1, row_y + 0.3, columns[-2] + 0.1, row_y + finger_width - 0.3)
-    gate_bar(cell, gates, row_y + finger_width, True)
-
-    # inverter: en in on the left, en_b out on the right into the gate strap
-    inverter(cell, inverter_x, nmos_y, pmos_y, middle)
-    rect(cell, "Metal1", inverter_x + 0.07, ties.top - 0.1, inverter_x + 0.23, nmos_y)
-    rect(cell, "Metal1", inverter_x + 0.58, row_y + finger_width + 0.225, gates[-1] + 0.13, pmos_y + 2.2)
-
-    # pmos source and ntap on vdd
-    put(cell, device(layout, "ntap1", w="1.2u", l="2u"), ntap_x - 0.6, pmos_y)
-    rect(cell, "Metal1", ntap_x - 0.42, pmos_y + 2.25, inverter_x + 0.23, pmos_y + 2.65)
-    rect(cell, "Metal1", inverter_x + 0.07, pmos_y + 2.0, inverter_x + 0.23, pmos_y + 2.65)
-    rect(cell, "Metal1", ntap_x - 0.42, pmos_y, ntap_x + 0.42, pmos_y + 2.65)
-    rect(cell, "NWell", ntap_x - 1.04, pmos_y - 0.31, inverter_x + 1.05, pmos_y + 2.31)
-    vdd = lift(cell, ntap_x, pmos_y + 1.0, "Metal1", "Metal4", 2)
-
-    # en from the gate contact down to the bottom edge on Metal4
-    en_x = inverter_x - 0.5
-    rect(cell, "Metal1", en_x - 0.25, middle - 0.13, inverter_x, middle + 0.13)
-    lift(cell, en_x, middle, "Metal1", "Metal4")
-    en = rect(cell, "Metal4", en_x - 0.3, 0, en_x + 0.3, middle + 0.3)
-
-    ports = {
-        "iref": [("Metal2", iref)],
-        "en": [("Metal4", en)],
-        "vdd": [("Metal4", vdd)],
-        "vss": [("Metal3", rail)],
-    }
-    return cell, ports
-
-
 # plate sizes of the decoupling bank, the same as spice/lna_decap.spice
 DECAP_LOW = (56.6, 34.5)
 DECAP_HIGH = (73.7, 20.5)
-
-
-def draw_decap(layout, name, plates, gap=2.4):
-    """MIM plates in a row, top plates on vdd and bottom plates on vss, joined on their own metals."""
-    cell = layout.create_cell(name)
-    x = PLATE_MARGIN
-    boxes = []
-    for width, height in plates:
-        put(cell, device(layout, "cmim", w=f"{width}u", l=f"{height}u"), x, PLATE_MARGIN)
-        boxes.append(db.DBox(x, PLATE_MARGIN, x + width, PLATE_MARGIN + height))
-        x += width + 2 * PLATE_MARGIN + gap
-
-    # neighbours joined by a short link on each plate's metal
-    for left, right in zip(boxes, boxes[1:]):
-        middle = left.center().y
-        rect(cell, "TopMetal1", left.right - 1.0, middle - 2.0, right.left + 1.0, middle + 2.0)
-        rect(cell, "Metal5", left.right, 0, right.left, 2.0)
-    return cell, boxes
 
 
 # damping network, the same as spice/lna_damping.spice: 10.0 pF and 22.0 ohm at tt
@@ -619,43 +420,6 @@ def draw_decap(layout, name, plates, gap=2.4):
 # resistance at l = 1 um (15 um for 22 ohm, 22 um for 15 ohm). Change both files together, since LVS compares them.
 DAMPING_PLATE = (77.0, 28.8)
 DAMPING_RESISTOR = (15.0, 1.0)
-
-
-def draw_damping(layout, lefts):
-    """MIM plates in a row with top plates on vdd and an rppd from their bottom plates to vss; returns the plates and the vss Metal5."""
-    cell = layout.create_cell("lna_damping")
-    width, length = DAMPING_PLATE
-    height = length + 2 * PLATE_MARGIN
-    plates = []
-    for left in lefts:
-        put(cell, device(layout, "cmim", w=f"{width}u", l=f"{length}u"), left + PLATE_MARGIN, PLATE_MARGIN)
-        plates.append(db.DBox(left + PLATE_MARGIN, PLATE_MARGIN, left + PLATE_MARGIN + width, PLATE_MARGIN + length))
-
-    # bottom plates joined along the top edge, away from the pins below the strip
-    for left, right in zip(plates, plates[1:]):
-        rect(cell, "Metal5", left.right, height - 2.0, right.left, height)
-
-    # rppd beside the last plate, turned so that its width runs up the strip
-    resistor_width, resistor_length = DAMPING_RESISTOR
-    assert resistor_width + 2 * PLATE_MARGIN <= height, "the damping resistor is wider than the strip is tall"
-    body_left = plates[-1].right + PLATE_MARGIN + 2.2
-    body_right = body_left + resistor_length
-    bottom, top = PLATE_MARGIN, PLATE_MARGIN + resistor_width
-    put(cell, device(layout, "rppd", w=f"{resistor_width}u", l=f"{resistor_length}u"), body_right, bottom, rotation=90)
-    rows = via_rows(resistor_width - 0.6)
-
-    # plate side: Metal1 pad, stack and a Metal5 link into the last bottom plate
-    rect(cell, "Metal1", body_left - 1.4, bottom + 0.02, body_left - 0.13, top - 0.02)
-    plate_stack = via(cell, body_left - 0.8, (bottom + top) / 2, "Metal1", "Metal5", 2, rows)
-    rect(cell, "Metal5", plates[-1].right, plate_stack.bottom, plate_stack.right, plate_stack.top)
-
-    # vss side: pad joined to a ptap that ties the substrate under the resistor
-    tap_x = body_right + 1.6
-    put(cell, device(layout, "ptap1", w="1u", l=f"{resistor_width}u"), tap_x, bottom)
-    rect(cell, "Metal1", body_right + 0.13, bottom + 0.02, tap_x + 1.0, top - 0.02)
-    via(cell, body_right + 1.5, (bottom + top) / 2, "Metal1", "Metal5", 4, rows)
-    vss = rect(cell, "Metal5", body_right + 0.5, bottom, tap_x + 1.0, top)
-    return cell, plates, vss
 
 
 def draw_top(layout):
@@ -797,7 +561,8 @@ def draw_top(layout):
     channel_right = snap(max(spine.right, mode.right) + 1.5)
     pitch = DAMPING_PLATE[0] + 2 * PLATE_MARGIN + 2.4
     assert core.left + pitch - 2.4 <= channel_left, "the left damping plate runs into the pin channel"
-    damping, damping_plates, damping_vss = draw_damping(layout, [core.left, channel_right, channel_right + pitch])
+    damping, damping_plates, damping_vss = draw_damping(layout, [core.left, channel_right, channel_right + pitch],
+                                                          DAMPING_PLATE, DAMPING_RESISTOR)
     damping_trans = db.DCplxTrans(db.DVector(0, snap(core.top + 1.0)))
     assert damping.dbbox().right <= core.right, "the damping strip is wider than the core"
     top.insert(db.DCellInstArray(damping.cell_index(), damping_trans))

@@ -77,3 +77,30 @@ def test_core_not_from_magic_fails(tmp_path):
 def test_missing_gds_fails(tmp_path):
     code, text = compose(tmp_path, core_netlist(tmp_path / "core.spice"), tmp_path / "absent.gds")
     assert code != 0 and not text
+
+
+def test_two_pads_split_by_label(tmp_path):
+    # rfin_p's wire is 10 by 4 um on the left, rfin_n's 5 by 4 um on the right, each beside its own label
+    ports = "rfin_p rfin_n src_p src_n ld_p ld_n rfout_p rfout_n mode en iref vdd vss"
+    core = tmp_path / "core.spice"
+    core.write_text(f"* ebenor5_lna, extracted by Magic\n.subckt ebenor5_lna {ports}\nC0 vdd vss 1f\n.ends ebenor5_lna\n")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ebenor5_ip")
+    metal = layout.layer(126, 0)
+    top.shapes(metal).insert(db.DBox(0, 0, 10, 4))
+    top.shapes(metal).insert(db.DBox(100, 0, 105, 4))
+    top.shapes(layout.layer(134, 0)).insert(db.DBox(0, 10, 20, 15))
+    top.shapes(layout.layer(126, 25)).insert(db.DText("rfin_p", db.DTrans(db.DVector(-2, 2))))
+    top.shapes(layout.layer(126, 25)).insert(db.DText("rfin_n", db.DTrans(db.DVector(107, 2))))
+    gds = tmp_path / "top.gds"
+    layout.write(str(gds))
+    out = tmp_path / "out.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "layout/ip_extracted.py"), "--ip", "ebenor5_ip", "--core", str(core),
+                             "--esd", str(esd_netlist(tmp_path / "esd.spice")), "--gds", str(gds), "--out", str(out)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert wire_ff(text, "rfin_p") == pytest.approx((40 * TOP_METAL1[0] + 28 * TOP_METAL1[1]) / 1000, rel=1e-3)
+    assert wire_ff(text, "rfin_n") == pytest.approx((20 * TOP_METAL1[0] + 18 * TOP_METAL1[1]) / 1000, rel=1e-3)
+    assert "xesd_p rfin_p vdd vss rf_esd" in text and "xesd_n rfin_n vdd vss rf_esd" in text

@@ -11,10 +11,7 @@ xrn iref nbias vss rppd w=0.5u l=9.6u ; 5 kOhm
 xcb nbias vss cap_cmim w=36.5u l=36.5u ; 2 pF, 16 MHz corner keeps diode and reference noise off the sinks
 
 * power-down
-xmoff iref en_b vss vss sg13_lv_nmos w=8u l=0.13u m=3 as=1.52p ad=1.52p ps=8.38u pd=8.38u ; 24 um sinks the whole reference under 5 mV at ss_cold
+xmoff iref en_b vss vss sg13_lv_nmos w=4u l=0.13u m=6 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; 24 um sinks the whole reference under 5 mV at ss_cold
 xmen en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmep en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* estimated wire loads
-xwbias nbias vss cparasitic c=10f
 .ends ebenor5_bias

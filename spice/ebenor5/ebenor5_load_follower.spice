@@ -15,10 +15,4 @@ xm4p s_p nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=20 as={0.19u*m1_fing
 xm4n s_n nbias vss vss sg13_lv_nmos w={m1_finger} l=0.13u m=20 as={0.19u*m1_finger} ad={0.19u*m1_finger} ps={m1_finger+0.38u} pd={m1_finger+0.38u}
 xcoutp s_p rfout_p cap_cmim w=36.5u l=36.5u ; 2 pF, 14 ohm at 5.50 GHz
 xcoutn s_n rfout_n cap_cmim w=36.5u l=36.5u
-
-* estimated wire loads
-xwldp ld_p vss cparasitic c=20f
-xwldn ld_n vss cparasitic c=20f
-xwsp s_p vss cparasitic c=10f
-xwsn s_n vss cparasitic c=10f
 .ends ebenor5_load_follower
