@@ -42,7 +42,8 @@ from drawing import (
 MIRROR = db.DCplxTrans(1.0, 180, True, db.DVector(0, 0))
 
 STRIPE_WIDTH = 4.0
-RB_Y = 0.9
+# Rb's top end sits this far under the block's top edge, over the top ptap row
+RB_TOP_MARGIN = 0.9
 BUS = (0.3, 1.1)
 
 
@@ -54,11 +55,12 @@ def turned(layout, cell, child, x, y):
     return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in terminals.each()), key=lambda box: box.left)
 
 
-def draw_input_half(layout, plan, fingers, w, cin_side, rb_length, resistor_width):
+def draw_input_half(layout, plan, fingers, w, cin_side, rb_length, resistor_width, cb_side):
     """The p half, left of x = 0: rfin strip, Cin, the M1 row over Cin, the src stripe and Rb."""
     cell = layout.create_cell("e5_input_half")
     height, row_y, top_tie, bottom_tie, rb_x, edge = plan
     single = active_width(1)
+    cb_plate_left = -cb_side / 2
 
     # stripe and Cin, outwards from Rb
     plate_top = cin_side + 2 * PLATE_MARGIN
@@ -114,16 +116,22 @@ def draw_input_half(layout, plan, fingers, w, cin_side, rb_length, resistor_widt
     rect(cell, "TopMetal1", g_x - 0.82, plate_top - 1.6, g_x + 0.82, row_y + 2.2)
     via(cell, g_x, row_y + 1.2, "Metal2", "TopMetal1", 2, 2)
 
-    # Rb from the top gate strap down to the iref bus
-    rb_ends = placed(layout, cell, device(layout, "rppd", w=f"{resistor_width}u", l=f"{rb_length}u"), rb_x, RB_Y)
+    # Rb from the top gate strap down to Cb's top plate (nbias), beside the collector
+    resistor = device(layout, "rppd", w=f"{resistor_width}u", l=f"{rb_length}u")
+    rb_y = snap(height - RB_TOP_MARGIN - resistor.dbbox().height())
+    rb_ends = placed(layout, cell, resistor, rb_x, rb_y)
     low, high = rb_ends[0], rb_ends[-1]
     rb_center = low.center().x
-    assert high.top + 0.4 < height, "Rb is taller than the block"
     via(cell, rb_center, high.center().y, "Metal1", "Metal2")
     rect(cell, "Metal2", gates[-1], row_y + w + 0.35, rb_center + 0.3, row_y + w + 0.95)
     rect(cell, "Metal2", rb_center - 0.3, row_y + w + 0.35, rb_center + 0.3, high.top + 0.05)
-    via(cell, rb_center, low.center().y, "Metal1", "Metal2")
-    rect(cell, "Metal2", rb_center - 0.3, BUS[0], 0, BUS[1])
+    landed(cell, rb_center, low.center().y, "Metal1", "TopMetal1")
+    link_top = bottom_tie - 0.5 - PLATE_MARGIN + 0.3
+    rect(cell, "TopMetal1", rb_center - 0.82, link_top - 1.64, rb_center + 0.82, low.center().y + 0.82)
+    rect(cell, "TopMetal1", rb_center - 0.82, link_top - 1.64, cb_plate_left + 1.0, link_top)
+
+    # iref bus along the bottom edge, from Rn and the riser at the centre
+    rect(cell, "Metal2", cb_plate_left, BUS[0], 0, BUS[1])
 
     # top ptap joined to the centre's on Metal1, which crosses Rb where the diffusion cannot
     rect(cell, "Metal1", right, top.bottom, 0, top.top)
@@ -137,15 +145,15 @@ def draw_input_half(layout, plan, fingers, w, cin_side, rb_length, resistor_widt
     return cell, ports
 
 
-def draw_input(layout, fingers=25, finger_width=4.8, cin_side=44.7, rb_length=57.7, rn_length=9.6,
+def draw_input(layout, fingers=25, finger_width=4.8, cin_side=44.7, rb_length=10.0, rn_length=9.6,
                 resistor_width=0.5, cb_side=36.5, mirror_gap=1.0):
     cell = layout.create_cell("e5_input")
     w = finger_width
     single = active_width(1)
 
-    # vertical levels, set by Rb, with the x bands along the top edge
-    height = snap(RB_Y + rb_length + 0.9)
-    row_y = height - 3.5 - 1.3 - w
+    # vertical levels: the M1 row over Cin with its src collector between, the x bands along the top edge
+    row_y = snap(cin_side + 2 * PLATE_MARGIN + 4.0)
+    height = row_y + w + 1.3 + 3.5
     top_tie = row_y + w + 1.3
     bottom_tie = row_y - 1.3 - TIE_HEIGHT
 
@@ -156,7 +164,7 @@ def draw_input(layout, fingers=25, finger_width=4.8, cin_side=44.7, rb_length=57
     plan = (height, row_y, top_tie, bottom_tie, rb_x, edge)
 
     # both halves
-    half, half_ports = draw_input_half(layout, plan, fingers, w, cin_side, rb_length, resistor_width)
+    half, half_ports = draw_input_half(layout, plan, fingers, w, cin_side, rb_length, resistor_width, cb_side)
     put(cell, half, 0, 0)
     cell.insert(db.DCellInstArray(half.cell_index(), MIRROR))
 
