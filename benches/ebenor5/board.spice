@@ -1,8 +1,9 @@
 * application circuit around Ebenor 5: coils of both halves, reference current, mode and enable drivers
 
-* lg and ls are matched with the pad cell rf_esd at both inputs, and without the pads the worst Sdd11 rises to -8.9 dB
-.param lg = 2.65n
-.param ls = 0.8n
+* lg and ls are matched on the extracted core with the pad cell rf_esd at both inputs, which puts the least
+* Sdd11 near 5.5 GHz at every corner
+.param lg = 3.1n
+.param ls = 0.9n
 .param ld = 4n
 .param iref_start = 100u
 

@@ -3,8 +3,8 @@
 .subckt ebenor5_load_follower ld_p ld_n rfout_p rfout_n nbias vdd vss
 
 * tanks
-xctp ld_p vdd cap_cmim w=3.5u l=3.5u ; 19 fF beside 0.18 pF of device and wiring load tunes 4 nH to 5.6 GHz, which centres the gain on 5.50 GHz; kept small so it can grow once the extraction lowers that load
-xctn ld_n vdd cap_cmim w=3.5u l=3.5u
+xctp ld_p vdd cap_cmim w=6.3u l=6.3u ; 60 fF beside the extracted device and wiring load tunes 4 nH to centre the gain on 5.50 GHz
+xctn ld_n vdd cap_cmim w=6.3u l=6.3u
 xrqp ld_p vdd vss rppd w=4u l=7.5u ; 500 ohm beside the coil's 1.38 kOhm gives 370 ohm, tank Q 2.7 for a flat band
 xrqn ld_n vdd vss rppd w=4u l=7.5u
 
