@@ -465,3 +465,67 @@ def draw_damping(layout, lefts, plate, resistor, name="lna_damping"):
     vss = rect(cell, "Metal5", body_right + 0.5, bottom, tap_x + 1.0, top)
     return cell, plates, vss
 
+
+def draw_mode_driver(cell, inverter_x, second_x, row_y, ties_top, height, dump_track_y, load_track_y):
+    """The mode driver beside a cascode row: two kit-sized inverters in series, their
+    pmos sources on an ntap, the mode pad on the top edge, and gate_dump and gate_load
+    up to their tracks. Returns the mode pad's box."""
+    layout = cell.layout()
+    nmos_y = row_y + 0.2
+    pmos_y = nmos_y + 2.4
+    middle = nmos_y + 1.7
+    for x in (inverter_x, second_x):
+        inverter(cell, x, nmos_y, pmos_y, middle)
+        rect(cell, "Metal1", x + 0.07, ties_top - 0.1, x + 0.23, nmos_y)
+        rect(cell, "Metal1", x + 0.07, pmos_y + 2.0, x + 0.23, pmos_y + 2.65)
+
+    # pmos sources and the ntap
+    ntap_x = second_x + 1.6
+    put(cell, device(layout, "ntap1", w="1.2u", l="2u"), ntap_x, pmos_y)
+    rect(cell, "Metal1", inverter_x + 0.07, pmos_y + 2.25, ntap_x + 1.02, pmos_y + 2.65)
+    rect(cell, "Metal1", ntap_x + 0.18, pmos_y, ntap_x + 1.02, pmos_y + 2.65)
+    rect(cell, "NWell", inverter_x - 0.31, pmos_y - 0.31, ntap_x + 1.44, pmos_y + 2.31)
+    lift(cell, ntap_x + 0.6, pmos_y + 1.0, "Metal1", "Metal4", 2)
+
+    # mode pad on the top edge, wired down to the first gate
+    rect(cell, "Metal1", inverter_x - 0.75, middle - 0.13, inverter_x, middle + 0.13)
+    lift(cell, inverter_x - 0.5, middle, "Metal1", "Metal3")
+    rect(cell, "Metal3", inverter_x - 0.75, middle - 0.3, inverter_x - 0.25, height)
+    rect(cell, "Metal3", inverter_x - 2.5, height - 2.2, inverter_x - 0.25, height)
+    mode_pad = db.DBox(inverter_x - 2.5, height - 2.2, inverter_x - 0.5, height)
+
+    # gate_dump from the first drain to the second gate, up to its track on Metal3
+    dump_x = inverter_x + 1.2
+    rect(cell, "Metal1", inverter_x + 0.58, middle - 0.13, second_x + 0.26, middle + 0.13)
+    lift(cell, dump_x, middle, "Metal1", "Metal3")
+    rect(cell, "Metal3", dump_x - 0.2, middle - 0.3, dump_x + 0.2, dump_track_y + 0.25)
+    via(cell, dump_x, dump_track_y, "Metal2", "Metal3")
+
+    # gate_load up to the lowest track on Metal2
+    load_x = second_x + 1.1
+    rect(cell, "Metal1", second_x + 0.58, middle - 0.2, load_x + 0.25, middle + 0.2)
+    via(cell, load_x, middle, "Metal1", "Metal2")
+    rect(cell, "Metal2", load_x - 0.2, middle - 0.25, load_x + 0.2, load_track_y + 0.25)
+
+    return mode_pad
+
+
+def gate_runs(pattern, gate_nets):
+    """The runs of neighbouring fingers in a row pattern whose gates share a net."""
+    runs = []
+    start = 0
+    for index in range(1, len(pattern) + 1):
+        if index == len(pattern) or gate_nets[pattern[index]] != gate_nets[pattern[start]]:
+            runs.append((gate_nets[pattern[start]], start, index))
+            start = index
+    return runs
+
+
+def labelled_at_origin(top, pins):
+    """Labels each pin of a joined top at its box's centre and moves the cell's lower left corner to the origin."""
+    for net, (metal, box) in pins.items():
+        label(top, metal, box.center().x, box.center().y, net)
+
+    corner = top.dbbox().p1
+    top.transform(db.DTrans(db.DVector(-corner.x, -corner.y)))
+    return top

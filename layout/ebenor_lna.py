@@ -14,12 +14,14 @@ from drawing import (
     draw_decap,
     draw_enable,
     draw_load,
+    draw_mode_driver,
     dummy,
     finger_row,
     gate_bar,
+    gate_runs,
     gate_strap,
-    inverter,
     label,
+    labelled_at_origin,
     landed,
     lift,
     new_layout,
@@ -249,16 +251,6 @@ def finger_pattern(main, steer):
     return pattern
 
 
-def gate_runs(pattern):
-    runs = []
-    start = 0
-    for index in range(1, len(pattern) + 1):
-        if index == len(pattern) or GATE_NETS[pattern[index]] != GATE_NETS[pattern[start]]:
-            runs.append((GATE_NETS[pattern[start]], start, index))
-            start = index
-    return runs
-
-
 def drain_net(pattern, column):
     finger = column if column < len(pattern) else column - 1
     return DRAIN_NETS[pattern[finger]]
@@ -324,7 +316,7 @@ def draw_cascode(layout, finger_width=8.0, main=6, steer=14, bypass_side=36.5):
 
     # one poly bar per run of equal gate nets, each net on its own Metal2 track
     track_left = {}
-    for net, start, end in gate_runs(pattern):
+    for net, start, end in gate_runs(pattern, GATE_NETS):
         run = gates[start:end]
         gate_bar(cell, run, active_top, up=True)
         y = track_y[net]
@@ -338,41 +330,8 @@ def draw_cascode(layout, finger_width=8.0, main=6, steer=14, bypass_side=36.5):
         rect(cell, "Metal2", track_left[net] - 0.3, y - TRACK_HEIGHT / 2, track_right[net], y + TRACK_HEIGHT / 2)
 
     # mode driver, two inverters in series
-    nmos_y = row_y + 0.2
-    pmos_y = nmos_y + 2.4
-    middle = nmos_y + 1.7
-    for x in (inverter_x, second_x):
-        inverter(cell, x, nmos_y, pmos_y, middle)
-        rect(cell, "Metal1", x + 0.07, ties.top - 0.1, x + 0.23, nmos_y)
-        rect(cell, "Metal1", x + 0.07, pmos_y + 2.0, x + 0.23, pmos_y + 2.65)
-
-    # pmos sources and the ntap
-    ntap_x = second_x + 1.6
-    put(cell, device(layout, "ntap1", w="1.2u", l="2u"), ntap_x, pmos_y)
-    rect(cell, "Metal1", inverter_x + 0.07, pmos_y + 2.25, ntap_x + 1.02, pmos_y + 2.65)
-    rect(cell, "Metal1", ntap_x + 0.18, pmos_y, ntap_x + 1.02, pmos_y + 2.65)
-    rect(cell, "NWell", inverter_x - 0.31, pmos_y - 0.31, ntap_x + 1.44, pmos_y + 2.31)
-    lift(cell, ntap_x + 0.6, pmos_y + 1.0, "Metal1", "Metal4", 2)
-
-    # mode pad on the top edge, wired down to the first gate
-    rect(cell, "Metal1", inverter_x - 0.75, middle - 0.13, inverter_x, middle + 0.13)
-    lift(cell, inverter_x - 0.5, middle, "Metal1", "Metal3")
-    rect(cell, "Metal3", inverter_x - 0.75, middle - 0.3, inverter_x - 0.25, height)
-    rect(cell, "Metal3", inverter_x - 2.5, height - 2.2, inverter_x - 0.25, height)
-    mode_pad = db.DBox(inverter_x - 2.5, height - 2.2, inverter_x - 0.5, height)
-
-    # gate_dump from the first drain to the second gate, up to its track on Metal3
-    dump_x = inverter_x + 1.2
-    rect(cell, "Metal1", inverter_x + 0.58, middle - 0.13, second_x + 0.26, middle + 0.13)
-    lift(cell, dump_x, middle, "Metal1", "Metal3")
-    rect(cell, "Metal3", dump_x - 0.2, middle - 0.3, dump_x + 0.2, track_y["gate_dump"] + 0.25)
-    via(cell, dump_x, track_y["gate_dump"], "Metal2", "Metal3")
-
-    # gate_load up to the lowest track on Metal2
-    load_x = second_x + 1.1
-    rect(cell, "Metal1", second_x + 0.58, middle - 0.2, load_x + 0.25, middle + 0.2)
-    via(cell, load_x, middle, "Metal1", "Metal2")
-    rect(cell, "Metal2", load_x - 0.2, middle - 0.25, load_x + 0.2, track_y["gate_load"] + 0.25)
+    mode_pad = draw_mode_driver(cell, inverter_x, second_x, row_y, ties.top, height,
+                                track_y["gate_dump"], track_y["gate_load"])
 
     # vdd spine on Metal4 from the drain strap to the top edge
     spine = rect(cell, "Metal4", spine_left, row_y + band + 0.3, spine_right, height)
@@ -594,12 +553,7 @@ def draw_top(layout):
         "vss": ("Metal3", strip),
         "en": ("Metal4", enables["en"]["Metal4"]),
     }
-    for net, (metal, box) in pins.items():
-        label(top, metal, box.center().x, box.center().y, net)
-
-    corner = top.dbbox().p1
-    top.transform(db.DTrans(db.DVector(-corner.x, -corner.y)))
-    return top
+    return labelled_at_origin(top, pins)
 
 
 # space between the core and the pad cell, and the width of the supply links under the core
