@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout ip-extracted layout-plot rules sim typical sizing sizing5 crossings input-match twotone touchstone budget receiver enable-crossings test-chip wake-up-tone lg-twotone signoff datasheet test pending check clean
+.PHONY: all setup build layout ip-extracted layout-plot rules sim typical sizing sizing5 crossings crossings5 input-match input-match5 twotone touchstone budget receiver enable-crossings test-chip wake-up-tone lg-twotone signoff datasheet test pending check clean
 
 all: build
 
@@ -60,6 +60,14 @@ crossing-%: build
 	for bench in sp noise power mode_tran; do \
 	  signoff sim benches/outside_ci.toml $$bench --corner $* --samples 0 --out build/signoff/crossing-$*-$$bench || exit 1; done
 
+# make -k -j2 crossings5 runs two corners side by side and goes on past a corner that misses a row
+crossings5: $(addprefix crossing5-,$(CROSSINGS))
+
+# power_hg is a tt row that the fast cold crossing can miss, so every bench runs before the status is returned
+crossing5-%: build
+	status=0; for bench in sp noise power; do \
+	  signoff sim benches/ebenor5/outside_ci.toml $$bench --corner $* --samples 0 --out build/signoff/crossing5-$*-$$bench || status=1; done; exit $$status
+
 # make -j2 twotone runs both corners side by side
 twotone: twotone-tt twotone-ff_cold
 
@@ -70,6 +78,11 @@ input-match: build
 	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0 --schematic
 	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0
 	for corner in tt ss_hot ss_cold ff_cold; do signoff sim benches/outside_ci.toml peak --corner $$corner --samples 0 || exit 1; done
+
+input-match5: build
+	signoff sim benches/ebenor5/outside_ci.toml input_c --corner tt --samples 0 --schematic --out build/signoff/input_c5-schematic-tt
+	for corner in tt ss_hot ss_cold ff_cold $(CROSSINGS); do \
+	  signoff sim benches/ebenor5/outside_ci.toml input_c --corner $$corner --samples 0 --out build/signoff/input_c5-$$corner || exit 1; done
 
 TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
 # --schematic here writes the views from the schematic, which the files then say
@@ -88,6 +101,11 @@ receiver: enable-crossings test-chip wake-up-tone lg-twotone
 enable-crossings: build
 	status=0; for corner in ff_hot_low ff_hot_high; do \
 	  signoff sim benches/outside_ci.toml enable --corner $$corner --samples 0 --out build/signoff/enable-$$corner || status=1; done; exit $$status
+
+.PHONY: enable-crossings5
+enable-crossings5: build
+	status=0; for corner in ff_hot_low ff_hot_high; do \
+	  signoff sim benches/ebenor5/outside_ci.toml enable --corner $$corner --samples 0 --out build/signoff/enable5-$$corner || status=1; done; exit $$status
 
 # the output to a 50 ohm instrument on the board's ground, supplies through bond wires
 test-chip: build
@@ -113,8 +131,18 @@ budget: build
 	for corner in tt ss_hot ss_cold ff_cold; do for bench in operating_point noise_budget; do \
 	  signoff sim benches/outside_ci.toml $$bench --corner $$corner --samples 0 --schematic || exit 1; done; done
 
+# the configurations are independent, so SIGNOFF_JOBS of them run side by side; each one's
+# output is printed whole when it ends, and every one runs even where another fails
+SIGNOFF_JOBS ?= 2
+SIGNOFF_RUNS := $(addprefix signoff-run-,$(notdir $(basename $(CONFIGS))))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: build
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory -k -j$(SIGNOFF_JOBS) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-run-%:
+	@start=$$(date +%s); status=0; signoff run signoff/$*.toml || status=1; \
+	  echo "== signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 datasheet:
 	$(PYTHON) doc/datasheet.py --config $(CONFIG) --run build/signoff/ebenor --out doc

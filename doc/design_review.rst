@@ -144,7 +144,7 @@ Three findings of the later rounds bear on Ebenor 5. Its core is not drawn yet, 
 In a chip
 ---------
 
-A fourth round read the plan for both IPs as the receiver holds them, with bond wires on the supplies, the mixer on the IP's vss and protected RF pads. Rows 22 to 25 are covered here, and row 26 belongs to the drawing of Ebenor 5's core, which is not done yet.
+A fourth round read the plan for both IPs as the receiver holds them, with bond wires on the supplies, the mixer on the IP's vss and protected RF pads. Rows 22 to 25 were covered with the application bench, and row 26 with the drawing of Ebenor 5's core.
 
 .. list-table::
    :header-rows: 1
@@ -174,5 +174,9 @@ A fourth round read the plan for both IPs as the receiver holds them, with bond 
      - Signoff judges leaf cells, so with the pads in their own cell nothing checks the rfin wire from the core to the pad, the space between the cells or LU.b around the diodes.
      - medium
      - ``layout/ebenor_lna.py`` also writes the joined top ``ebenor_ip`` (core, ``rf_esd`` and the wires between them). Its extraction is put together by ``make ip-extracted`` from the core's Magic extraction, the pad cell's own netlist and the top cell's wires.
-     - ``signoff run signoff/ebenor_core.toml``: DRC, LVS (through the kit's KLayout deck), pex and the rule script's rows ip_lu_b_far_area and ip_wide_space on ``ebenor_ip``. Ebenor 5's joined top waits for its drawn core.
-
+     - ``signoff run signoff/ebenor_core.toml``: DRC, LVS (through the kit's KLayout deck), pex and the rule script's rows ip_lu_b_far_area and ip_wide_space on ``ebenor_ip``. ``signoff run signoff/ebenor5_core.toml`` does the same for Ebenor 5's joined top ``ebenor5_ip``, with a pad cell at each input.
+   * - 26
+     - A one-device-per-finger copy of Ebenor 5's schematic (295 MOS, 203 on the RF card) would take about 10 minutes at tt and 23 at ss_cold for mode_tran, over the 10-minute cap, and CI would reach about 44 minutes.
+     - medium
+     - Fewer and wider RF fingers before the layout: M1 in 25 fingers of 4.8 um, the cascode and steering devices in 8 um fingers, the followers in 4 fingers of 20 um. The extraction has 96 RF-card instances. Every row held on the schematic with them.
+     - A one-device-per-finger copy of the schematic (``sizing/finger_copy.py``) took 217 s for mode_tran and 48 s for enable at ss_cold on one thread. On the extraction, ``signoff sim signoff/ebenor5.toml BENCH --corner ss_cold`` took 232 s for mode_tran and 69 s for enable, and 224 s and 103 s with the dump-drain fault, and the whole ``signoff run signoff/ebenor5.toml`` 256 s on 8 cores (doc/ebenor5_design.rst).

@@ -3,7 +3,7 @@ Ebenor 5 circuit
 
 Ebenor 5 is the differential 5 GHz version of Ebenor 2.4, for the 5.15 to 5.85 GHz band of IEEE 802.11. Each half is the cascoded common-source stage of Ebenor 2.4 with inductive source degeneration, a current-steering gain step and a source-follower output. The halves are pseudo-differential: each source returns to vss through its own Ls, with no tail, so a common-mode signal sees the same match and gain as a differential one. One mirror biases both halves. Every device is an sg13_lv device at L = 0.13 um on a 1.2 V supply. The RF devices (M1, M2, Msl, Msd, M3) use the kit's RF card (``rfmode=1``) and are written as single fingers in parallel (``m`` on the kit device), for the gate-resistance reason given in doc/failures.rst. Capacitors are cap_cmim and resistors rppd with their bulk on vss.
 
-This is the first cut on the schematic. Each block carries its own estimated wire loads (cparasitic to vss), which come out once the core is drawn.
+The core is drawn by ``layout/ebenor5_lna.py`` (see `Layout`_), and every row is judged on its extraction with the pad cell ``rf_esd`` at each input (see `Figures on the extraction`_). The sections after those describe the schematic before the core was drawn.
 
 Blocks
 ------
@@ -82,7 +82,7 @@ Sizes are per half where a device has a p and an n copy.
      - Reason
    * - M1p, M1n
      - ebenor5_input
-     - 50 fingers of 2.4 um (120 um)
+     - 25 fingers of 4.8 um (120 um)
      - C_in near 0.26 pF with the Miller term at 2.5 mA, Qs 2.4
    * - Cin
      - ebenor5_input
@@ -90,12 +90,12 @@ Sizes are per half where a device has a p and an n copy.
      - 9.6 ohm at 5.50 GHz, bottom plate on rfin
    * - M2p, M2n
      - ebenor5_cascode
-     - 6 fingers of 4 um
+     - 3 fingers of 8 um
      - the share of the signal kept in low gain
    * - Msl, Msd
      - ebenor5_gain_step
-     - 14 fingers of 4 um each
-     - 20 log(20/6) = 10.5 dB, 20 fingers at node x in both modes
+     - 7 fingers of 8 um each
+     - 20 log(10/3) = 10.5 dB, 10 fingers at node x in both modes
    * - inverters
      - ebenor5_gain_step
      - 1 um n, 2 um p
@@ -106,16 +106,16 @@ Sizes are per half where a device has a p and an n copy.
      - RF ground for the steering gates, shared by both halves
    * - MB
      - ebenor5_bias
-     - 2 fingers of 2.4 um
+     - 1 finger of 4.8 um
      - M1 / 25 for each half, same finger and card as M1
    * - MR
      - ebenor5_bias
-     - 1 finger of 4 um, gate at vdd
-     - replica of a cascode finger, holds MB's drain near node x
+     - 1 finger of 4.8 um, gate at vdd
+     - holds MB's drain near node x, in one diffusion with MB
    * - Rb
      - ebenor5_bias
-     - rppd 0.5 um by 57.7 um, 29 kOhm, one to each gate
-     - about 0.01 of F - 1 by hand, and a wake-up constant Rb (Cin + C_in) near 100 ns
+     - rppd 0.5 um by 10 um, 5 kOhm, from nbias to each gate
+     - damps the common mode in the chip (2.5 kOhm to RF ground), 0.15 dB of NF at ss_hot
    * - sink filter
      - ebenor5_bias
      - rppd 5 kOhm and cap_cmim 2 pF
@@ -126,19 +126,19 @@ Sizes are per half where a device has a p and an n copy.
      - holds iref under 5 mV with the whole reference current
    * - Ct
      - ebenor5_load_follower
-     - cap_cmim 3.5 um square, 19 fF
-     - trims the tank, whose capacitance is mostly the 0.18 pF of device and wiring load at ld
+     - cap_cmim 6.3 um square, 60 fF
+     - centres the tank on 5.50 GHz on the extraction
    * - Rq
      - ebenor5_load_follower
      - rppd 4 um by 7.5 um, 500 ohm, one to vdd on each side
      - 370 ohm with the coil's loss, tank Q 2.7
    * - M3p, M3n
      - ebenor5_load_follower
-     - 16 fingers of 5 um
+     - 4 fingers of 20 um
      - follower into 50 ohm and 250 fF, gm 19 mS at tt
    * - M4p, M4n
      - ebenor5_load_follower
-     - 40 fingers of 2.4 um, plain card
+     - 20 fingers of 4.8 um, plain card
      - 20 times MB, 2.0 mA
    * - Cout
      - ebenor5_load_follower
@@ -146,18 +146,18 @@ Sizes are per half where a device has a p and an n copy.
      - 14 ohm at 5.50 GHz
    * - decoupling
      - ebenor5_decap
-     - two cap_cmim 60 um square, 10.8 pF
+     - two cap_cmim of 75 by 48 um, 10.8 pF
      - supply bypass inside the core
    * - damping capacitor
      - ebenor5_damping
-     - three cap_cmim 57.7 um square, 15 pF
+     - three cap_cmim of 48 by 69.35 um, 15 pF
      - carries the damping resistor across the supply near 1 GHz
    * - damping resistor
      - ebenor5_damping
      - rppd 20 um by 1 um, 16.5 ohm
      - damps the resonance of the supply wires against the decoupling bank
 
-The finger width of M1 is the parameter ``m1_finger`` at the head of ``ebenor5_input.spice``. MB and the sinks M4 use the same finger, so a new width of M1 keeps the mirror ratios and the currents. With ``m1_finger = 2.0u`` the operating point gives 2.43 mA in M1 and 2.03 mA in M4 at tt, as with 2.4 um.
+The finger width of M1 is the parameter ``m1_finger`` at the head of ``ebenor5_input.spice``. MB, MR and the sinks M4 use the same finger, so a new width of M1 keeps the mirror ratios and the currents. The plates of the decoupling bank and the damping network keep the areas of square plates (60 um and 57.7 um) in shapes that fill the width of the drawn core.
 
 Rq is one resistor from each load node to vdd, not a differential resistor between ld_p and ld_n. The common mode is then damped like the differential mode, and the half circuit alone describes both.
 
@@ -172,9 +172,9 @@ Application circuit
    * - Part
      - Value, each half
    * - Lg
-     - 2.65 nH, Q = 10 at 5.50 GHz
+     - 3.1 nH, Q = 10 at 5.50 GHz
    * - Ls
-     - 0.8 nH, Q = 10, returned to the board's ground
+     - 0.9 nH, Q = 10, returned to the board's ground
    * - Ld
      - 4.0 nH, Q = 10, from ld to the IP's vdd pin
    * - iref
@@ -184,12 +184,423 @@ Application circuit
    * - load
      - 250 fF and 50 ohm at each output
 
-Ld returns at the IP's own vdd pin, as a coil placed beside the IP would. Ct, Rq and the cascode gates return there too, so the tank closes on one node and no supply-wire voltage drives it. Lg and Ls are matched with the pad cell ``rf_esd`` at both inputs (see `In the chip`_), and ``board5`` has no separate supply port for the coils.
+Ld returns at the IP's own vdd pin, as a coil placed beside the IP would. Ct, Rq and the cascode gates return there too, so the tank closes on one node and no supply-wire voltage drives it. Lg and Ls are matched on the extracted core with the pad cell ``rf_esd`` at both inputs (see `Input match and tank on the extraction`_), and ``board5`` has no separate supply port for the coils.
 
 The coil model with its series loss fixed for Q = 10 at 5.50 GHz is ``coil5_q10`` in ``spice/ebenor5/coil_q10_5g5.spice``.
 
-First-cut figures
+Fewer and wider fingers
+-----------------------
+
+Every RF device is extracted one instance a finger, and the RF card's non-quasi-static charge is most of a transient's cost. The first schematic had 203 RF-card fingers (M1 in 2.4 um fingers, the cascode and steering devices in 4 um fingers, the followers in 5 um fingers), and a copy of mode_tran with one device a finger was estimated at 23 minutes at ss_cold. Before the layout the fingers were widened: M1 to 25 fingers of 4.8 um, M2 to 3 and each steering device to 7 fingers of 8 um, and M3 to 4 fingers of 20 um. The widths, the mirror ratios and the gain-step ratio are unchanged. The mirror's MR took the finger of M1, so it shares MB's diffusion in the input row. The extraction now has 164 MOS instances, 96 of them on the RF card and 18 of them dummies.
+
+``signoff run signoff/ebenor5.toml`` on the schematic with its estimated wire loads, before and after the change, gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic
+     - narrow fingers
+     - wide fingers
+   * - nf_hg, worst (ss_hot)
+     - 3.31 dB
+     - 3.17 dB
+   * - s21_hg, least (ss_hot)
+     - 14.12 dB
+     - 14.24 dB
+   * - gain_step, range over the corners
+     - 10.50 to 10.70 dB
+     - 10.72 to 10.88 dB
+   * - s11_hg, s11_lg, worst
+     - -16.09, -15.94 dB
+     - -15.44, -13.43 dB
+   * - k_chip_cm_hg, least
+     - 2.31
+     - 1.79
+   * - power_hg at tt
+     - 10.70 mW
+     - 10.78 mW
+
+``sizing/finger_copy.py`` copies a signoff run folder with every kit MOS of ``m=N`` written as N instances, as the extraction has them. Its copies of mode_tran and enable at ss_cold, run with ``ngspice -b`` on one thread, took 217 s and 48 s, and read the same gain (16.46 against 16.63 dB), step (10.72 against 10.73 dB) and wake-up (0.709 us) as the schematic.
+
+Layout
+------
+
+``layout/ebenor5_lna.py`` draws the core with klayout.db and the kit's PCells, without the coils, and writes the joined top ``ebenor5_ip`` beside it. The helpers that both layout scripts use (shapes, vias, finger rows, ties, and the load, power-down, decoupling and damping blocks) are in ``layout/drawing.py``. The core is 164.1 um by 279.5 um (45,875 um2), and the joined top with its two pad cells 219.6 um by 285.5 um (62,712 um2).
+
+.. image:: figures/ebenor5_layout.png
+   :width: 100%
+
+From the bottom edge up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Cell
+     - Contents
+   * - e5_enable
+     - the power-down switch and its inverter, with its drains under the iref pin
+   * - e5_input
+     - Cin and the rfin strip at each outer edge, then the src stripe and Rb; the row of M1p, the mirror and M1n across the centre, each between dummies, with the x bands on top; Cb and Rn between the two Rb
+   * - x bridges
+     - Metal2 and Metal3 from each input band over the input's vss rail into the cascode band above
+   * - e5_cascode
+     - one row of the cascode and steering fingers of both halves, 17 a half, with the main fingers spread among the load fingers; the mode driver and the gate_dump bypass on the left, the gate_load bypass on the right
+   * - e5_load_follower
+     - one a half: Rq and Ct beside the ld spine, the sink and follower rows, Cout with the rfout strip at the outer edge
+   * - e5_bank
+     - the two decoupling plates, and above them the three damping plates with the damping resistor at the right end, whose vss end drops onto the right decoupling plate
+
+The halves are mirror images about the vertical centre line. Each block is drawn as one half cell placed twice, the second turned over, so the p and n routes have equal lengths on equal layers. The ld of each half rises from its cascode band into its load's spine on TopMetal1. nbias rises on the centre line, on TopMetal1 through the input block and on Metal5 between the ld bands, and branches on Metal4 to both sinks. vdd runs down the centre line on TopMetal2 from the bank to the switch, with a branch to each block. vss runs in two outer Metal3 strips from the bottom edge to the bank, joined by a Metal4 bar under the loads, which carries the sinks' current to both strips alike. Every N+ area lies within 20 um of a ptap.
+
+``signoff/ebenor5_core.toml`` judges the core, the pad cell and the joined top: the kit's DRC, LVS, extraction, area, the project's rule script on the core and the joined top, and the least Sdd21 of the extracted core (the sp bench at tt, ss_hot and ff_cold, at least 11 dB). ``signoff run signoff/ebenor5_core.toml`` ends in SIGNOFF PASS in 21 s with its fault, and the core's Sdd21 is 14.91 dB at ss_hot. The joined top's extraction is put together by ``make ip-extracted`` from the core's Magic extraction, the pad cell's own netlist and the top cell's wires (1.18 fF on each rfin wire and 19.9 fF on the vdd links). The extraction of the core holds 782 fF of wiring capacitance.
+
+Figures on the extraction
+-------------------------
+
+``signoff run signoff/ebenor5.toml`` simulates the core's Magic extraction (capacitance only) with the pad cell's own extraction at each input, the application circuit of ``benches/ebenor5/board.spice`` (Lg 3.1 nH, Ls 0.9 nH, Ld 4 nH a half) and the kit's inverters on the mode and en pins. The run labels every row with the configured netlist (the extraction). It met every row but the two model rows, which are not built, in 256 s on the 8 cores with its fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - nf_hg (dB)
+     - at most 4.0
+     - 2.70
+     - 3.17
+     - 2.12
+     - 2.18
+   * - s21_hg, least in band (dB)
+     - at least 11
+     - 15.43
+     - 14.93
+     - 16.61
+     - 15.90
+   * - gain_step at 5.50 GHz (dB)
+     - 8 to 12
+     - 10.66
+     - 10.56
+     - 10.66
+     - 10.75
+   * - s11_hg, s11_lg, worst in band (dB)
+     - at most -8
+     - -16.28, -14.96
+     - -15.76, -14.93
+     - -16.96, -15.48
+     - -16.84, -15.37
+   * - k_hg, k_lg, least
+     - above 1
+     - 25.7, 216
+     - 25.5, 209
+     - 26.0, 201
+     - 27.3, 228
+   * - k_cm, least
+     - above 1
+     - 26.2
+     - 25.8
+     - 25.9
+     - 27.7
+   * - delta_hg, delta_lg, largest
+     - below 1
+     - 0.986
+     - 0.986
+     - 0.986
+     - 0.986
+   * - function, transient step (dB)
+     - 8 to 12
+     - 10.60
+     - 10.49
+     - 10.60
+     - 10.69
+   * - settle, 100 ns after a toggle (dB)
+     - 0.5, stretch
+     - 0.003
+     - 0.005
+     - 0.003
+     - 0.001
+   * - off_current (uA)
+     - at most 1
+     - 0.020
+     - 0.023
+     - 0.0001
+     - 0.009
+   * - wake_up (us)
+     - at most 2
+     - 0.37
+     - 0.45
+     - 0.46
+     - 0.31
+   * - k_chip_hg, k_chip_lg
+     - above 1
+     - 25.7, 216
+     - 25.5, 209
+     - 26.0, 201
+     - 27.3, 228
+   * - k_chip_cm_hg, k_chip_cm_lg
+     - above 1
+     - 3.50, 5.47
+     - 3.78, 5.91
+     - 3.19, 5.03
+     - 3.21, 5.00
+   * - delta_chip_cm_hg, delta_chip_cm_lg
+     - below 1
+     - 0.994
+     - 0.994
+     - 0.994
+     - 0.994
+   * - s21_chip (dB)
+     - at least 11
+     - 15.43
+     - 14.94
+     - 16.61
+     - 15.90
+   * - step_chip (dB)
+     - 8 to 12
+     - 10.66
+     - 10.56
+     - 10.66
+     - 10.75
+   * - s11_chip_hg, s11_chip_lg (dB)
+     - at most -8
+     - -16.29, -14.96
+     - -15.76, -14.93
+     - -16.97, -15.47
+     - -16.85, -15.36
+
+At tt, power_hg is 10.73 mW (limit 12 mW), function_tt 16.07 dB (limit 11 dB) and nf_hg_tt 2.70 dB (stretch limit 3.0 dB). Over 20 mismatch samples at tt the gain step runs from 10.56 to 10.72 dB, and the output balance at 5.50 GHz is at worst 0.153 dB and 1.51 degrees (limits 0.5 dB and 5 degrees). The largest abs(Delta) lies at the first point of the wide sweep, where both ports see their coupling capacitors.
+
+Common-mode damping at the gates
+--------------------------------
+
+On the extraction the common mode of the chip bench was first unstable near 1.1 to 1.6 GHz (least K of Scc -1.04 in high gain at ss_hot). The IP's vss bounces on its wire with the outputs' common-mode current, and the ESD diodes carry that bounce into both inputs. The gate bias now damps the common mode: Rb runs from ``nbias``, whose 2 pF holds the centre of the pair at RF ground, and is 5 kOhm, so the common mode sees 2.5 kOhm to ground. The differential mode sees only Rb's noise, 0.15 dB at ss_hot. The runs that located the cause and sized Rb are in doc/failures.rst. The wake-up is faster with the smaller Rb (0.46 us at ss_cold against 0.71 us).
+
+Input match and tank on the extraction
+--------------------------------------
+
+The extraction removes part of the overlap capacitance of M1 (``pre_layout=0``) and holds less capacitance at ld than the estimated wire loads, so both the input resonance and the tank moved above the band. Copies of the sp bench on the extraction were run with Lg, Ls and Ct stepped, first at tt and then at ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg, Ls, Ct (tt)
+     - Sdd11 hg at 5.15, 5.50, 5.85 GHz (dB)
+     - Sdd11 lg at 5.15, 5.50, 5.85 GHz (dB)
+     - Sdd21 hg peak
+   * - 2.65 nH, 0.8 nH, 3.5 um (first drawn)
+     - -10.50, -14.53, -17.82
+     - -9.96, -13.42, -17.20
+     - above 5.85 GHz
+   * - 2.65 nH, 0.8 nH, 6 um
+     - -11.14, -16.08, -20.84
+     - -10.01, -13.55, -17.48
+     - 5.57 GHz
+   * - 3.0 nH, 0.9 nH, 6.3 um
+     - -15.62, -23.33, -18.32
+     - -13.50, -19.55, -19.26
+     - 5.47 GHz
+   * - 3.1 nH, 0.9 nH, 6.3 um (chosen)
+     - -17.41, -22.77, -16.21
+     - -14.95, -21.51, -17.53
+     - 5.46 GHz
+
+With the chosen values the least Sdd11 lies at 5.42 to 5.45 GHz in high gain and 5.53 to 5.58 GHz in low gain over tt, ss_hot and ff_cold, and the Sdd21 peak at 5.41 to 5.50 GHz in high gain. Sdd21 stays within 0.5 dB across the band at tt. The larger Lg adds its loss to the noise figure, which rose from 2.93 to 3.17 dB at ss_hot.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 44 22
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/ebenor5_dump_drain_p.patch
+     - the p half's dump-side steering drains on ld_p, in the schematic and in the layout script
+     - gain_step at every corner (4.00 to 4.07 dB), ``signoff/ebenor5.toml``
+   * - tests/faults/ebenor5_steering_gates_crossed.patch
+     - the steering gates of both halves crossed in the layout script alone
+     - LVS of the core, ``signoff/ebenor5_core.toml``
+
+Both entries rebuild the layout with ``make layout``, so the extraction or LVS sees the slip.
+
+Bench times on the extraction
+-----------------------------
+
+Each bench was timed on the extraction with ``signoff sim signoff/ebenor5.toml BENCH --corner ss_cold --samples 0`` on one thread (ngspice runs one thread a run), at ss_cold, the slowest corner. The faulted times are from a copy of the project with ``tests/faults/ebenor5_dump_drain_p.patch`` applied and ``make build`` run, as the faults check builds it. Other runs shared the 8 cores during both sets: the outside-CI runs during the clean times, and ``make test-chip5``, ``make crossings5``, ``make input-match5`` and ``make enable-crossings5`` during the faulted times. No bench sets ``minutes``, so each has signoff's default cap of 30 minutes, and the project holds each to 10 minutes a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - clean, ss_cold (s)
+     - dump-drain fault, ss_cold (s)
+   * - sp
+     - 12.5
+     - 9.2
+   * - sp_chip
+     - 10.0
+     - 10.8
+   * - noise
+     - 4.0
+     - 3.5
+   * - power
+     - 17.6
+     - 18.9
+   * - mode_tran
+     - 232
+     - 224
+   * - enable
+     - 69
+     - 103
+   * - balance, 20 samples at tt
+     - 7.6
+     - 8.0
+
+The longest is mode_tran at 3 min 52 s, 39% of the 10-minute bound and 13% of its cap. The one-device-per-finger copy of the schematic had taken 217 s for mode_tran and 48 s for enable at ss_cold (`Fewer and wider fingers`_); the extraction adds its wiring capacitance and its dummies. The whole ``signoff run signoff/ebenor5.toml`` took 256 s on the 8 cores with its fault, and ``signoff run signoff/ebenor5_core.toml`` 21 s.
+
+Runs outside CI
+---------------
+
+These runs are made once, not in CI, through ``benches/ebenor5/outside_ci.toml``, which includes ``signoff/ebenor5.toml`` and adds the crossings of the specification's ranges, the test-chip bench and a bench that reads C_in. Every run is on the extraction of the drawn core with its pads unless ``--schematic`` is given. The figures below are from runs on the present circuit (Lg 3.1 nH, Ls 0.9 nH, Ct 6.3 um, Rb 5 kOhm from nbias).
+
+Crossings
+~~~~~~~~~
+
+The locked corners pair slow transistors with the low supply and fast transistors with the high supply and the cold end. ``make -k -j2 crossings5`` runs the sp, noise and power benches at the four crossings (``signoff sim benches/ebenor5/outside_ci.toml BENCH --corner NAME --samples 0``), two corners side by side; it took 75 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff_hot_low (ff, 1.08 V, 85 C, bcs)
+     - ss_hot_fast_passives (ss, 1.08 V, 85 C, bcs)
+     - ff_cold_slow_passives (ff, 1.32 V, -40 C, wcs)
+     - ss_cold_high (ss, 1.32 V, -40 C, wcs)
+   * - s21_hg, least in band (at least 11 dB)
+     - 14.00
+     - 14.04
+     - 16.73
+     - 16.92
+   * - gain_step at 5.50 GHz (8 to 12 dB)
+     - 10.63
+     - 10.63
+     - 10.67
+     - 10.70
+   * - s11_hg, s11_lg, worst in band (at most -8 dB)
+     - -14.78, -15.25
+     - -15.47, -14.77
+     - -17.01, -15.59
+     - -17.19, -14.82
+   * - k_hg, k_lg, least (above 1)
+     - 27.3, 240
+     - 32.3, 263
+     - 21.5, 182
+     - 25.0, 195
+   * - k_cm, least (above 1)
+     - 28.2
+     - 33.9
+     - 21.3
+     - 24.9
+   * - delta, largest (below 1)
+     - 0.986
+     - 0.986
+     - 0.986
+     - 0.986
+   * - nf_hg, worst of three tones (at most 4.0 dB)
+     - 3.27
+     - 3.30
+     - 2.09
+     - 2.08
+   * - power_hg (12 mW, stated at tt)
+     - 9.86
+     - 9.50
+     - 12.30
+     - 11.62
+
+Every row that binds at every corner holds at the crossings. The least Sdd21 is 14.00 dB at ff_hot_low, 3.0 dB above its limit, and the worst noise figure 3.30 dB at ss_hot_fast_passives. The power row is stated at tt only. At ff_cold_slow_passives the supply draws 12.30 mW, as it does at the locked ff_cold corner (1.32 V, -40 C, ``signoff sim signoff/ebenor5.toml power --corner ff_cold``), 2.5% above the figure that the row holds at tt, since the supply is 10% higher there.
+
+Input capacitance and the match at its extremes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make input-match5`` runs ``benches/ebenor5/input_c.spice`` on the schematic at tt and on the extraction at the four corners and the four crossings; it took 37 s. The bench drives the core's two inputs differentially in high gain with M1's sources grounded, reads each input's impedance at 5.50 GHz, and takes a lone copy of Cin at the same corner out of the series pair, which leaves C_in and R_in at M1's gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - C_in, p and n (fF)
+     - R_in, p and n (ohm)
+   * - schematic, tt
+     - 272.7, 272.7
+     - 17.0, 17.0
+   * - extraction, tt
+     - 251.3, 251.4
+     - 12.6, 12.4
+   * - extraction, ss_hot
+     - 244.3, 244.5
+     - 14.2, 14.0
+   * - extraction, ss_cold
+     - 255.8, 256.0
+     - 11.6, 11.4
+   * - extraction, ff_cold
+     - 261.7, 261.8
+     - 10.8, 10.7
+   * - extraction, ff_hot_low
+     - 252.0, 252.1
+     - 13.2, 13.0
+   * - extraction, ss_hot_fast_passives
+     - 242.8, 242.9
+     - 13.2, 13.1
+   * - extraction, ff_cold_slow_passives
+     - 263.9, 264.1
+     - 11.9, 11.7
+   * - extraction, ss_cold_high
+     - 253.2, 253.4
+     - 11.6, 11.5
+
+The extraction holds 21.4 fF (8%) less than the schematic at tt, as ``pre_layout=0`` removes part of M1's overlap capacitance, and the p and n halves differ by at most 0.2 fF. C_in runs from 242.8 fF at ss_hot_fast_passives to 263.9 fF at ff_cold_slow_passives, 8.7% apart. The crossings table above holds Sdd11 at those two extremes: -15.47 and -14.77 dB in high and low gain at the smallest C_in, and -17.01 and -15.59 dB at the largest, against at most -8 dB.
+
+Power-down at the hot fast crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make enable-crossings5`` runs the enable bench at ff and 85 C with bcs passives, at both ends of the supply; it took 53 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff_hot_low (1.08 V)
+     - ff_hot_high (1.32 V)
+   * - off_current (at most 1 uA)
+     - 1.03
+     - 1.18
+   * - V(iref) in power-down (mV)
+     - 3.32
+     - 2.69
+   * - wake_up (at most 2 us)
+     - 0.30
+     - 0.30
+
+The off_current row holds at the four locked corners (at most 0.023 uA) and misses at both hot fast crossings. Both load coils return through the IP's vdd pin, so the pin carries the whole leakage: M1 of both halves through the cascode group, and both sinks under the followers, as in Ebenor 2.4. The switch holds iref within 3.4 mV of vss. No mend is built, for the reasons given for Ebenor 2.4 in doc/outside_ci.rst, and the miss stands in ``signoff/pending`` as ``ebenor5_off_current_ff_hot``.
+
+Test chip on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make -j2 test-chip5`` runs ``benches/ebenor5/sp_test_chip.spice`` (see `Test chip`_ below for the circuit) on the extraction at tt and ff_cold; it took 20 s. The differential rows hold (Sdd21 15.43 and 15.91 dB, gain step 10.66 and 10.75 dB, K of Sdd at least 25.7), but the least K of Scc in high gain is -0.647 at tt and -0.682 at ff_cold, near 7.1 GHz, with Scc11 of +0.84 dB and Scc22 of +1.05 dB there at tt and abs(Delta) of Scc up to 2.13; in low gain it is 0.982 and 0.973. The damping of the gates at nbias did not reach this mode, which is set by the supply wires and the outputs' return, so the case stays in ``signoff/pending`` as ``ebenor5_test_chip``.
+
+Before the layout
 -----------------
+
+The sections below describe the schematic before the core was drawn, with narrower fingers, estimated wire loads, Rb of 29 kOhm from iref, Ct of 3.5 um and the earlier application circuits. Their figures are kept as the record of those runs.
+
+First-cut figures
+~~~~~~~~~~~~~~~~~
 
 Every figure below is from the schematic at tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C) with the kit's models and OSDI loaded as ``signoff sim`` loads them. The decks were run as ``ngspice -b DECK`` on one thread from a scratch folder of the working copy. They are not part of the project. They used the first application circuit (Lg 3.2 nH, Ls 0.5 nH, Ld to the bench's supply) and no damping network. The benches under ``benches/ebenor5/`` now give the figures of the next section. Each drives mode and en from ideal sources unless stated.
 
@@ -324,7 +735,7 @@ The same decks with the slow and fast corner headers, run once for a first look 
 At ss_cold (ss, wcs, 1.08 V, -40 C) the off deck gives V(iref) of 3.05 mV with en low and 0.12 nA of supply current.
 
 Figures from the benches
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/ebenor5.toml`` runs the benches under ``benches/ebenor5/`` at the four corners of Ebenor 2.4, on the schematic with the estimated wire loads, with the application circuit of ``benches/ebenor5/board.spice`` (Lg 2.65 nH, Ls 0.8 nH, Ld 4 nH a half, 100 uA reference) and without the input pads, which are not wired in yet. Every binding row is met. The two model rows are not built. The rows of the chip bench are given in `In the chip`_.
 
@@ -407,7 +818,7 @@ Figures from the benches
 At tt, power_hg is 10.70 mW (limit 12 mW) and function_tt 15.22 dB (limit 11 dB). Over 20 mismatch samples at tt the gain step runs from 10.59 to 10.92 dB, and the output balance is at worst 0.25 dB and 2.4 degrees (limits 0.5 dB and 5 degrees). Without the pads the match of Lg and Ls is off, so s11_lg keeps only 0.86 dB at ss_hot. With the pads it keeps 7.9 dB. The largest abs(Delta) lies at 20 MHz, the first point of the wide sweep, where both ports see their coupling capacitors. From 0.1 GHz up it is at most 0.990 at tt. The planted fault ``tests/faults/ebenor5_dump_drain_p.patch`` (the dump-side drain of the p half on its load) gives a gain step of 4.26 to 4.30 dB, and the faults check of the same run counts it as caught. The patch changes ``spice/`` alone, which the rows see only while they run on the schematic. Once the core is drawn, the slip must go into the layout script as well, and the fault entry must rebuild the layout, as with the faults of Ebenor 2.4.
 
 In the chip
------------
+~~~~~~~~~~~
 
 In the receiver the IP's vdd and vss reach the package through bond wires of about 1 nH each, the mixer that the outputs drive sits on the IP's own vss, and each RF input is a pad with protection. The chip bench ``benches/ebenor5/sp_chip.spice`` holds the IP that way. It is the sp bench with vdd and vss of the IP each reached through 1 nH in series with 0.05 ohm (ideal parts on the bench), the output ports and the 250 fF loads on the IP's vss, and the input ports, Lg and Ls on the board's ground. Ls has its own return to ground. The sweeps are those of the sp bench. ``measure.sp4`` prints, beside the figures of the sp bench, the least K and the largest abs(Delta) of Scc in each mode (``k_cm_hg_min``, ``k_cm_lg_min``, ``delta_cm_hg_max``, ``delta_cm_lg_max``).
 
@@ -441,7 +852,7 @@ In the receiver the IP's vdd and vss reach the package through bond wires of abo
      - at most -8 dB
 
 Supply damping
-~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^
 
 The two wires resonate against the decoupling bank near 1 GHz, and 0.05 ohm of wire loss does not damp that resonance. The differential mode does not see it, but the common mode does: without damping, the least K of Scc is below 1 at every corner. ``ebenor5_damping`` places a series RC from vdd to vss beside the bank. The figures below come from ``signoff sim signoff/ebenor5.toml sp_chip --corner C --samples 0`` with the first application circuit (Lg 3.2 nH, Ls 0.5 nH) and no pads.
 
@@ -526,7 +937,7 @@ The network was sized from runs of the chip bench at tt, with the rppd 20 um wid
 Without pads 10 pF and 20 ohm would do. The pads couple the IP's vdd and vss into rfin through their junction and wiring capacitance, and with them 10 pF leaves K at 1.36. The network therefore uses 15 pF (three cap_cmim of 57.7 um square, about 10,000 um2) with 16.5 ohm, where K of Scc is at least 2.15 with the pads at every corner. The optimum is flat, so the resistor's spread over the corners (15.2 to 17.8 ohm) does not matter. A fourth capacitor would raise K to 2.86 for another 3,300 um2.
 
 Input pads
-~~~~~~~~~~
+^^^^^^^^^^
 
 Each input will carry the pad cell ``rf_esd`` (ports pad, vdd and vss) with one diodevdd_2kv and one diodevss_2kv. Until the cell is drawn, a stand-in subcircuit with the two kit diodes and the wiring capacitance of the probe cell (pad to vdd 15.7 fF, pad to vss 18.8 fF, vdd to vss 30.1 fF) was placed at rfin_p and rfin_n, with its vdd and vss on those of the IP, in a scratch copy of ``board5``. The stand-in is not part of the project. Lg and Ls were then stepped at tt over 2.2 to 3.1 nH and 0.6 to 1.0 nH. Lg 2.65 nH and Ls 0.8 nH give the best worst-case Sdd11 of both modes for the least loss of Sdd21, and ``board5`` now carries these values.
 
@@ -672,7 +1083,7 @@ In the same run, abs(Delta) of Sdd and Scc is at most 0.9972 in both benches, po
      - -10.90, -9.25
 
 With the drawn pad cell
-~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^
 
 The stand-ins are now replaced by the drawn pad cell ``rf_esd``. ``signoff/ebenor5.toml`` lists it as a leaf cell beside ``ebenor5_lna`` with its own extraction (``spice/rf_esd_extracted.spice``), and the benches include ``spice/ebenor5/ebenor5_ip.spice``, which places one at each input. The drawn cell adds 84.6 fF at each input at tt, against about 89 fF for the stand-in. ``signoff run signoff/ebenor5.toml`` meets every row at the four corners with it, on the schematic of the core and the pad cell's own extraction.
 
@@ -748,7 +1159,7 @@ The stand-ins are now replaced by the drawn pad cell ``rf_esd``. ``signoff/ebeno
 In the same run, K of Sdd in the chip is at least 16.2, abs(Delta) of Sdd and Scc at most 0.9972, power_hg 10.70 mW, function_tt 14.98 dB and settle at most 0.007 dB. Over the 20 mismatch samples the gain step runs from 10.50 to 10.84 dB and the balance is at worst 0.25 dB and 2.2 degrees. The test chip of the next section, run again with the drawn pads (``make test-chip5``), gives a least K of Scc in high gain of -0.541 at tt and -0.483 at ff_cold.
 
 Test chip
-~~~~~~~~~
+^^^^^^^^^
 
 On a test chip the outputs go to 50 ohm instruments on the board's ground while the supplies come through the same wires. ``make test-chip5`` runs ``benches/ebenor5/sp_test_chip.spice`` (the chip bench with every port, and 250 fF at each output for its pad and probe, on the board's ground) at tt and ff_cold through ``benches/ebenor5/outside_ci.toml``, not in CI.
 
@@ -798,8 +1209,8 @@ On a test chip the outputs go to 50 ohm instruments on the board's ground while 
 
 The differential figures hold, but the common mode in high gain is potentially unstable near 7.1 GHz (Scc11 +5.8 dB and Scc22 +6.8 dB at tt without pads). At that frequency the bank ties vdd to vss, so the IP's supply floats on the two wires in parallel, and the followers' common-mode output current returns through them. The damping network cannot reach this mode. Copies of the deck were run at tt with one lever each and not kept. The least K of Scc in either mode was 9.35 with the vdd wire alone made ideal 7.72 with the vss wire alone made ideal, and otherwise: the vss wire halved (0.47), both wires halved (1.02 at tt, 0.97 at ff_cold), a third of each wire (1.87 without pads, 0.62 with them), a quarter of each wire with pads (1.19), 10 ohm in series with each output (0.04) and the body of M1 on the board's ground (0.20). A test chip would need three or four bond wires on each supply pin, or its output probes' grounds on the IP's vss as in the chip bench, so no cheap mend exists and the case stands in ``signoff/pending`` as ``ebenor5_test_chip``.
 
-Bench times
------------
+Bench times on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each bench was timed with ``signoff sim signoff/ebenor5.toml BENCH --corner C --samples 0`` on one thread on the schematic, at tt while a whole sign-off run of Ebenor 2.4 shared the machine and at ss_cold after it.
 

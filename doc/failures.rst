@@ -235,3 +235,40 @@ Switch fault stopped the enable bench again
 -------------------------------------------
 
 With the pad and the new match, the first whole run caught the switch fault at only three corners: its faulted enable bench stopped at ff_cold with "Timestep too small" at 501.0 ns, on the node of Ls, right at the end of the en edge. Under the fault the amplifier turns off at that edge instead of on, a transition that the unfaulted bench never sees. The bench's 1 ns largest step is longer than the period of the input tank at 2.44 GHz, and the trapezoidal rule rings there. Variants were run faulted and unfaulted at the four corners on the extraction. Gear integration (alone, with a 10 ns edge, and with reltol of 1e-4), more Newton iterations (itl4 of 100, with a 10 ns edge), a 0.25 ns largest step, xmu of 0.3 alone, and 3, 5 or 10 ns input edges each stopped at least one of the eight runs. Moving the 1 ns edge to 0.52 us let all eight finish, but for no reason that would hold after the next change. The bench now takes ``xmu=0.3``, which blends the trapezoidal rule with backward Euler to damp that ringing, and the board inverter's input falls over 10 ns, and all eight runs finish. The unfaulted figures move by under 0.002 us in wake_up and not at all in off_current.
+
+Ebenor 5 power-down switch in 8 um fingers
+------------------------------------------
+
+With the wider RF fingers the switch was first written as 3 fingers of 8 um. The shared drawer of the switch block routes the inverter's output across the top of the switch's gates on Metal1, and with an 8 um active that Metal1 fell onto the switch's source and drain columns, so LVS found iref shorted to vss. The switch is not an RF device, so it went back to 6 fingers of 4 um, which the drawer was made for.
+
+Ebenor 5 common mode unstable in the chip on the extraction
+-----------------------------------------------------------
+
+The first run of every row on the extraction met each row but the chip's common-mode stability: the least K of Scc was -1.04 in high gain and -2.14 in low gain at ss_hot, near 1.1 to 1.6 GHz, where the schematic had given 1.79. Copies of the chip bench at tt on the extraction located the loss. With the vss wire made ideal K rose to 2.14, and with the pad cells' vss on the board's ground to 4.30, so the bounce of the IP's vss, which the bank ties to vdd and which carries the outputs' common-mode current, reaches both inputs through the ESD diodes. ``pre_layout=0`` on M1 alone, which lowers its overlap capacitance, took K from about 2.6 to 0.89, and the extracted wiring at rfin (the bottom plate of Cin over the substrate) the rest. The damping resistor (8 to 33 ohm) and a larger bank (15 or 30 pF more) left K below 1. A separate ground pin for the pad cells worked in the netlist but is not buildable: the diodevss anode is the substrate, and LVS refused two ports that tap it. The fix damps the common mode at the gates. Rb now runs from the filtered sink bias ``nbias``, whose 2 pF holds the centre of the pair at RF ground, instead of from iref, and is 5 kOhm instead of 29 kOhm. The common mode sees 2.5 kOhm to ground while the differential mode sees only Rb's noise. K of Scc in the chip is now at least 3.19 at every corner, and the noise figure at ss_hot rose by 0.15 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate bias, chip bench at tt on the extraction
+     - least K of Scc, high gain
+     - least K of Scc, low gain
+   * - 29 kOhm from iref (as first drawn)
+     - -1.01
+     - -2.12
+   * - 7.2 kOhm from iref
+     - 1.33
+     - 2.55
+   * - 14.4 kOhm from nbias
+     - 0.09
+     - 0.67
+   * - 7.2 kOhm from nbias
+     - 1.92
+     - 3.36
+   * - 5 kOhm from nbias
+     - 3.10
+     - 4.91
+
+Ebenor 5 input and tank off centre on the extraction
+----------------------------------------------------
+
+On the extraction the least Sdd11 and the Sdd21 peak both lay above 5.85 GHz at every corner, with the worst Sdd11 -9.87 dB in low gain at ss_hot. The extraction lowers the gate capacitance of M1 (``pre_layout=0``) and carries less capacitance at ld than the estimated wire loads. Ct, Lg and Ls were stepped on the extraction at tt and checked at ss_hot and ff_cold. Ct of 6.3 um square (from 3.5 um) puts the Sdd21 peak at 5.46 GHz in high gain and 5.55 GHz in low gain at tt, and Lg of 3.1 nH with Ls of 0.9 nH (from 2.65 and 0.8 nH) puts the least Sdd11 near 5.45 GHz. The worst Sdd11 in the band is now -14.93 dB, and the noise figure at ss_hot rose from 2.93 to 3.17 dB with the larger Lg.

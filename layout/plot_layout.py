@@ -26,6 +26,11 @@ BLOCK_NAMES = {
     "lna_decap_high": "decoupling",
     "lna_damping": "supply damping",
     "lna_enable": "power-down",
+    "e5_input": "input pair and bias",
+    "e5_cascode": "cascode and gain step",
+    "e5_load_follower": "load and follower",
+    "e5_bank": "decoupling and damping",
+    "e5_enable": "power-down",
 }
 
 LEGEND_LAYERS = [

@@ -1,6 +1,6 @@
 # Ebenor
 
-Ebenor is low-noise amplifier IP for the front end of a Bluetooth and IEEE 802.11 receiver on IHP SG13G2, in two versions. Ebenor 2.4 is single-ended for the 2.4 GHz band and is drawn and signed off on its extraction. Ebenor 5 is its differential version for the 5 GHz band (5.15 to 5.85 GHz), built so far as a whole circuit on the schematic (see [Ebenor 5](#ebenor-5) below).
+Ebenor is low-noise amplifier IP for the front end of a Bluetooth and IEEE 802.11 receiver on IHP SG13G2, in two versions. Ebenor 2.4 is single-ended for the 2.4 GHz band and is drawn and signed off on its extraction. Ebenor 5 is its differential version for the 5 GHz band (5.15 to 5.85 GHz), drawn and judged on its extraction as well (see [Ebenor 5](#ebenor-5) below), with its behavioural model still to come.
 
 Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C), has a high-gain mode and a low-gain step of about 10 dB selected by a CMOS mode pin, a power-down pin, and drives a mixer input of 250 fF. The input device is inductively degenerated and sized by the Lee-Shaeffer power-constrained noise optimisation. The gain step diverts part of the signal current to the supply through a steering pair split from the cascode, so the current and the input impedance of the input device do not change between modes. The coils Lg, Ls and Ld are part of the application circuit, modelled with Q = 10 at 2.44 GHz. All figures are untrimmed.
 
@@ -112,16 +112,16 @@ The Verilog-A model (doc/model.rst) is fitted at each corner to the extracted tr
 
 ## Ebenor 5
 
-Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.11 (5.15 to 5.85 GHz, centre 5.50 GHz). Each half is Ebenor 2.4's inductively degenerated cascode with its current-steering gain step and source follower, and the two halves are pseudo-differential: each source returns to vss through its own Ls, with no tail. One mirror biases both halves, and the en switch powers both down. The input is 100 ohm differential from an external balun, each output drives 50 ohm and a 250 fF mixer input, and the coils Lg, Ls and Ld of each half are outside the IP, modelled with Q = 10 at 5.50 GHz (spice/ebenor5/coil_q10_5g5.spice). The core is not drawn yet, so every figure is on the schematic with estimated wire loads. doc/ebenor5_design.rst gives the devices and their reasons.
+Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.11 (5.15 to 5.85 GHz, centre 5.50 GHz). Each half is Ebenor 2.4's inductively degenerated cascode with its current-steering gain step and source follower, and the two halves are pseudo-differential: each source returns to vss through its own Ls, with no tail. One mirror biases both halves, and the en switch powers both down. The input is 100 ohm differential from an external balun, each output drives 50 ohm and a 250 fF mixer input, and the coils Lg, Ls and Ld of each half are outside the IP, modelled with Q = 10 at 5.50 GHz (spice/ebenor5/coil_q10_5g5.spice). The core is drawn by layout/ebenor5_lna.py, its two halves mirror images about the centre line, and every figure is on its extraction. doc/ebenor5_design.rst gives the devices and their reasons, the layout and the runs.
 
 ```
  half p (half n mirrors it)
 
  rfin_p --- Lg_p* --- ||--- g_p --- M1p gate         M1p: drain x_p, source src_p --- Ls_p* --- vss
                       Cin    |
- iref --+-- Rb_p ------------+      (Rb_n to g_n)
-        +-- MR replica --- MB --- vss                one mirror for both halves
-        +-- filter --- nbias                         sink gates of both halves
+ iref --+-- MR replica --- MB --- vss                one mirror for both halves
+        +-- 5k --- nbias --- 2 pF --- vss            sink gates of both halves
+        |            +-- Rb_p 5k --- g_p             (Rb_n to g_n): the pair's centre at rf ground
         +-- power-down switch (gate = not en) --- vss
 
  x_p --+-- M2p  (gate vdd) ------+
@@ -146,6 +146,7 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
 | supply damping, a series RC beside the decoupling | spice/ebenor5/ebenor5_damping.spice |
 | top | spice/ebenor5/ebenor5_lna.spice |
 | core with a pad cell rf_esd at each input | spice/ebenor5/ebenor5_ip.spice |
+| layout of the core and of the joined top with its pads | layout/ebenor5_lna.py, with the helpers of layout/drawing.py |
 | benches and the application circuit | benches/ebenor5/ |
 
 | port | direction | level | use |
@@ -160,36 +161,38 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | supply | 0 V | ground and substrate |
 
-The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at tt (1.2 V, 27 C) on the schematic of the core with estimated wire loads and the pad cell rf_esd at each input on its own extraction, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n. Lg (2.65 nH) and Ls (0.8 nH) are matched with the pads, and Ld returns at the IP's vdd pin. The chip rows come from the sp_chip bench, which reaches vdd and vss through 1 nH and 0.05 ohm each and puts the outputs on the IP's vss.
+The layout (doc/figures/ebenor5_layout.png) is 164.1 um by 279.5 um, 45,875 um2 for the core and 62,712 um2 with its two pad cells. From the bottom up it holds the power-down switch, the input row (Cin at each outer edge, M1p, the mirror and M1n in one row), the cascode and steering row of both halves, the two loads, and the decoupling and damping bank. `signoff run signoff/ebenor5_core.toml` ends in SIGNOFF PASS: the kit's DRC and LVS, the extraction, the project's rule script on the core and the joined top, and the least Sdd21 of the extracted core (14.91 dB at ss_hot against 11 dB).
+
+The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at the four corners on the core's extraction (capacitance only) with the pad cell rf_esd at each input on its own extraction, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n. Lg (3.1 nH) and Ls (0.9 nH) are matched on the extraction with the pads, and Ld returns at the IP's vdd pin. The chip rows come from the sp_chip bench, which reaches vdd and vss through 1 nH and 0.05 ohm each and puts the outputs on the IP's vss.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch) | 2.80 dB | 3.31 dB, ss_hot | schematic, pads extracted |
-| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 14.42 dB | 14.12 dB, ss_hot | schematic, pads extracted |
-| gain step at 5.50 GHz | 8 to 12 dB | 10.61 dB | 10.70 dB, ff_cold | schematic, pads extracted |
-| gain step, 20 mismatch samples | 8 to 12 dB | 10.50 to 10.84 dB | | schematic, pads extracted |
-| worst Sdd11 in band, high and low gain | at most -8 dB | -16.5 and -16.2 dB | -15.9 dB, ss_hot | schematic, pads extracted |
-| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 16.4 and 174 | 16.2, ss_hot | schematic, pads extracted |
-| largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.997 | 0.997, ss_cold | schematic, pads extracted |
-| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 14.2 | 13.9, ss_cold | schematic, pads extracted |
-| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.25 dB and 2.2 degrees at worst | | schematic, pads extracted |
-| power in high gain | at most 12 mW | 10.70 mW | stated at tt | schematic, pads extracted |
-| transient differential gain, high gain | at least 11 dB | 14.98 dB | stated at tt | schematic, pads extracted |
-| transient gain step | 8 to 12 dB | 10.51 dB | 10.40 dB, ss_hot | schematic, pads extracted |
-| settling 100 ns after a toggle | 0.5 dB stretch | 0.005 dB | 0.007 dB, ss_hot | schematic, pads extracted |
-| supply current of the vdd pin in power-down, load coils included | at most 1 uA | 0.015 uA | 0.018 uA, ss_hot | schematic, pads extracted |
-| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.58 us | 0.71 us, ss_cold | schematic, pads extracted |
-| in the chip: least K of Sdd, both modes | above 1 | 16.3 | 16.2, ss_hot | schematic, pads extracted |
-| in the chip: least K of Scc, high and low gain | above 1 | 2.31 and 4.49 | 2.31, tt | schematic, pads extracted |
-| in the chip: largest abs(Delta) of Sdd and Scc | below 1 | 0.997 | 0.997, ss_hot | schematic, pads extracted |
-| in the chip: least Sdd21 in band, gain step | at least 11 dB, 8 to 12 dB | 14.43 dB, 10.61 dB | 14.13 dB, ss_hot | schematic, pads extracted |
-| in the chip: worst Sdd11 in band, high and low gain | at most -8 dB | -16.5 and -16.2 dB | -15.9 dB, ss_hot | schematic, pads extracted |
+| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch at tt) | 2.70 dB | 3.17 dB, ss_hot | extraction |
+| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 15.43 dB | 14.93 dB, ss_hot | extraction |
+| gain step at 5.50 GHz | 8 to 12 dB | 10.66 dB | 10.75 dB, ff_cold | extraction |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.56 to 10.72 dB | | extraction |
+| worst Sdd11 in band, high and low gain | at most -8 dB | -16.3 and -15.0 dB | -14.9 dB, ss_hot | extraction |
+| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 25.7 and 216 | 25.5, ss_hot | extraction |
+| largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.986 | 0.986, ss_hot | extraction |
+| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 26.2 | 25.8, ss_hot | extraction |
+| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.15 dB and 1.5 degrees at worst | | extraction |
+| power in high gain | at most 12 mW | 10.73 mW | stated at tt | extraction |
+| transient differential gain, high gain | at least 11 dB | 16.07 dB | stated at tt | extraction |
+| transient gain step | 8 to 12 dB | 10.60 dB | 10.49 dB, ss_hot | extraction |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.003 dB | 0.005 dB, ss_hot | extraction |
+| supply current of the vdd pin in power-down, load coils included | at most 1 uA | 0.020 uA | 0.023 uA, ss_hot | extraction |
+| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.37 us | 0.46 us, ss_cold | extraction |
+| in the chip: least K of Sdd, both modes | above 1 | 25.7 | 25.5, ss_hot | extraction |
+| in the chip: least K of Scc, high and low gain | above 1 | 3.50 and 5.47 | 3.19, ss_cold | extraction |
+| in the chip: largest abs(Delta) of Sdd and Scc | below 1 | 0.994 | 0.994, ff_cold | extraction |
+| in the chip: least Sdd21 in band, gain step | at least 11 dB, 8 to 12 dB | 15.43 dB, 10.66 dB | 14.94 dB, ss_hot | extraction |
+| in the chip: worst Sdd11 in band, high and low gain | at most -8 dB | -16.3 and -15.0 dB | -14.9 dB, ss_hot | extraction |
 | IIP3, high gain, on the model | at least -12 dBm | not built | | |
 | model Sdd21 against transistors | within 0.5 dB | not built | | |
 
-The abs(Delta) of 0.997 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. On a test chip whose outputs go to instruments on the board's ground, the common mode is potentially unstable near 7.1 GHz (least K of Scc -0.54 at tt), and the case stands in signoff/pending (doc/ebenor5_design.rst).
+The abs(Delta) of 0.986 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. The gate bias resistors run from the filtered sink bias, which damps the common mode: without that, the extracted core's common mode in the chip was unstable near 1.2 GHz (doc/failures.rst). Outside CI (doc/ebenor5_design.rst), every binding row holds at the four crossings of the ranges, where C_in runs from 242.8 to 263.9 fF and Sdd11 is at most -14.77 dB. Two cases miss and stand in signoff/pending: on a test chip whose outputs go to instruments on the board's ground, the common mode in high gain is potentially unstable near 7.1 GHz (least K of Scc -0.647 at tt and -0.682 at ff_cold, `make test-chip5`), and at ff and 85 C the power-down current is 1.03 uA at 1.08 V and 1.18 uA at 1.32 V against 1 uA (`make enable-crossings5`). At 1.32 V (ff_cold) the supply draws 12.30 mW; the 12 mW row is stated at tt.
 
-The layout, the Verilog-A model with its two rows (model_s21 and iip3_hg) and the layout fault are not built yet, and stand in signoff/pending.
+The Verilog-A model with its two rows (model_s21 and iip3_hg) is not built yet, and stands in signoff/pending.
 
 ## Use
 
@@ -198,10 +201,10 @@ make setup                    # Python packages of requirements.txt
 make build                    # draws build/gds/ebenor_lna.gds and checks the configurations
 make sim BENCH=sp CORNER=tt   # one bench at one corner, on the extraction
 make typical                  # sp, noise, power and mode_tran at tt
-make check                    # signoff run on every configuration in signoff/, the tests, and the pending list
+make check                    # signoff run on every configuration in signoff/ (two side by side), the tests, and the pending list
 ```
 
-`make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst), and `make test-chip5` runs Ebenor 5 on a test chip (doc/ebenor5_design.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
+`make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst), and `make crossings5`, `make input-match5`, `make enable-crossings5` and `make test-chip5` are Ebenor 5's runs outside CI (doc/ebenor5_design.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
 A whole `.ci/run` on a clean clone with an empty HOME took 929 s on 8 cores with nothing else running. For Ebenor 2.4, `signoff run signoff/ebenor.toml` spent 448 s on its rows and 395 s on its three faults, and `signoff/ebenor_core.toml` (the core, the pad cell and the joined top) took about 35 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the schematic spent 22 s on its rows and 2 s on its fault. The tests took 25 s.
 
@@ -221,7 +224,7 @@ A whole `.ci/run` on a clean clone with an empty HOME took 929 s on 8 cores with
 | document | contents |
 |---|---|
 | doc/design.rst | devices and their reasons, the application circuit, the operating point and the noise budget |
-| doc/ebenor5_design.rst | Ebenor 5: blocks, devices and their reasons, the application circuit, the figures at the four corners and the bench times |
+| doc/ebenor5_design.rst | Ebenor 5: blocks, devices and their reasons, the application circuit, the layout, the extracted figures at the four corners and over mismatch, the faults, the bench times and the runs outside CI |
 | doc/layout.rst | floorplan, matching, wiring, ports, rule checks and extraction of the drawn core |
 | doc/model.rst | the behavioural model's equations, its fit and the model bench |
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses, for Ebenor 2.4 and for Ebenor 5 at 5.50 GHz |
