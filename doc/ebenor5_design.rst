@@ -462,7 +462,7 @@ Each bench was timed on the extraction with ``signoff sim signoff/ebenor5.toml B
      - 7.6
      - 8.0
 
-The longest is mode_tran at 3 min 52 s, 39% of the 10-minute bound and 13% of its cap. The one-device-per-finger copy of the schematic had taken 217 s for mode_tran and 48 s for enable at ss_cold (`Fewer and wider fingers`_); the extraction adds its wiring capacitance and its dummies. The whole ``signoff run signoff/ebenor5.toml`` took 256 s on the 8 cores with its fault, and ``signoff run signoff/ebenor5_core.toml`` 21 s.
+The longest is mode_tran at 3 min 52 s, 39% of the 10-minute bound and 13% of its cap. The one-device-per-finger copy of the schematic had taken 217 s for mode_tran and 48 s for enable at ss_cold (`Fewer and wider fingers`_); the extraction adds its wiring capacitance and its dummies. The whole ``signoff run signoff/ebenor5.toml`` took 256 s on the 8 cores with its fault when it ran alone, and ``signoff run signoff/ebenor5_core.toml`` 21 s. In a whole ``.ci/run`` on a clean clone, where ``make check`` runs them beside Ebenor 2.4's configurations, they took 471 s (456 s on the rows, 14 s on the fault) and 28 s, and the whole ``.ci/run`` 1186 s.
 
 Runs outside CI
 ---------------

@@ -206,7 +206,7 @@ make check                    # signoff run on every configuration in signoff/ (
 
 `make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst), and `make crossings5`, `make input-match5`, `make enable-crossings5` and `make test-chip5` are Ebenor 5's runs outside CI (doc/ebenor5_design.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 929 s on 8 cores with nothing else running. For Ebenor 2.4, `signoff run signoff/ebenor.toml` spent 448 s on its rows and 395 s on its three faults, and `signoff/ebenor_core.toml` (the core, the pad cell and the joined top) took about 35 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the schematic spent 22 s on its rows and 2 s on its fault. The tests took 25 s.
+A whole `.ci/run` on a clean clone with an empty HOME took 1186 s on 8 cores with nothing else running. `make check` runs the four configurations two at a time (SIGNOFF_JOBS=2), longest first, and each one's time below is from that run, beside the other. For Ebenor 2.4, `signoff run signoff/ebenor.toml` took 1130 s, 665 s on its rows and 465 s on its three faults, and `signoff/ebenor_core.toml` (the core, the pad cell and the joined top) 26 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the extraction took 471 s, 456 s on its rows and 14 s on its fault (256 s when it ran alone), and `signoff/ebenor5_core.toml` 28 s. The tests took 28 s.
 
 ## Tools
 
