@@ -272,3 +272,23 @@ Ebenor 5 input and tank off centre on the extraction
 ----------------------------------------------------
 
 On the extraction the least Sdd11 and the Sdd21 peak both lay above 5.85 GHz at every corner, with the worst Sdd11 -9.87 dB in low gain at ss_hot. The extraction lowers the gate capacitance of M1 (``pre_layout=0``) and carries less capacitance at ld than the estimated wire loads. Ct, Lg and Ls were stepped on the extraction at tt and checked at ss_hot and ff_cold. Ct of 6.3 um square (from 3.5 um) puts the Sdd21 peak at 5.46 GHz in high gain and 5.55 GHz in low gain at tt, and Lg of 3.1 nH with Ls of 0.9 nH (from 2.65 and 0.8 nH) puts the least Sdd11 near 5.45 GHz. The worst Sdd11 in the band is now -14.93 dB, and the noise figure at ss_hot rose from 2.93 to 3.17 dB with the larger Lg.
+
+Ebenor 5 off current at the hot fast crossings
+----------------------------------------------
+
+``make enable-crossings5`` on the extraction gives 1.03 uA at ff, 85 C, bcs passives and 1.08 V, and 1.18 uA at 1.32 V, against the 1 uA row, which holds at the four locked corners (at most 0.023 uA). The switch holds iref within 3.4 mV of vss. Both load coils return at the IP's vdd pin, so the pin carries the subthreshold leakage of both M1 through their cascode groups and of both sinks. No mend is built, for the reasons given for Ebenor 2.4, and the miss stands in ``signoff/pending`` as ``ebenor5_off_current_ff_hot``.
+
+Ebenor 5 test chip still unstable on the extraction
+---------------------------------------------------
+
+With the outputs on the board's ground instead of the IP's vss, ``make test-chip5`` on the extraction gives a least K of Scc in high gain of -0.647 at tt and -0.682 at ff_cold at 7.1 GHz (Scc11 +0.84 dB and Scc22 +1.05 dB at tt), against -0.541 and -0.483 on the schematic. The gate damping from nbias, which fixed the chip bench near 1.2 GHz, does not reach this mode, which the supply wires and the outputs' return set. The levers tried on the schematic are listed in doc/ebenor5_design.rst. No mend is built, and the case stands in ``signoff/pending`` as ``ebenor5_test_chip``.
+
+Ebenor 5 leakage at the slow cold corner read as a unit slip
+------------------------------------------------------------
+
+A lone ``signoff sim signoff/ebenor5.toml enable --corner ss_cold`` reported off_current as not measured: 0.12 nA, printed as 0.000124 uA, looked to signoff like a figure without its unit's prefix. The figure is right, since the leakage of the sink and M1 falls by orders of magnitude at -40 C. The enable bench now lists ``off_current_ua`` in ``as_printed``, and the limit is unchanged.
+
+Switch fault left behind by the shared drawer
+---------------------------------------------
+
+When the power-down drawer moved from ``layout/ebenor_lna.py`` into ``layout/drawing.py``, ``tests/faults/switch_gate_on_en.patch`` still patched the old lines and no longer applied, so the faults check of ``signoff/ebenor.toml`` would have failed. The patch now changes ``draw_enable`` in ``layout/drawing.py``, and its header says that the patched copy carries the slip into both IPs' drawings. Every fault patch was written again against the present scripts and passes ``git apply --check``. A faulted enable at tt gives an off_current of 7636 uA, and the clean-clone CI run caught all three faults of Ebenor 2.4.
