@@ -49,10 +49,10 @@ def environment(name):
     return value
 
 
-def joined_top():
-    """The subcircuit ebenor_ip alone, since its file also includes the schematics of its leaf cells."""
-    lines = (ROOT / "spice/ebenor_ip.spice").read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt ebenor_ip "))
+def joined_top(path=ROOT / "spice/ebenor_ip.spice", name="ebenor_ip"):
+    """The joined top's subcircuit alone, since its file also includes the schematics of its leaf cells."""
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
     stop = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
     return "\n".join(lines[start:stop + 1])
 
@@ -242,7 +242,7 @@ def run(folder):
         modes[mode] = params
     for mode in fit.MODES:
         onoise = noise_density(folder / f"transistor_noise_{mode}.txt")
-        modes[mode].update(fit.fit_noise(onoise, fit.F0, temp_kelvin, modes[mode]))
+        modes[mode].update(fit.fit_noise(onoise, temp_kelvin, modes[mode]))
 
     points = compression_fits(folder, modes)
     parameters = fit.model_parameters(modes)

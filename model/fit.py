@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -6,9 +7,6 @@ from scipy.optimize import least_squares
 from measure.resample import resample
 
 Z0 = 50.0
-F0 = 2.44e9
-L_TANK = 3e-9
-C_MIXER = 250e-15
 BOLTZMANN = 1.380649e-23
 MODES = ("hg", "lg")
 
@@ -26,20 +24,35 @@ class FitError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class Product:
+    """Band constants of one IP; a differential IP is fitted as its half circuit."""
+    name: str
+    f0: float
+    l_tank: float
+    band: tuple
+    c_mixer: float
+
+
+EBENOR = Product("ebenor", 2.44e9, 3e-9, (2.3e9, 2.6e9), 250e-15)
+EBENOR5 = Product("ebenor5", 5.5e9, 4e-9, (5.0e9, 6.0e9), 250e-15)
+PRODUCTS = {product.name: product for product in (EBENOR, EBENOR5)}
+
+
 def impedance(s11):
     return Z0 * (1 + s11) / (1 - s11)
 
 
-def tank_impedance(params, omega):
-    return 1 / (1 / params["r_tank"] + 1j * omega * params["c_tank"] + 1 / (1j * omega * L_TANK))
+def tank_impedance(params, omega, product=EBENOR):
+    return 1 / (1 / params["r_tank"] + 1j * omega * params["c_tank"] + 1 / (1j * omega * product.l_tank))
 
 
 def output_branch(params, omega):
-    return params["r_out"] + 1 / (1j * omega * params["c_out"])
+    return params["r_out"] + 1j * omega * params.get("l_out", 0.0) + 1 / (1j * omega * params["c_out"])
 
 
-def load_impedance(omega):
-    return 1 / (1 / Z0 + 1j * omega * C_MIXER)
+def load_impedance(omega, product=EBENOR):
+    return 1 / (1 / Z0 + 1j * omega * product.c_mixer)
 
 
 def gate_transfer(params, omega):
@@ -48,31 +61,35 @@ def gate_transfer(params, omega):
     return 1 / ((Z0 + z_in) * 1j * omega * params["c_in"])
 
 
-def output_transfer(params, omega):
+def output_transfer(params, omega, product=EBENOR):
     """rfout over tank voltage, into 50 ohm and the mixer."""
-    load = load_impedance(omega)
+    load = load_impedance(omega, product)
     return load / (output_branch(params, omega) + load)
 
 
-def response(params, freq):
+def response(params, freq, product=EBENOR):
     """S11, S21 and S22 of the model with 250 fF across port 2, as the benches see it."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     z_in = params["r_in"] + 1j * omega * params["l_in"] + 1 / (1j * omega * params["c_in"])
     s11 = (z_in - Z0) / (z_in + Z0)
-    s21 = -2 * params["gm"] * gate_transfer(params, omega) * tank_impedance(params, omega) \
-        * output_transfer(params, omega)
-    z_out = 1 / (1 / output_branch(params, omega) + 1j * omega * C_MIXER)
+    s21 = -2 * params["gm"] * gate_transfer(params, omega) * tank_impedance(params, omega, product) \
+        * output_transfer(params, omega, product)
+    z_out = 1 / (1 / output_branch(params, omega) + 1j * omega * product.c_mixer)
     s22 = (z_out - Z0) / (z_out + Z0)
     return s11, s21, s22
 
 
-def fit_input(freq, s11):
-    omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    centre = 2 * np.pi * F0
-    z = impedance(np.asarray(s11))
+def series_reactance(omega, reactance, centre):
+    """Series L and elastance from a reactance by two-term least squares, centred for scaling."""
     basis = np.column_stack([omega / centre, -centre / omega])
-    (inductive, capacitive), *_ = np.linalg.lstsq(basis, z.imag, rcond=None)
-    inductance, elastance = inductive / centre, capacitive * centre
+    (inductive, capacitive), *_ = np.linalg.lstsq(basis, reactance, rcond=None)
+    return inductive / centre, capacitive * centre
+
+
+def fit_input(freq, s11, product=EBENOR):
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    z = impedance(np.asarray(s11))
+    inductance, elastance = series_reactance(omega, z.imag, 2 * np.pi * product.f0)
     resistance = float(np.mean(z.real))
     if not (resistance > 0 and inductance > 0 and elastance > 0):
         raise FitError(f"input impedance gives no series R, L, C (R {resistance:.3g} ohm, "
@@ -80,33 +97,36 @@ def fit_input(freq, s11):
     return {"r_in": resistance, "l_in": float(inductance), "c_in": float(1 / elastance)}
 
 
-def fit_output(freq, s22):
+def fit_output(freq, s22, product=EBENOR):
+    """Series R, L and C of the branch behind the mixer load, with L held at zero where it fits below."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     z = impedance(np.asarray(s22))
-    branch = 1 / (1 / z - 1j * omega * C_MIXER)
-    basis = -1 / omega
-    elastance = float(np.dot(basis, branch.imag) / np.dot(basis, basis))
+    branch = 1 / (1 / z - 1j * omega * product.c_mixer)
+    inductance, elastance = series_reactance(omega, branch.imag, 2 * np.pi * product.f0)
+    if inductance < 0:
+        basis = -1 / omega
+        inductance, elastance = 0.0, float(np.dot(basis, branch.imag) / np.dot(basis, basis))
     resistance = float(np.mean(branch.real))
     if not (resistance > 0 and elastance > 0):
-        raise FitError(f"output impedance gives no series R and C (R {resistance:.3g} ohm, "
-                       f"1/C {elastance:.3g} 1/F)")
-    return {"r_out": resistance, "c_out": 1 / elastance}
+        raise FitError(f"output impedance gives no series R, L and C (R {resistance:.3g} ohm, "
+                       f"L {inductance:.3g} H, 1/C {elastance:.3g} 1/F)")
+    return {"r_out": resistance, "l_out": float(inductance), "c_out": float(1 / elastance)}
 
 
-def fit_gain(freq, s21, params):
+def fit_gain(freq, s21, params, product=EBENOR):
     """gm and the tank's R and C from |S21|, with the input and output already fitted."""
     freq = np.asarray(freq, dtype=float)
     target = 20 * np.log10(np.abs(s21))
-    guess = {"gm": 0.05, "r_tank": 100.0, "c_tank": 1 / ((2 * np.pi * F0) ** 2 * L_TANK)}
+    guess = {"gm": 0.05, "r_tank": 100.0, "c_tank": 1 / ((2 * np.pi * product.f0) ** 2 * product.l_tank)}
     trial = dict(params, **guess)
-    level = np.median(target - 20 * np.log10(np.abs(response(trial, freq)[1])))
+    level = np.median(target - 20 * np.log10(np.abs(response(trial, freq, product)[1])))
     guess["gm"] *= 10 ** (level / 20)
 
     names = ("gm", "r_tank", "c_tank")
 
     def residual(logs):
         trial = dict(params, **{name: math.exp(value) for name, value in zip(names, logs)})
-        return 20 * np.log10(np.abs(response(trial, freq)[1])) - target
+        return 20 * np.log10(np.abs(response(trial, freq, product)[1])) - target
 
     start = [math.log(guess[name]) for name in names]
     result = least_squares(residual, start, x_scale=1.0, max_nfev=2000)
@@ -115,11 +135,11 @@ def fit_gain(freq, s21, params):
     return {name: math.exp(value) for name, value in zip(names, result.x)}
 
 
-def fit_noise(onoise, freq, temp_kelvin, params):
-    """White current density at the tank that gives the transistors' output noise at freq."""
-    omega = 2 * np.pi * freq
-    transfer = abs(tank_impedance(params, omega) * output_transfer(params, omega))
-    source = 4 * BOLTZMANN * temp_kelvin * Z0 * abs(response(params, [freq])[1][0] / 2) ** 2
+def fit_noise(onoise, temp_kelvin, params, product=EBENOR):
+    """White current density at the tank that gives the transistors' output noise at the band centre."""
+    omega = 2 * np.pi * product.f0
+    transfer = abs(tank_impedance(params, omega, product) * output_transfer(params, omega, product))
+    source = 4 * BOLTZMANN * temp_kelvin * Z0 * abs(response(params, [product.f0], product)[1][0] / 2) ** 2
     excess = onoise ** 2 - source
     if not excess > 0:
         raise FitError(f"output noise {onoise:.3g} V/rtHz is not above the source's own "
@@ -142,7 +162,7 @@ def phasor(time, values, start, tone, cycles):
     return complex(cosine, -sine)
 
 
-def compression_gains(time, source, output, segment, count, tone=F0, cycles=12, margin=0.5e-9):
+def compression_gains(time, source, output, segment, count, tone=EBENOR.f0, cycles=12, margin=0.5e-9):
     """Complex gain of each drive level, read over the last whole cycles of its segment.
 
     segment is the hold of every level, or a sequence of count holds in the order of the record.
@@ -166,7 +186,7 @@ def compression_gains(time, source, output, segment, count, tone=F0, cycles=12, 
     return np.array(gains)
 
 
-def fit_cubic(amplitudes, gains, params, freq=F0):
+def fit_cubic(amplitudes, gains, params, freq=EBENOR.f0):
     """In-phase and quadrature cubic on the gate voltage from gains against source EMF amplitude.
 
     The gain moves as 1 - 3/4 (a3 + j b3) |v|^2, so a line through the origin in |v|^2 is fitted
@@ -221,7 +241,7 @@ def compression_point(levels_dbm, gains, drop_db=COMPRESSION_POINT_DB):
                  * (-drop_db - below) / (above - below))
 
 
-def mode_compression(levels_dbm, gains, params, freq=F0):
+def mode_compression(levels_dbm, gains, params, freq=EBENOR.f0):
     """Cubic and 1 dB point of one mode from its own single-tone record and input network.
 
     The cubic is fitted from the levels at or below CUBIC_TOP_DBM and the 1 dB point read from all.
@@ -234,25 +254,25 @@ def mode_compression(levels_dbm, gains, params, freq=F0):
     return cubic, point
 
 
-def fit_mode(freq, s11, s21, s22, onoise, temp_kelvin):
-    params = fit_input(freq, s11)
-    params.update(fit_output(freq, s22))
-    params.update(fit_gain(freq, s21, params))
-    params.update(fit_noise(onoise, F0, temp_kelvin, params))
+def fit_mode(freq, s11, s21, s22, onoise, temp_kelvin, product=EBENOR):
+    params = fit_input(freq, s11, product)
+    params.update(fit_output(freq, s22, product))
+    params.update(fit_gain(freq, s21, params, product))
+    params.update(fit_noise(onoise, temp_kelvin, params, product))
     return params
 
 
-def emf_amplitude(dbm):
-    """Source EMF amplitude for an available power into 50 ohm."""
-    return 2 * math.sqrt(2 * Z0 * 1e-3 * 10 ** (dbm / 10))
+def emf_amplitude(dbm, resistance=Z0):
+    """Source EMF amplitude for an available power into the source resistance."""
+    return 2 * math.sqrt(2 * resistance * 1e-3 * 10 ** (dbm / 10))
 
 
-def model_parameters(modes):
+def model_parameters(modes, product=EBENOR):
     """Instance parameters of veriloga/ebenor_lna.va from the fitted sets, keyed by mode."""
     missing = [mode for mode in MODES if mode not in modes]
     if missing:
         raise FitError(f"no fit for mode {', '.join(missing)}")
-    values = {"f0": F0, "l_tank": L_TANK}
+    values = {"f0": product.f0, "l_tank": product.l_tank}
     for mode in MODES:
         for name, value in modes[mode].items():
             if not math.isfinite(value):

@@ -20,11 +20,17 @@ LEVELS = (-55, -50, -45, -40, -36, -33, -30, -27, -24, -21)
 SEGMENT = 12e-9
 
 
-def fitted(params):
-    s11, s21, s22 = fit.response(params, FREQ)
-    found = fit.fit_input(FREQ, s11)
-    found.update(fit.fit_output(FREQ, s22))
-    found.update(fit.fit_gain(FREQ, s21, found))
+# one half of Ebenor 5 at 5.50 GHz, whose follower output is inductive
+FREQ5 = np.linspace(*fit.EBENOR5.band, 101)
+HALF = {"r_in": 46.0, "l_in": 3.4e-9, "c_in": 0.27e-12, "r_out": 14.0, "l_out": 0.35e-9, "c_out": 2.1e-12,
+        "gm": 0.024, "r_tank": 190.0, "c_tank": 0.2e-12}
+
+
+def fitted(params, freq=FREQ, product=fit.EBENOR):
+    s11, s21, s22 = fit.response(params, freq, product)
+    found = fit.fit_input(freq, s11, product)
+    found.update(fit.fit_output(freq, s22, product))
+    found.update(fit.fit_gain(freq, s21, found, product))
     return found
 
 
@@ -32,7 +38,43 @@ def fitted(params):
 def test_resonant_response_recovered(params):
     found = fitted(params)
     for name, value in params.items():
-        assert found[name] == pytest.approx(value, rel=1e-3), name
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
+
+
+def test_capacitive_output_fits_no_inductance():
+    assert fitted(HIGH)["l_out"] == pytest.approx(0.0, abs=1e-13)
+
+
+@pytest.mark.parametrize("l_out", [0.35e-9, 1.2e-9])
+def test_inductive_output_recovered(l_out):
+    params = dict(HALF, l_out=l_out)
+    found = fitted(params, FREQ5, fit.EBENOR5)
+    for name, value in params.items():
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
+
+
+def test_inductive_output_read_with_the_other_product_misses():
+    # the band constants are the product's, so Ebenor 2.4's tank and band do not reproduce Ebenor 5
+    s11, s21, s22 = fit.response(HALF, FREQ5, fit.EBENOR5)
+    found = fit.fit_input(FREQ5, s11, fit.EBENOR)
+    found.update(fit.fit_output(FREQ5, s22, fit.EBENOR))
+    found.update(fit.fit_gain(FREQ5, s21, found, fit.EBENOR))
+    assert found["c_tank"] != pytest.approx(HALF["c_tank"], rel=0.1, abs=0)
+
+
+def test_output_that_is_neither_capacitive_nor_inductive_fails():
+    # an output branch of negative resistance has no series R, L and C
+    s22 = fit.response(dict(HALF, r_out=-20.0), FREQ5, fit.EBENOR5)[2]
+    with pytest.raises(fit.FitError):
+        fit.fit_output(FREQ5, s22, fit.EBENOR5)
+
+
+def test_products_keep_their_band_constants():
+    assert fit.PRODUCTS["ebenor"].f0 == 2.44e9 and fit.PRODUCTS["ebenor5"].f0 == 5.5e9
+    assert fit.EBENOR5.band[0] < fit.EBENOR5.f0 < fit.EBENOR5.band[1]
+    values = fit.model_parameters({"hg": dict(HALF, noise=1e-22, a3=1.0, b3=0.0),
+                                   "lg": dict(HALF, noise=1e-22, a3=1.0, b3=0.0)}, fit.EBENOR5)
+    assert values["f0"] == 5.5e9 and values["l_tank"] == 4e-9 and values["l_out_hg"] == HALF["l_out"]
 
 
 def test_input_without_a_series_resonance_fails():
@@ -43,7 +85,7 @@ def test_input_without_a_series_resonance_fails():
 
 def cubic_gain(params, a3, b3, extra=None):
     """Gain of a model that moves as 1 - 3/4 (a3 + j b3) |v|^2, with extra dB against the level."""
-    gate = abs(fit.gate_transfer(params, 2 * np.pi * fit.F0))
+    gate = abs(fit.gate_transfer(params, 2 * np.pi * fit.EBENOR.f0))
 
     def gain(level):
         amplitude = fit.emf_amplitude(level)
@@ -57,7 +99,7 @@ def compression_record(params, a3, b3, levels=LEVELS, step=10e-12, gain=None, se
     gain = gain or cubic_gain(params, a3, b3)
     ends = np.cumsum(np.broadcast_to(np.asarray(segment, dtype=float), (len(levels),)))
     time = np.arange(0, ends[-1], step)
-    omega = 2 * np.pi * fit.F0
+    omega = 2 * np.pi * fit.EBENOR.f0
     source = np.zeros_like(time)
     output = np.zeros_like(time)
     for index, level in enumerate(levels):
@@ -126,14 +168,15 @@ def test_fits_of_swapped_modes_stay_with_their_mode():
 
 def test_noise_below_the_source_fails():
     with pytest.raises(fit.FitError):
-        fit.fit_noise(1e-12, fit.F0, 300.0, HIGH)
+        fit.fit_noise(1e-12, 300.0, HIGH)
 
 
 def test_compiled_model_matches_its_equations(tmp_path):
     """The Verilog-A model in ngspice gives the S-parameters that the fit assumes."""
     assert OSDI.is_file(), f"{OSDI} is missing; run make build"
-    values = {"f0": fit.F0, "l_tank": fit.L_TANK}
-    for mode, params in (("hg", HIGH), ("lg", LOW)):
+    values = {"f0": fit.EBENOR.f0, "l_tank": fit.EBENOR.l_tank}
+    inductive = dict(LOW, l_out=1.5e-9)
+    for mode, params in (("hg", HIGH), ("lg", inductive)):
         values.update({f"{name}_{mode}": value for name, value in params.items()})
     text = "\n".join([
         "* model against its equations",
@@ -161,7 +204,7 @@ def test_compiled_model_matches_its_equations(tmp_path):
     subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, check=True, capture_output=True,
                    timeout=120)
     from measure.sp import read_network
-    for mode, params in (("hg", HIGH), ("lg", LOW)):
+    for mode, params in (("hg", HIGH), ("lg", inductive)):
         network = read_network(tmp_path / f"{mode}.txt")
         expected = fit.response(params, network.f)
         for index, (row, column) in enumerate(((0, 0), (1, 0), (1, 1))):
@@ -196,7 +239,7 @@ def test_compression_point_of_a_cubic_lies_where_its_gain_falls_1_db():
     levels = np.arange(-40.0, -9.0, 3.0)
     gains = record_gains(levels, cubic_gain(HIGH, a3, 0.0))
     # |1 - 3/4 a3 v^2| = 10^(-1/20) on the gate, less the smallest level's own fall
-    gate = abs(fit.gate_transfer(HIGH, 2 * np.pi * fit.F0))
+    gate = abs(fit.gate_transfer(HIGH, 2 * np.pi * fit.EBENOR.f0))
     floor = 1 - 0.75 * a3 * (gate * fit.emf_amplitude(levels[0])) ** 2
     amplitude = math.sqrt((1 - 10 ** (-1 / 20) * floor) / (0.75 * a3)) / gate
     expected = 10 * math.log10((amplitude / 2) ** 2 / (2 * fit.Z0) / 1e-3)

@@ -20,6 +20,7 @@ module ebenor_lna(rfport, rfout, mode, vdd, vss);
     parameter real r_tank_hg = 90 from (0:inf);
     parameter real c_tank_hg = 1.4p from (0:inf);
     parameter real r_out_hg = 20 from (0:inf);
+    parameter real l_out_hg = 0 from [0:inf);
     parameter real c_out_hg = 4p from (0:inf);
     parameter real noise_hg = 1e-22 from [0:inf);
     parameter real a3_hg = 0;
@@ -33,12 +34,13 @@ module ebenor_lna(rfport, rfout, mode, vdd, vss);
     parameter real r_tank_lg = 90 from (0:inf);
     parameter real c_tank_lg = 1.4p from (0:inf);
     parameter real r_out_lg = 20 from (0:inf);
+    parameter real l_out_lg = 0 from [0:inf);
     parameter real c_out_lg = 4p from (0:inf);
     parameter real noise_lg = 1e-22 from [0:inf);
     parameter real a3_lg = 0;
     parameter real b3_lg = 0;
 
-    real high, r_in, l_in, c_in, gm, r_tank, c_tank, r_out, c_out, noise, a3, b3, v, q;
+    real high, r_in, l_in, c_in, gm, r_tank, c_tank, r_out, l_out, c_out, noise, a3, b3, v, q;
 
     analog begin
         // mode blend, 1 in high gain
@@ -50,6 +52,7 @@ module ebenor_lna(rfport, rfout, mode, vdd, vss);
         r_tank = high * r_tank_hg + (1 - high) * r_tank_lg;
         c_tank = high * c_tank_hg + (1 - high) * c_tank_lg;
         r_out = high * r_out_hg + (1 - high) * r_out_lg;
+        l_out = high * l_out_hg + (1 - high) * l_out_lg;
         c_out = high * c_out_hg + (1 - high) * c_out_lg;
         noise = high * noise_hg + (1 - high) * noise_lg;
         a3 = high * a3_hg + (1 - high) * a3_lg;
@@ -69,9 +72,9 @@ module ebenor_lna(rfport, rfout, mode, vdd, vss);
         V(coil) <+ ddt(l_tank * I(coil));
         I(tank, vss) <+ white_noise(noise, "tank");
 
-        // buffer with output resistance and coupling capacitor
+        // buffer with its series output branch and coupling capacitor
         V(drive, vss) <+ V(tank, vss);
-        I(drive, coupled) <+ V(drive, coupled) / r_out;
+        V(drive, coupled) <+ r_out * I(drive, coupled) + ddt(l_out * I(drive, coupled));
         I(coupled, rfout) <+ ddt(c_out * V(coupled, rfout));
     end
 endmodule
