@@ -3,7 +3,7 @@ CONFIG := signoff/ebenor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power mode_tran
 
-.PHONY: all setup build layout ip-extracted layout-plot rules sim typical sizing sizing5 crossings crossings5 input-match input-match5 twotone touchstone budget receiver enable-crossings test-chip wake-up-tone lg-twotone signoff datasheet test pending check clean
+.PHONY: model5-records all setup build layout ip-extracted layout-plot rules sim typical sizing sizing5 crossings crossings5 input-match input-match5 twotone touchstone budget receiver enable-crossings test-chip wake-up-tone lg-twotone signoff datasheet test pending check clean
 
 all: build
 
@@ -75,9 +75,10 @@ twotone-%: build
 	signoff sim benches/outside_ci.toml twotone --corner $* --samples 0 --out build/signoff/twotone-$*
 
 input-match: build
-	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0 --schematic
-	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0
-	for corner in tt ss_hot ss_cold ff_cold; do signoff sim benches/outside_ci.toml peak --corner $$corner --samples 0 || exit 1; done
+	signoff sim benches/outside_ci.toml input_c --corner tt --samples 0 --schematic --out build/signoff/input_c-schematic-tt
+	for corner in tt ss_hot ss_cold ff_cold $(CROSSINGS); do \
+	  signoff sim benches/outside_ci.toml input_c --corner $$corner --samples 0 --out build/signoff/input_c-$$corner || exit 1; \
+	  signoff sim benches/outside_ci.toml peak --corner $$corner --samples 0 --out build/signoff/peak-$$corner || exit 1; done
 
 input-match5: build
 	signoff sim benches/ebenor5/outside_ci.toml input_c --corner tt --samples 0 --schematic --out build/signoff/input_c5-schematic-tt
@@ -88,11 +89,29 @@ TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
 # --schematic here writes the views from the schematic, which the files then say
 TOUCHSTONE_FLAGS ?=
 
-touchstone: $(addprefix touchstone-,$(TOUCHSTONE_CORNERS))
+# make -j4 touchstone runs the corners of both products side by side
+touchstone: $(addprefix touchstone-,$(TOUCHSTONE_CORNERS)) $(addprefix touchstone5-,$(TOUCHSTONE_CORNERS))
 
 touchstone-%: build
-	signoff sim $(CONFIG) sp --corner $* --samples 0 --out build/signoff/touchstone-$* $(TOUCHSTONE_FLAGS)
-	$(PYTHON) -m measure.touchstone build/signoff/touchstone-$*/spec/sp/$* --corner $* --out build/touchstone
+	signoff sim signoff/ebenor.toml sp --corner $* --samples 0 --out build/signoff/touchstone-$* $(TOUCHSTONE_FLAGS)
+	$(PYTHON) -m measure.touchstone build/signoff/touchstone-$*/spec/sp/$* --product ebenor --corner $* --out build/touchstone
+
+touchstone5-%: build
+	signoff sim signoff/ebenor5.toml sp --corner $* --samples 0 --out build/signoff/touchstone5-$* $(TOUCHSTONE_FLAGS)
+	$(PYTHON) -m measure.touchstone build/signoff/touchstone5-$*/spec/sp/$* --product ebenor5 --corner $* --out build/touchstone
+
+# Ebenor 5's model bench with the long compression record and with the bench's own, side by side with -j2
+model5-records: model5-long-$(CORNER) model5-short-$(CORNER)
+
+model5-long-%: build
+	signoff sim benches/ebenor5/outside_ci.toml model_long --corner $* --samples 0 --out build/signoff/model5_long-$*
+
+model5-short-%: build
+	signoff sim signoff/ebenor5.toml model --corner $* --samples 0 --out build/signoff/model5_short-$*
+
+# Ebenor 5's transistor two-tone in high gain, for the model's cubic
+twotone5-%: build
+	signoff sim benches/ebenor5/outside_ci.toml twotone --corner $* --samples 0 --out build/signoff/twotone5-$*
 
 # power-down, supply and low-gain runs of the receiver additions; make -j4 receiver runs them side by side
 receiver: enable-crossings test-chip wake-up-tone lg-twotone
@@ -145,7 +164,8 @@ $(SIGNOFF_RUNS): signoff-run-%:
 	  echo "== signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 datasheet:
-	$(PYTHON) doc/datasheet.py --config $(CONFIG) --run build/signoff/ebenor --out doc
+	$(PYTHON) doc/datasheet.py --product ebenor --run build/signoff/ebenor --core build/signoff/ebenor_core/report.json --out doc
+	$(PYTHON) doc/datasheet.py --product ebenor5 --run build/signoff/ebenor5 --core build/signoff/ebenor5_core/report.json --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

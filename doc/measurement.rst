@@ -378,6 +378,18 @@ band sweep of the mode.
 An Sdd11 or Sdd21 of exactly zero is refused. Points where Sdd12 Sdd21 or Scc12 Scc21
 is zero give an infinite K and are skipped, and a set with no finite K is refused.
 
+``python3 -m measure.touchstone DIR --product ebenor5 --corner C --out build/touchstone``
+reads the same four files with the checks above, the port order included, and writes
+``ebenor5_lna_C_hg.s4p`` and ``ebenor5_lna_C_lg.s4p``. Each holds the single-ended
+four-port of one mode, with its band and wide sweeps merged as in the s2p files of
+Ebenor 2.4, in GHz, real and imaginary parts, 50 ohm at every port. The ports are in
+the order in_p, in_n, out_p, out_n, which the comment lines state together with the
+netlist that the run simulated. The mixed-mode parameters are not written, and
+scikit-rf's ``se2gmm(p=2)`` gives them from the file as described above. Without
+``--product`` the program writes Ebenor 2.4's s2p files. ``make touchstone`` writes
+both products at every corner, and ``make touchstone TOUCHSTONE_FLAGS=--schematic``
+writes them from the schematic. The files are generated and are not committed.
+
 Differential noise figure (``measure.noise_diff``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
