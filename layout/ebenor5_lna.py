@@ -514,7 +514,7 @@ def draw_top(layout):
     top = layout.create_cell("ebenor5_lna")
     source, source_ports = draw_input(layout)
     cascode, cascode_ports = draw_cascode(layout)
-    load, load_ports = draw_load(layout, "e5_load_follower", tank_side=6.3, load_width=4.0, load_length=4.5,
+    load, load_ports = draw_load(layout, "e5_load_follower", tank_side=6.3, load_width=4.0, load_length=5.0,
                                  follower_fingers=4, follower_width=20.0, sink_fingers=24, sink_width=4.8,
                                  output_side=36.5)
     bank, bank_ports = draw_bank(layout)

@@ -23,11 +23,12 @@ READ_CYCLES = 8
 S_TERMS = " ".join(f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
 
 # levels in dBm available from the 100 ohm differential source. Only the cubic is read, so the records
-# need no 1 dB point; the lowest levels keep two points under 0.3 dB of compression even with a
-# quarter of the sink current. The short record is the bench's, the long one its reference outside CI
+# need no 1 dB point, and the lowest levels keep two points under 0.3 dB of compression even with a
+# quarter of the sink current. The short record is the bench's; the long one is its reference outside
+# CI, against which 3 ns holds moved iip3_hg by 0.03 dB at ss_cold and 2.5 ns holds by 2.7 dB
 RECORDS = {
-    "short": {"levels": {"hg": (-55, -45, -42, -39, -36, -33, -30), "lg": (-40, -30, -24, -21, -18)},
-              "hold": 4e-9, "step": 5e-12},
+    "short": {"levels": {"hg": (-45, -42, -39, -36, -33, -30), "lg": (-40, -30, -24, -18)},
+              "hold": 3e-9, "step": 5e-12},
     "long": {"levels": {"hg": (-60, -55, -50, -45, -42, -39, -36, -33, -30, -27),
                         "lg": (-50, -40, -34, -30, -27, -24, -21, -18, -15)},
              "hold": 12e-9, "step": 2.5e-12},

@@ -5,8 +5,8 @@
 * tanks
 xctp ld_p vdd cap_cmim w=6.3u l=6.3u ; 60 fF beside the extracted device and wiring load tunes 4 nH to centre the gain on 5.50 GHz
 xctn ld_n vdd cap_cmim w=6.3u l=6.3u
-xrqp ld_p vdd vss rppd w=4u l=4.5u ; 310 ohm beside the coil's 1.38 kOhm gives 254 ohm, tank Q 1.8; the gain given up keeps the followers out of clipping at the IIP3 drive
-xrqn ld_n vdd vss rppd w=4u l=4.5u
+xrqp ld_p vdd vss rppd w=4u l=5u ; 342 ohm beside the coil's 1.38 kOhm gives 274 ohm, tank Q 2.0; the gain given up keeps the followers out of clipping at the IIP3 drive
+xrqn ld_n vdd vss rppd w=4u l=5u
 
 * followers
 xm3p vdd ld_p s_p vss sg13_lv_nmos w=20u l=0.13u m=4 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1 ; 80 um in 4 fingers at 2.0 mA, gm 19 mS into 50 ohm with 250 fF
