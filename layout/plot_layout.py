@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
+from PIL import Image  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
@@ -169,8 +170,12 @@ def main():
         figure.text((x + swatch_width + 8) / width, (y + swatch_height / 2) / total, label,
                     va="center", fontsize=10)
 
-    figure.savefig(arguments.png, dpi=DPI, facecolor="white")
+    # a 64-colour palette keeps the committed picture small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI, facecolor="white")
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(arguments.png, optimize=True)
 
 
 if __name__ == "__main__":
