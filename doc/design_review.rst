@@ -129,7 +129,7 @@ Three findings of the later rounds bear on Ebenor 5. Its core is not drawn yet, 
      - A wake-up read from a tone, and a mode_tran record like Ebenor 2.4's at 5.50 GHz, would take about 21 minutes at tt and 40 at ss_cold on one thread once the core is drawn.
      - high
      - The enable bench of Ebenor 5 carries no tone. Its mode_tran toggles once each way in a 254 ns record (toggles at 30 and 142 ns), the shortest that a settle window 100 ns after each toggle and a final window before the next allow.
-     - Each bench of ``signoff/ebenor5.toml`` was timed at tt and ss_cold on one thread on the schematic (table in doc/ebenor5_design.rst). mode_tran took 27 s at tt and 22 s at ss_cold, the rest under 7 s.
+     - Each bench of ``signoff/ebenor5.toml`` was timed at tt and ss_cold on one thread on the schematic: mode_tran took 27 s at tt and 22 s at ss_cold, the rest under 7 s. On the extraction of the drawn core mode_tran takes 302 s at ss_cold (doc/ebenor5_design.rst).
    * - 20
      - A swapped output pair leaves every mixed-mode magnitude unchanged and flips Sdd21 and Sdc21 together, and exchanged pairs make Sdd11 report Sdd22.
      - medium
@@ -179,4 +179,29 @@ A fourth round read the plan for both IPs as the receiver holds them, with bond 
      - A one-device-per-finger copy of Ebenor 5's schematic (295 MOS, 203 on the RF card) would take about 10 minutes at tt and 23 at ss_cold for mode_tran, over the 10-minute cap, and CI would reach about 44 minutes.
      - medium
      - Fewer and wider RF fingers before the layout: M1 in 25 fingers of 4.8 um, the cascode and steering devices in 8 um fingers, the followers in 4 fingers of 20 um. The extraction has 96 RF-card instances. Every row held on the schematic with them.
-     - A one-device-per-finger copy of the schematic (``sizing/finger_copy.py``) took 217 s for mode_tran and 48 s for enable at ss_cold on one thread. On the extraction, ``signoff sim signoff/ebenor5.toml BENCH --corner ss_cold`` took 232 s for mode_tran and 69 s for enable, and 224 s and 103 s with the dump-drain fault, and the whole ``signoff run signoff/ebenor5.toml`` 256 s on 8 cores (doc/ebenor5_design.rst).
+     - A one-device-per-finger copy of the schematic (``sizing/finger_copy.py``) took 217 s for mode_tran and 48 s for enable at ss_cold on one thread. On the extraction, ``signoff sim signoff/ebenor5.toml BENCH --corner ss_cold`` took 232 s for mode_tran and 69 s for enable, and 224 s and 103 s with the dump-drain fault, and the whole ``signoff run signoff/ebenor5.toml`` 256 s on 8 cores. With the model bench and its second fault the whole run takes 6 min 40 s, and mode_tran 302 s at ss_cold (doc/ebenor5_design.rst).
+   * - 27
+     - At ss_cold Ebenor 5's output branch (Sdd22 with the 250 fF taken out) is inductive from 5.3 to 5.9 GHz (+1.1 to +4.2 ohm), so a series R and C output fit stops with a negative elastance and neither model row can be read at a locked corner.
+     - high
+     - The module's output branch is a series R, L and C with L at least 0, fitted by the input's two-term least squares. Ebenor 2.4 fits an L of 0.09 to 0.35 nH.
+     - ``tests/test_model_fit.py`` recovers an inductive output with Ebenor 5's record and holds L at zero for a capacitive one. The model bench of ``signoff run signoff/ebenor5.toml`` fits at the four corners on the extraction (l_out_hg 0.03 to 0.28 nH) and meets model_s21 (0.0012 dB at worst) and iip3_hg (-11.09 dBm at worst, ss_cold). Ebenor 2.4's model rows moved by under 0.0003 dB (doc/model.rst).
+   * - 28
+     - A range slice with its gate at vdd undoes the power-down mend: with M2 and the mode pair on en, a 4-finger slice at vdd gives 1.447 uA at ff, 85 C, 1.32 V (0.903 uA without it), while the locked ff_cold corner reads 0.011 uA, so CI would not see it.
+     - medium
+     - Every gate on node x (M2, the mode pair and the range pair) takes its high level from en.
+     - Not covered yet: the gain range and the power-down mend are not built. The enable bench at the fast hot crossings with range at 0 and at vdd will cover it; until then ``off_current_ff_hot`` stands in ``signoff/pending``.
+   * - 29
+     - Fine and deep compression records like today's would bring Ebenor 2.4's model bench to about 7.5 minutes at ss_cold, past its 5-minute bound, and the deep state's 1 dB point lies past the -5 dBm where the low-gain record had to stop.
+     - medium
+     - No 1 dB point for the fine and deep states, their cubics read at -20 to -10 dBm, or a second command bench for the range states, timed faulted and unfaulted at ss_cold before their rows are written.
+     - Not covered yet: the gain range is not built.
+   * - 30
+     - A sink footer as wide as M4 meets the off budget (0.381 uA) but costs 0.205 dB of S21 at ss_hot with the cascode mend, twice the budget, and cuts the sink current at ss_cold by 12%. With the cascode mend alone the power bench stopped at ss_cold with "timestep too small" at the end of the supply ramp.
+     - medium
+     - The footer is sized from the S21 budget (about four times M4's width) or M4 is made longer, one budget holds both mends, and the power bench runs at every corner on the mended circuit before the layout.
+     - Not covered yet: the power-down mend is not built.
+   * - 31
+     - The plan's deep-state estimate was wrong in size and cause: simulated, the deep step is 19.40 dB on the bench and 18.75 to 18.81 dB in the chip, so its risk is the 18 dB edge, and a dump pad would move 2.7 to 3.5 mA of DC between the supply wires at every mode change.
+     - low
+     - The deep step is centred near 20 dB in the chip by the width of M2's fingers, and the dump keeps today's return unless the extraction misses.
+     - Not covered yet: the gain range is not built.

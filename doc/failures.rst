@@ -236,6 +236,11 @@ Switch fault stopped the enable bench again
 
 With the pad and the new match, the first whole run caught the switch fault at only three corners: its faulted enable bench stopped at ff_cold with "Timestep too small" at 501.0 ns, on the node of Ls, right at the end of the en edge. Under the fault the amplifier turns off at that edge instead of on, a transition that the unfaulted bench never sees. The bench's 1 ns largest step is longer than the period of the input tank at 2.44 GHz, and the trapezoidal rule rings there. Variants were run faulted and unfaulted at the four corners on the extraction. Gear integration (alone, with a 10 ns edge, and with reltol of 1e-4), more Newton iterations (itl4 of 100, with a 10 ns edge), a 0.25 ns largest step, xmu of 0.3 alone, and 3, 5 or 10 ns input edges each stopped at least one of the eight runs. Moving the 1 ns edge to 0.52 us let all eight finish, but for no reason that would hold after the next change. The bench now takes ``xmu=0.3``, which blends the trapezoidal rule with backward Euler to damp that ringing, and the board inverter's input falls over 10 ns, and all eight runs finish. The unfaulted figures move by under 0.002 us in wake_up and not at all in off_current.
 
+Ebenor 5 fingers too narrow for the extracted transient
+-------------------------------------------------------
+
+The first schematic of Ebenor 5 had 203 fingers on the RF card (M1 in 2.4 um fingers, the cascode and steering devices in 4 um, the followers in 5 um). The extraction holds one instance a finger, and the RF card's non-quasi-static charge is most of a transient's cost, so a copy of mode_tran with one device a finger was estimated at 23 minutes at ss_cold, over the 10 minutes that the project allows a bench at a corner. The fingers were widened before the layout, with the widths, the mirror ratios and the gain-step ratio unchanged: M1 to 25 fingers of 4.8 um, M2 to 3 and each steering device to 7 fingers of 8 um, and M3 to 4 fingers of 20 um. Copies written by ``sizing/finger_copy.py``, with every kit MOS of ``m=N`` as N instances, then took 217 s for mode_tran and 48 s for enable at ss_cold with ``ngspice -b`` on one thread, and read the same gain, step and wake-up as the schematic. On the schematic with its estimated wire loads (``signoff run signoff/ebenor5.toml``) the wide fingers moved the least common-mode K in the chip from 2.31 to 1.79 and the worst Sdd11 in low gain from -15.94 to -13.43 dB, and the noise figure at ss_hot from 3.31 to 3.17 dB.
+
 Ebenor 5 power-down switch in 8 um fingers
 ------------------------------------------
 
@@ -276,7 +281,7 @@ On the extraction the least Sdd11 and the Sdd21 peak both lay above 5.85 GHz at 
 Ebenor 5 off current at the hot fast crossings
 ----------------------------------------------
 
-``make enable-crossings5`` on the extraction gives 1.03 uA at ff, 85 C, bcs passives and 1.08 V, and 1.18 uA at 1.32 V, against the 1 uA row, which holds at the four locked corners (at most 0.023 uA). The switch holds iref within 3.4 mV of vss. Both load coils return at the IP's vdd pin, so the pin carries the subthreshold leakage of both M1 through their cascode groups and of both sinks. No mend is built, for the reasons given for Ebenor 2.4, and the miss stands in ``signoff/pending`` as ``ebenor5_off_current_ff_hot``.
+``make enable-crossings5`` on the extraction gives 1.03 uA at ff, 85 C, bcs passives and 1.08 V, and 1.18 uA at 1.32 V, against the 1 uA row, which holds at the four locked corners (at most 0.023 uA). The follower change, with four more sink fingers a half, raised it to 1.12 and 1.29 uA. The switch holds iref within 3.4 mV of vss. Both load coils return at the IP's vdd pin, so the pin carries the subthreshold leakage of both M1 through their cascode groups and of both sinks. No mend is built, for the reasons given for Ebenor 2.4, and the miss stands in ``signoff/pending`` as ``ebenor5_off_current_ff_hot``.
 
 Ebenor 5 test chip still unstable on the extraction
 ---------------------------------------------------
@@ -292,3 +297,13 @@ Switch fault left behind by the shared drawer
 ---------------------------------------------
 
 When the power-down drawer moved from ``layout/ebenor_lna.py`` into ``layout/drawing.py``, ``tests/faults/switch_gate_on_en.patch`` still patched the old lines and no longer applied, so the faults check of ``signoff/ebenor.toml`` would have failed. The patch now changes ``draw_enable`` in ``layout/drawing.py``, and its header says that the patched copy carries the slip into both IPs' drawings. Every fault patch was written again against the present scripts and passes ``git apply --check``. A faulted enable at tt gives an off_current of 7636 uA, and the clean-clone CI run caught all three faults of Ebenor 2.4.
+
+Ebenor 5 followers short of current at the intercept drive
+----------------------------------------------------------
+
+With the model bench built, the differential IIP3 in high gain came out at -13.37 dBm at tt, -13.40 dBm at ss_hot, -14.86 dBm at ss_cold and -13.04 dBm at ff_cold against at least -12 dBm (``signoff sim signoff/ebenor5.toml model --corner C --samples 0``, extraction). In the extracted transistors' compression record at tt, the tank voltage at ld compressed by only 0.116 dB at -24 dBm available while the follower's output compressed by 0.784 dB, so the follower set the intercept. Each 2.0 mA follower must deliver its whole output current into 50 ohm beside 250 fF (about 46 ohm at 5.50 GHz), and at -24 dBm its peak output current reached the sink current. The fix spends part of the 4 dB of surplus gain and part of the power margin. Rq went from 7.5 um to 4.5 um long (503 to 309 ohm, which takes the tank from 370 to 254 ohm and its Q from 2.7 to 1.8), and each sink M4 from 20 to 24 fingers (2.0 to 2.4 mA). Copies of the extraction with the changes applied by hand, run with ngspice on copies of the model bench decks, gave an IIP3 estimate from the compression record of -9.9 dBm at ss_cold against -14.4 dBm before, and a worst NF over the band of 3.44 dB at ss_hot against 3.17 dB. With Rq of 4.5 um the least Sdd21 at the hot crossings fell to 11.11 dB at ss_hot_fast_passives and 11.19 dB at ff_hot_low (``make crossings5``, extraction), so Rq was lengthened to 5 um (342 ohm, tank 274 ohm, Q 2.0), which gives 11.83 and 11.89 dB there. ``signoff run signoff/ebenor5.toml`` on the extraction of the drawn circuit gives iip3_hg of -9.74, -9.94, -11.09 and -9.19 dBm at tt, ss_hot, ss_cold and ff_cold, a worst noise figure of 3.37 dB and a least Sdd21 of 13.04 dB at ss_hot, and 11.67 mW at tt. The core grew to 46,825 um2 and the joined top to 63,488 um2 (``signoff run signoff/ebenor5_core.toml``).
+
+Sink fault drawn with fewer fingers broke the joined top
+--------------------------------------------------------
+
+Ebenor 5's second circuit fault was first planted as both sinks drawn with a quarter of their fingers (6 of 24). The shorter sink row pulled the core's vss strip away from the pad cell's rail, ``layout/ebenor5_lna.py`` stopped on its own check that the two still meet, and the faults check of ``signoff run signoff/ebenor5.toml`` reported a failed build, which is no catch. The slip is now a quarter of the finger width (1.2 um fingers in place of 4.8 um), which keeps the row's length and the floorplan, and the faults check catches it on iip3_hg (-16.89 to -19.15 dBm at the four corners).

@@ -3,6 +3,27 @@ Behavioural model
 
 ``veriloga/ebenor_lna.va`` stands for the amplifier together with its application circuit, from the 50 ohm port to rfout. Its pins are those of the transistor benches (rfport, rfout, mode, vdd, vss), so a bench drives the model and the transistors in the same way and loads both with 250 fF and 50 ohm. OpenVAF compiles it in ``make build`` to ``build/veriloga/ebenor_lna.osdi``. It is continuous in time and uses no event or delay functions.
 
+The same module serves both IPs. Ebenor 2.4 is one instance. Ebenor 5 is the subcircuit ``ebenor5_model`` of ``veriloga/ebenor5_model.spice`` (pins rfport_p, rfport_n, rfout_p, rfout_n, mode, vdd, vss), two instances of the module, one a half, that share mode, vdd and vss and one fitted card (``ebenor5_half``). Each IP's band constants are one record of ``model/fit.py``, and the fit applies the same equations to both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - ``f0``
+     - ``l_tank``
+     - Fitting band
+     - Mixer load a port
+   * - ``fit.EBENOR`` (Ebenor 2.4)
+     - 2.44 GHz
+     - 3 nH
+     - 2.3 to 2.6 GHz
+     - 250 fF
+   * - ``fit.EBENOR5`` (one half of Ebenor 5)
+     - 5.50 GHz
+     - 4 nH
+     - 5.0 to 6.0 GHz
+     - 250 fF
+
 Equations
 ---------
 
@@ -25,13 +46,13 @@ so h is 1 in high gain (mode at vdd) and 0 in low gain.
      - ``r_in``, ``l_in``, ``c_in``
    * - gain
      - a current gm (v - a3 v^3 - b3 q^3) into the tank, with q = (dv/dt) / (2 pi f0)
-     - ``gm``, ``a3``, ``b3``, ``f0`` = 2.44 GHz
+     - ``gm``, ``a3``, ``b3``, ``f0`` (the product's centre)
    * - tank
-     - parallel R, C and a 3 nH inductor to ground, with a white noise current
+     - parallel R, C and the product's ``l_tank`` to ground, with a white noise current
      - ``r_tank``, ``c_tank``, ``l_tank``, ``noise`` (A2/Hz)
    * - output
-     - an ideal buffer of the tank voltage behind a series R and C to rfout
-     - ``r_out``, ``c_out``
+     - an ideal buffer of the tank voltage behind a series R, L and C to rfout
+     - ``r_out``, ``l_out`` (at least 0), ``c_out``
 
 For a tone of complex amplitude V on C, the gain current's fundamental is gm V (1 - 3/4 (a3 + j b3) abs(V)^2), so a3 sets the amplitude compression (AM-AM) and b3 the phase shift (AM-PM). The input impedance is unilateral, so S11 depends on the input parameters alone, and S22 on the output parameters alone.
 
@@ -49,9 +70,9 @@ Fit
    * - ``r_in``, ``l_in``, ``c_in``
      - S11, 2.3 to 2.6 GHz, 61 points
      - linear least squares on the input impedance, with R taken as its mean real part
-   * - ``r_out``, ``c_out``
+   * - ``r_out``, ``l_out``, ``c_out``
      - S22 with the 250 fF taken out
-     - the same for a series R and C
+     - the same two-term least squares for a series R, L and C. Where the inductive term fits below zero, L is held at zero and C is fitted alone
    * - ``gm``, ``r_tank``, ``c_tank``
      - abs(S21) in dB, 2.3 to 2.6 GHz
      - ``scipy.optimize.least_squares`` on the logarithms of the three parameters
@@ -136,7 +157,35 @@ The levels near and past the 1 dB point are recorded but never fitted, because a
 
 The 1 dB point of each mode (``fit.compression_point``) is the available power where the gain has fallen by 1 dB from that of the record's smallest level, interpolated linearly in dBm between the two levels around the first such fall. On the schematic at the four corners, this reading with 3 dB steps lies between 0.01 dB above and 0.27 dB below the one from 1 dB steps. A record whose gain never falls by 1 dB stops the bench with an error that names the record; the point is never extrapolated.
 
-A fit that finds no series resonance at the input, no noise above the source's, or fewer than two levels within 0.3 dB stops with an error.
+A fit that finds no series resonance at the input, no positive series R and C at the output, no noise above the source's, or fewer than two levels within 0.3 dB stops with an error.
+
+The output branch carries a series L because a source follower's output is inductive at 5.50 GHz: Ebenor 5's branch behind the 250 fF reads +1.1 to +4.2 ohm from 5.3 to 5.9 GHz at ss_cold on the extraction, where a series R and C fit finds no positive C. Ebenor 2.4's output is nearly capacitive at 2.44 GHz, and its fit now gives an L of 0.09 to 0.35 nH (1.4 to 5.4 ohm at 2.44 GHz) in both modes at the four corners. Its model rows before and after the change, from ``signoff run signoff/ebenor.toml`` on the extraction with the pad:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``s21_err_db``, series R and C
+     - 0.00100
+     - 0.00132
+     - 0.00106
+     - 0.00060
+   * - ``s21_err_db``, series R, L and C
+     - 0.00081
+     - 0.00124
+     - 0.00090
+     - 0.00037
+   * - fitted ``l_out_hg`` (nH)
+     - 0.228
+     - 0.091
+     - 0.168
+     - 0.308
+
+The intercepts do not move (iip3_hg -7.72, -8.55, -9.71 and -7.04 dBm, iip3_lg 2.33, -0.13, -1.60 and 2.80 dBm, the same to 0.001 dB), because the cubic is read through the input network alone.
 
 The low-gain cubic rests on gain changes of 0.01 to 0.05 dB, near the size of ngspice's default relative tolerance of 1e-3. A run with reltol of 5e-4 on both records gave iip3_lg of -0.77 dBm at tt against 2.82 dBm with the default, while ss_hot and ff_cold moved by under 0.03 dB. The records keep the default, and iip3_lg is read as good to a few dB at tt, well above its -12 dBm row.
 
@@ -223,7 +272,116 @@ With 12 ns levels the whole bench took 7 min 41 s at ss_cold on one thread on th
 
 On the extraction the transistor two-tone in low gain gives 2.57 dBm at tt (doc/outside_ci.rst). The transistor two-tone in low gain was run once on the schematic with the tones of the model's two-tone and the drive at the supply, outside CI. Had the cubic been fitted over every level of the record within 0.3 dB, low gain's intercept would have come out 1.3 dB lower at tt and 3.0 dB lower at ff_cold, and the same at ss_hot and ss_cold.
 
+Ebenor 5
+--------
+
+For a symmetric four-port, Sdd11, Sdd21 and Sdd22 against 100 ohm equal the half circuit's S11, S21 and S22 against 50 ohm with the symmetry plane at AC ground. The half's card is therefore fitted with the equations above from the transistors' Sdd, with the record ``fit.EBENOR5``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Fitted from
+   * - input, gain and output
+     - Sdd11, Sdd21 and Sdd22 of the extracted four-port, 5.0 to 6.0 GHz, 101 points, each mode (``measure.sp4.mixed_mode``)
+   * - ``noise``
+     - the differential ``.noise`` output density at 5.50 GHz divided by the square root of 2, since the halves' noise is uncorrelated, less one half's source share
+   * - ``a3``, ``b3``
+     - a differential single-tone staircase at 5.50 GHz in each mode. Each half sees half of the differential EMF through its own 50 ohm, so the cubic is fitted on half of the amplitude
+
+The model holds for differential signals only. Its common mode is the half's differential response, while the transistors' common mode also sees the shared bias, the damping network and the pads, so no common-mode figure is read from it. It carries no mismatch, and the balance rows are judged on the transistors alone.
+
+The bench ``model`` in ``signoff/ebenor5.toml`` is the command ``python3 -m model.bench5`` (``model/bench5.py``) with ``cell = ["ebenor5_lna", "rf_esd"]`` and the joined top ``ebenor5_ip`` included. It runs the four-port sp, the noise and the two staircases on the extraction, fits, and runs the model's four-port sp at 5.15 and 5.85 GHz and a differential two-tone of -35 dBm a tone at 5.500 and 5.501 GHz for 1.02 us with a 5 ps step in each mode. It prints ``s21_err_db`` (the largest of the four differences of abs(Sdd21)), ``iip3_hg_dbm`` and ``iip3_lg_dbm`` (against the differential source's available power), and ``compression_hg_db`` and ``compression_lg_db``, the gain change at the top level of each staircase, which shows how far the record reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - High gain levels (dBm)
+     - Low gain levels (dBm)
+     - Hold
+     - Largest step
+   * - short, in the bench
+     - -45, -42, -39, -36, -33, -30
+     - -40, -30, -24, -18
+     - 3 ns
+     - 5 ps
+   * - long, outside CI (``make model5-records CORNER=ss_cold``)
+     - -60 to -27 in 10 levels
+     - -50 to -15 in 9 levels
+     - 12 ns
+     - 2.5 ps
+
+Ebenor 5 has no compression-point rows, so no level needs to pass the 1 dB point. The lowest levels keep three points under 0.3 dB of compression even with the sink fault below, whose followers compress 0.7 dB at -30 dBm at ss_cold. Each level is read over its last 8 cycles, ending 0.5 ns before the next step, as for Ebenor 2.4.
+
+The short record was chosen against the long one at ss_cold, the corner with the least headroom, on the extraction before the tank resistor was lengthened from 4.5 to 5 um (``signoff sim`` of copies of the bench at ss_cold, one thread each). The long record gave -10.374 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record tried
+     - ``iip3_hg_dbm`` at ss_cold
+     - Against the long record
+   * - 4 ns holds, 7 and 5 levels, 5 ps
+     - -10.316
+     - 0.058 dB
+   * - 3 ns holds, 7 and 5 levels, 5 ps
+     - -10.355
+     - 0.019 dB
+   * - 3 ns holds, 6 and 4 levels, 5 ps (the bench's)
+     - -10.341
+     - 0.033 dB
+   * - 2.5 ns holds, 7 and 5 levels, 5 ps
+     - -13.094
+     - 2.72 dB
+   * - 4 ns holds, 7 and 5 levels, 10 ps
+     - -10.118
+     - 0.256 dB
+
+A 2.5 ns hold leaves the read window 0.05 ns after the ramp between levels, before the tank has settled, and a 10 ps step moves the cubic by a quarter of a dB, as it did for Ebenor 2.4. On the final extraction, the long record (``make model5-records CORNER=ss_cold``, 13 min 20 s on one thread while other runs shared the machine) gives iip3_hg of -11.118 dBm and iip3_lg of -1.820 dBm at ss_cold, against -11.091 and -1.795 dBm from the bench's record, 0.027 and 0.025 dB apart.
+
+The figures on the extraction, from ``signoff run signoff/ebenor5.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``s21_err_db``
+     - ``iip3_hg_dbm``
+     - ``iip3_lg_dbm``
+     - fitted ``l_out_hg`` (nH)
+   * - tt
+     - 0.00077
+     - -9.74
+     - -0.40
+     - 0.173
+   * - ss_hot
+     - 0.00123
+     - -9.94
+     - -0.88
+     - 0.034
+   * - ss_cold
+     - 0.00080
+     - -11.09
+     - -1.80
+     - 0.199
+   * - ff_cold
+     - 0.00077
+     - -9.19
+     - 0.06
+     - 0.276
+
+TWOTONE5_SENTENCE
+
+With the first follower (2.0 mA a half, Rq 503 ohm) the same bench gave iip3_hg of -13.37, -13.40, -14.86 and -13.04 dBm at tt, ss_hot, ss_cold and ff_cold, below the -12 dBm row. The tank voltage compressed by 0.12 dB at -24 dBm where the output compressed by 0.78 dB, so the followers set the intercept, and they were mended (doc/failures.rst).
+
+The planted fault ``tests/faults/ebenor5_sink_quarter_width.patch`` draws both sinks with 1.2 um fingers instead of 4.8 um. Its model bench gives iip3_hg of -16.94, -17.13, -19.15 and -16.89 dBm at the four corners, and the faults check of ``signoff run signoff/ebenor5.toml`` catches it on iip3_hg. model_s21 stays met under the fault (0.0005 to 0.0008 dB), since the small-signal response barely moves.
+
+``signoff sim signoff/ebenor5.toml model --corner ss_cold --samples 0`` took 79 s on one thread, and 64 s on a copy with the sink fault patched in, the two run side by side while other runs shared the machine. Most of it is in the two staircases. The cap is 10 minutes.
+
 Tests
 -----
 
-``tests/test_model_fit.py`` recovers the parameters of a synthetic resonant response in each mode, recovers planted cubics of known sign and size from a synthetic compression record (a factor of two or a flipped sign falls outside its bounds), gives the two modes in both orders, and feeds a truncated and a garbled record, which must fail. For the 1 dB point it recovers a planted point within 0.01 dB from levels in rising and in falling order and the point of a plain cubic within 0.3 dB, and fails a record whose gain falls by only 0.9 dB or rises, and levels or gains that are repeated, not numbers, zero or too few. It writes a record for each mode with different cubics, input networks and 1 dB points and reads them with ``model.bench.compression_fits``, which must return each in its own mode, keeps levels above -24 dBm off the cubic, and fails a truncated, garbled or missing low-gain record and one that never falls by 1 dB, naming it. It also runs the compiled model in ngspice and compares its S-parameters with the equations that the fit uses.
+``tests/test_model_fit.py`` recovers the parameters of a synthetic resonant response in each mode, and of an inductive output branch with Ebenor 5's record, where Ebenor 2.4's record misses, recovers planted cubics of known sign and size from a synthetic compression record (a factor of two or a flipped sign falls outside its bounds), gives the two modes in both orders, and feeds a truncated and a garbled record, which must fail. For the 1 dB point it recovers a planted point within 0.01 dB from levels in rising and in falling order and the point of a plain cubic within 0.3 dB, and fails a record whose gain falls by only 0.9 dB or rises, and levels or gains that are repeated, not numbers, zero or too few. It writes a record for each mode with different cubics, input networks and 1 dB points and reads them with ``model.bench.compression_fits``, which must return each in its own mode, keeps levels above -24 dBm off the cubic, and fails a truncated, garbled or missing low-gain record and one that never falls by 1 dB, naming it. It also runs the compiled model in ngspice and compares its S-parameters with the equations that the fit uses.
+
+``tests/test_model_bench5.py`` builds a symmetric four-port from a known half and checks that its Sdd is the half, that the half fit recovers every parameter from it and divides the differential noise by the square root of 2, that a half cubic planted in a differential staircase is recovered (read on the whole differential EMF it would come out four times too large), that a truncated staircase fails with the name of its record, and that ``ebenor5_model`` compiled in ngspice gives the half's equations as Sdd.

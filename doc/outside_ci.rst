@@ -3,7 +3,7 @@ Runs outside CI
 
 These runs are made once with ``make crossings``, ``make input-match``, ``make twotone``, ``make budget`` and ``make receiver``, not in CI. Their configuration ``benches/outside_ci.toml`` includes the project's configuration and adds five corners and the two-tone, operating-point, noise-budget, input-capacitance, peak, test-chip and toned wake-up benches. Since the project's configuration has a layout key, every run is on the extraction of the drawn core unless ``--schematic`` is given. The operating point and the noise budget read device probes, so ``make budget`` runs them on the schematic, and they are reported in doc/design.rst.
 
-Only the test-chip case below was run on the present application circuit, with the pad cell, the damping network, Ld on the IP's vdd pin and Lg and Ls of 7.3 and 0.75 nH. The crossings, the transistor two-tones, the enable crossings and the toned wake-up were run before those changes, with Lg 8.2 nH and Ls 0.65 nH, and have not been run again. Their figures describe that earlier circuit.
+The crossings, the input match, the transistor two-tone in high gain, the enable crossings and the test chip below were run on the present application circuit, with the pad cell, the damping network, Ld on the IP's vdd pin and Lg and Ls of 7.3 and 0.75 nH. The transistor two-tone in low gain and the toned wake-up were run before those changes, with Lg 8.2 nH and Ls 0.65 nH, and have not been run again, so their figures describe that earlier circuit.
 
 Crossings of the ranges
 -----------------------
@@ -48,104 +48,123 @@ The locked corners pair slow transistors with the low supply and fast transistor
      - ff_cold_slow_passives
      - ss_cold_high
    * - S21, high gain (dB)
-     - 12.99
-     - 12.96
-     - 15.93
-     - 16.01
+     - 12.27
+     - 12.24
+     - 15.30
+     - 15.38
    * - gain step (dB)
-     - 10.24
-     - 10.25
-     - 10.14
+     - 10.23
+     - 10.23
      - 10.17
+     - 10.19
    * - worst S11, high and low gain (dB)
-     - -22.1, -22.0
-     - -25.1, -20.1
-     - -17.9, -23.7
-     - -20.2, -26.4
-   * - least K, high gain
-     - 61.3
-     - 73.2
-     - 51.5
-     - 60.9
+     - -16.8, -18.2
+     - -18.0, -18.0
+     - -18.3, -21.4
+     - -20.1, -22.6
+   * - least K, high and low gain
+     - 67.1, 739
+     - 80.3, 877
+     - 56.2, 637
+     - 66.6, 740
    * - largest abs(Delta)
      - 0.987
      - 0.987
-     - 0.985
+     - 0.984
      - 0.984
    * - NF, high gain (dB)
-     - 2.25
-     - 2.27
-     - 1.44
-     - 1.44
+     - 2.26
+     - 2.28
+     - 1.43
+     - 1.42
    * - power, high gain (mW)
-     - 8.67
-     - 8.22
-     - 10.73
-     - 9.93
+     - 8.64
+     - 8.19
+     - 10.68
+     - 9.89
    * - I(M1), I(M4) (mA)
-     - 4.19, 3.74
-     - 3.96, 3.55
-     - 4.26, 3.77
-     - 3.94, 3.48
+     - 4.16, 3.74
+     - 3.93, 3.55
+     - 4.22, 3.77
+     - 3.91, 3.48
    * - transient gain, high gain (dB)
-     - 12.99
-     - 12.96
-     - 15.91
-     - 15.99
+     - 12.27
+     - 12.24
+     - 15.28
+     - 15.36
    * - transient gain step (dB)
      - 10.22
-     - 10.23
-     - 10.12
-     - 10.16
+     - 10.22
+     - 10.15
+     - 10.18
    * - settling 100 ns after a toggle (dB)
-     - 0.006
-     - 0.008
+     - 0.007
+     - 0.009
      - 0.004
      - 0.005
    * - mode_tran time on one thread (s)
-     - 423
-     - 394
-     - 440
-     - 608
+     - 269
+     - 276
+     - 283
+     - 448
 
-Every binding row holds at the crossings on the extraction. The least S21 is 12.96 dB at ss_hot_fast_passives, 1.96 dB above the 11 dB limit, where the schematic before the core was drawn gave 11.39 dB with the tank peak at 2.51 GHz. The power row is stated at tt only. At ff_cold_slow_passives the supply draws 10.73 mW, as it does at ff_cold. The mode_tran times were taken while the whole sign-off run and both two-tone runs shared the 8 cores.
+Every binding row holds at the crossings on the extraction with the pad. The least S21 is 12.24 dB at ss_hot_fast_passives, 1.24 dB above the 11 dB limit. Before the pad and the damping network were placed (Lg 8.2 nH, Ls 0.65 nH) the same corner gave 12.96 dB, so the pad's 0.7 dB of loss is seen here as at the locked corners. The power row is stated at tt only, and at ff_cold_slow_passives the supply draws 10.68 mW (``signoff sim`` exits 1 there for that row alone). The mode_tran times were taken while four crossings, the Ebenor 5 model runs and a whole sign-off run of Ebenor 5 shared the 8 cores.
 
 Input capacitance and tank centre
 ---------------------------------
 
-``make input-match`` prints the input capacitance of M1 from ``benches/input_c.spice`` (source grounded, 2.44 GHz, high gain) on the schematic and on the extraction, and the frequency of the S21 peak from ``benches/peak.spice`` on the extraction.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Schematic
-     - Extraction
-   * - C_in of M1 at tt (fF)
-     - 720.6
-     - 628.3
-   * - real part at the gate at tt (ohm)
-     - 6.72
-     - 4.95
+``make input-match`` prints the input capacitance of M1 from ``benches/input_c.spice`` (source grounded, 2.44 GHz, high gain) on the schematic at tt and on the extraction at the four corners and the four crossings, and the frequency of the S21 peak from ``benches/peak.spice`` on the extraction with the pad at the same corners. It took 88 s. On the schematic at tt C_in is 720.6 fF with 6.72 ohm at the gate, and the extraction's 628.3 fF is 13% lower, as the drawn fingers and their wiring give.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - S21 peak (GHz)
-     - 2.438
-     - 2.398
-     - 2.394
-     - 2.470
-   * - S21 at the peak (dB)
-     - 14.46
-     - 14.77
-     - 15.81
-     - 14.19
+     - C_in of M1 (fF)
+     - real part at the gate (ohm)
+     - S21 peak (GHz)
+     - S21 at the peak (dB)
+   * - tt
+     - 628.3
+     - 4.96
+     - 2.444
+     - 13.78
+   * - ss_hot
+     - 611.5
+     - 6.25
+     - 2.400
+     - 14.08
+   * - ss_cold
+     - 647.6
+     - 5.29
+     - 2.400
+     - 15.16
+   * - ff_cold
+     - 658.8
+     - 3.85
+     - 2.482
+     - 13.54
+   * - ff_hot_low
+     - 627.0
+     - 4.59
+     - 2.476
+     - 12.28
+   * - ss_hot_fast_passives
+     - 608.4
+     - 5.06
+     - 2.498
+     - 12.28
+   * - ff_cold_slow_passives
+     - 662.5
+     - 5.08
+     - 2.386
+     - 15.36
+   * - ss_cold_high
+     - 640.4
+     - 5.30
+     - 2.404
+     - 15.40
+
+C_in runs from 608.4 fF at ss_hot_fast_passives to 662.5 fF at ff_cold_slow_passives, 8.5% apart. At those two extremes the worst S11 in band is -17.97 dB and -18.00 dB, and -18.26 dB and -21.40 dB, in high and low gain (the crossings above), so the match holds with over 9 dB of margin across the spread. The tank peak moves from 2.386 to 2.498 GHz, with the fast passives above the band centre and the slow ones below it.
 
 Two-tone intercept on transistors
 ---------------------------------
@@ -161,24 +180,24 @@ The specification's IIP3 row is judged on the behavioural model (doc/model.rst).
      - Difference
      - Transistor run time (s)
    * - tt
-     - -8.47 dBm
-     - -8.40 dBm
-     - 0.07 dB
-     - 1114
+     - -7.87 dBm
+     - -7.72 dBm
+     - 0.16 dB
+     - 973
    * - ff_cold
-     - -7.71 dBm
-     - -7.62 dBm
-     - 0.09 dB
-     - 1116
+     - -7.19 dBm
+     - -7.04 dBm
+     - 0.16 dB
+     - 983
 
-In low gain (``make lg-twotone``, ``benches/twotone_lg.spice``, the same deck with the mode driver's input at the supply), the extracted transistors at tt give 2.57 dBm against the model's 2.80 dBm in the whole run of ``signoff run signoff/ebenor.toml``, a difference of 0.24 dB. The transistor run took 1143 s on one thread while the whole run shared the 8 cores.
+In low gain (``make lg-twotone``, ``benches/twotone_lg.spice``, the same deck with the mode driver's input at the supply), on the core before the pad, the extracted transistors at tt gave 2.57 dBm against the model's 2.80 dBm in the whole run of ``signoff run signoff/ebenor.toml``, a difference of 0.24 dB. The transistor run took 1143 s on one thread while the whole run shared the 8 cores.
 
-The model agrees with the transistors within 0.1 dB in high gain at both corners, because its cubic is fitted below 0.3 dB of compression, where the third-order term alone moves the gain. Before the core was drawn, the schematic gave -7.27 dBm at tt and -6.53 dBm at ff_cold. The drawn core has about 1.1 dB more gain at tt after the input was matched again, and IIP3 fell by about as much. The two-tone runs took their times while the sign-off run and the crossings shared the 8 cores.
+The model reads 0.16 dB above the transistors in high gain at both corners, because its cubic is fitted below 0.3 dB of compression, where the third-order term alone moves the gain. On the core before the pad (Lg 8.2 nH, Ls 0.65 nH) the same comparison gave -8.47 and -7.71 dBm on the transistors and 0.07 and 0.09 dB of difference. The pad takes 0.7 dB of gain ahead of M1, and IIP3 rose by about as much. The two-tone runs took their times while the crossings and Ebenor 5's runs shared the 8 cores.
 
 Power-down at the hot fast crossings
 ------------------------------------
 
-``make enable-crossings`` runs the enable bench on the extraction at ff and 85 C with bcs passives, at both ends of the supply (``ff_hot_low`` and ``ff_hot_high``). The off_current row holds at the four locked corners and misses here.
+``make enable-crossings`` runs the enable bench on the extraction with the pad at ff and 85 C with bcs passives, at both ends of the supply (``ff_hot_low`` and ``ff_hot_high``). The off_current row holds at the four locked corners and misses here. Ld returns at the IP's vdd pin, so the pin current holds the coil's share too.
 
 .. list-table::
    :header-rows: 1
@@ -186,15 +205,9 @@ Power-down at the hot fast crossings
    * - Figure
      - ff_hot_low (1.08 V)
      - ff_hot_high (1.32 V)
-   * - off current, pin and coil (uA)
+   * - off current of the vdd pin, coil included (uA)
      - 1.29
      - 1.48
-   * - pin share (uA)
-     - 0.62
-     - 0.71
-   * - coil share (uA)
-     - 0.67
-     - 0.77
    * - V(iref) in power-down (mV)
      - 3.32
      - 2.69
@@ -202,10 +215,10 @@ Power-down at the hot fast crossings
      - 0.89
      - 0.88
    * - run time on one thread (s)
-     - 32
-     - 37
+     - 31
+     - 33
 
-The switch holds iref within 3.4 mV of vss, so the leakage is that of M1 and the sink M4 with their gates near 0 V. The pin share is the sink M4 under the followers, and the coil share is M1 through the cascode group into Ld. Neither is mended in the circuit: pulling the steering and cascode gates low in power-down would cut the coil share and a footer on M4 the pin share, but both change the signal path and the drawn core. The miss stands in ``signoff/pending`` as ``off_current_ff_hot``.
+Before Ld was returned at the pin, the same bench read the coil apart: at 1.32 V the sink M4 under the followers drew 0.71 uA through the pin and M1 0.77 uA through the cascode group into Ld. The switch holds iref within 3.4 mV of vss, so the leakage is that of M1 and the sink M4 with their gates near 0 V. Neither path is mended in the circuit: pulling the steering and cascode gates low in power-down would cut M1's share and a footer on M4 the sink's, but both change the signal path and the drawn core. The miss stands in ``signoff/pending`` as ``off_current_ff_hot``.
 
 Test chip
 ---------

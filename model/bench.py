@@ -263,10 +263,11 @@ def run(folder):
     return figures
 
 
-def main():
+def report(measure):
+    """Run measure on the bench's folder and print its figures, or one line of error and exit 1."""
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        figures = run(folder)
+        figures = measure(folder)
     except Exception as error:
         reason = " ".join(str(error).split())
         print(f"model bench: {type(error).__name__}: {reason}", file=sys.stderr)
@@ -278,6 +279,10 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return report(run)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +10,8 @@ from measure.sp import read_network
 from measure.sp4 import mixed_mode
 from measure.twotone import iip3_dbm
 from model import fit
-from model.bench import OSDI, ROOT, STDCELLS, BenchError, control, environment, joined_top, noise_density, simulate
+from model.bench import (OSDI, ROOT, STDCELLS, BenchError, control, environment, joined_top, noise_density, report,
+                         simulate)
 
 PRODUCT = fit.EBENOR5
 DIFFERENTIAL_Z0 = 2 * fit.Z0
@@ -257,20 +257,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.bench5")
     parser.add_argument("--record", choices=sorted(RECORDS), default="short")
     options = parser.parse_args(argv)
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        figures = run(folder, RECORDS[options.record])
-    except Exception as error:
-        reason = " ".join(str(error).split())
-        print(f"model bench: {type(error).__name__}: {reason}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model bench: {name} came out as {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda folder: run(folder, RECORDS[options.record]))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # Ebenor
 
-Ebenor is low-noise amplifier IP for the front end of a Bluetooth and IEEE 802.11 receiver on IHP SG13G2, in two versions. Ebenor 2.4 is single-ended for the 2.4 GHz band and is drawn and signed off on its extraction. Ebenor 5 is its differential version for the 5 GHz band (5.15 to 5.85 GHz), drawn and judged on its extraction as well (see [Ebenor 5](#ebenor-5) below), with its behavioural model still to come.
+Ebenor is low-noise amplifier IP for the front end of a Bluetooth and IEEE 802.11 receiver on IHP SG13G2, in two versions. Ebenor 2.4 is single-ended for the 2.4 GHz band and is drawn and signed off on its extraction. Ebenor 5 is its differential version for the 5 GHz band (5.15 to 5.85 GHz), drawn, judged on its extraction and modelled as well (see [Ebenor 5](#ebenor-5) below). One Verilog-A module models both.
 
 Ebenor 2.4 is built from sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C), has a high-gain mode and a low-gain step of about 10 dB selected by a CMOS mode pin, a power-down pin, and drives a mixer input of 250 fF. The input device is inductively degenerated and sized by the Lee-Shaeffer power-constrained noise optimisation. The gain step diverts part of the signal current to the supply through a steering pair split from the cascode, so the current and the input impedance of the input device do not change between modes. The coils Lg, Ls and Ld are part of the application circuit, modelled with Q = 10 at 2.44 GHz. All figures are untrimmed.
 
@@ -77,7 +77,7 @@ Every figure comes from `signoff run signoff/ebenor.toml` at the tt corner (1.2 
 | idle current of M1 | 3.64 to 4.36 mA stretch | 4.03 mA | 4.22 mA, ff_cold | extracted |
 | idle current of the sink M4 | 3.25 to 3.89 mA stretch | 3.61 mA | 3.77 mA, ff_cold | extracted |
 | IIP3, high gain, tones at 2.440 and 2.441 GHz | at least -12 dBm | -7.72 dBm | -9.71 dBm, ss_cold | model fitted to the extraction |
-| model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0010 dB | 0.0013 dB, ss_hot | model and extraction |
+| model S21 against transistors, 2.400 and 2.4835 GHz | within 0.5 dB | 0.0008 dB | 0.0012 dB, ss_hot | model and extraction |
 
 The receiver rows below are the project's own (signoff/ebenor.toml), judged in the same run.
 
@@ -102,7 +102,7 @@ The chip rows hold the IP as the receiver does (benches/sp_chip.spice): vdd and 
 
 The pad lowers S21 by 0.68 dB at tt, against 14.46 dB before it was placed, and leaves the noise figure at 1.87 dB at tt and 2.17 dB at ss_hot. The pad adds 84.6 fF at rfin at tt.
 
-Outside CI (doc/outside_ci.rst, most runs made before the pad and the damping network were placed and not repeated), the off current reaches 1.48 uA at ff, 85 C and 1.32 V, and a test chip whose output goes to a 50 ohm instrument on the board's ground is potentially unstable with 1 nH supply wires (least K 0.674 at tt), so its probes must be grounded at the IP's vss. The transistor two-tone in low gain gives 2.57 dBm at tt on the extraction, beside the model's 2.80 dBm, and with a tone the output is 0.07 dB under its final value at the wake-up time.
+Outside CI (doc/outside_ci.rst), every binding row holds on the extraction with the pad at the four crossings of the ranges, with the least S21 at 12.24 dB at ss_hot_fast_passives, and C_in of M1 runs from 608 to 663 fF with S11 at most -17.97 dB at its extremes. The off current reaches 1.48 uA at ff, 85 C and 1.32 V, and a test chip whose output goes to a 50 ohm instrument on the board's ground is potentially unstable with 1 nH supply wires (least K 0.674 at tt), so its probes must be grounded at the IP's vss. The transistor two-tone in high gain gives -7.87 dBm at tt and -7.19 dBm at ff_cold on the extraction with the pad, 0.16 dB under the model's -7.72 and -7.04 dBm.
 
 The drawn core, without the three coils, measures 261.4 by 145.1 um (37,925 um2), the pad cell rf_esd 904.76 um2, and the joined top ebenor_ip with the pad beside rfin 43,636 um2. All three are DRC and LVS clean and pass the project's rule script (`signoff run signoff/ebenor_core.toml`), and doc/layout.rst describes them.
 
@@ -161,38 +161,38 @@ Ebenor 5 is the same amplifier made differential for the 5 GHz band of IEEE 802.
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | supply | 0 V | ground and substrate |
 
-The layout (doc/figures/ebenor5_layout.png) is 164.1 um by 279.5 um, 45,875 um2 for the core and 62,712 um2 with its two pad cells. From the bottom up it holds the power-down switch, the input row (Cin at each outer edge, M1p, the mirror and M1n in one row), the cascode and steering row of both halves, the two loads, and the decoupling and damping bank. `signoff run signoff/ebenor5_core.toml` ends in SIGNOFF PASS: the kit's DRC and LVS, the extraction, the project's rule script on the core and the joined top, and the least Sdd21 of the extracted core (14.91 dB at ss_hot against 11 dB).
+The layout (doc/figures/ebenor5_layout.png) is 167.5 um by 279.5 um, 46,825 um2 for the core and 63,488 um2 with its two pad cells. From the bottom up it holds the power-down switch, the input row (Cin at each outer edge, M1p, the mirror and M1n in one row), the cascode and steering row of both halves, the two loads, and the decoupling and damping bank. `signoff run signoff/ebenor5_core.toml` ends in SIGNOFF PASS: the kit's DRC and LVS, the extraction, the project's rule script on the core and the joined top, and the least Sdd21 of the extracted core (13.02 dB at ss_hot against 11 dB).
 
-The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at the four corners on the core's extraction (capacitance only) with the pad cell rf_esd at each input on its own extraction, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n. Lg (3.1 nH) and Ls (0.9 nH) are matched on the extraction with the pads, and Ld returns at the IP's vdd pin. The chip rows come from the sp_chip bench, which reaches vdd and vss through 1 nH and 0.05 ohm each and puts the outputs on the IP's vss.
+The limits are the project's own (signoff/ebenor5.limits.toml, written from the architecture's table and never eased). Every figure below comes from `signoff run signoff/ebenor5.toml` at the four corners on the core's extraction (capacitance only) with the pad cell rf_esd at each input on its own extraction, the mixed-mode figures through scikit-rf with ports in the order in_p, in_n, out_p, out_n. Lg (3.1 nH) and Ls (0.9 nH) are matched on the extraction with the pads, and Ld returns at the IP's vdd pin. The chip rows come from the sp_chip bench, which reaches vdd and vss through 1 nH and 0.05 ohm each and puts the outputs on the IP's vss. doc/ebenor5_datasheet.rst, which `make datasheet` writes from that run, gives every row at every corner with its source, the ports, the application circuit and the plots.
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch at tt) | 2.70 dB | 3.17 dB, ss_hot | extraction |
-| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 15.43 dB | 14.93 dB, ss_hot | extraction |
-| gain step at 5.50 GHz | 8 to 12 dB | 10.66 dB | 10.75 dB, ff_cold | extraction |
-| gain step, 20 mismatch samples | 8 to 12 dB | 10.56 to 10.72 dB | | extraction |
-| worst Sdd11 in band, high and low gain | at most -8 dB | -16.3 and -15.0 dB | -14.9 dB, ss_hot | extraction |
-| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 25.7 and 216 | 25.5, ss_hot | extraction |
+| differential NF, worst of 5.15, 5.50 and 5.85 GHz, high gain | at most 4.0 dB (3.0 dB stretch at tt) | 2.88 dB | 3.37 dB, ss_hot | extraction |
+| least Sdd21, 5.15 to 5.85 GHz, high gain | at least 11 dB | 13.39 dB | 13.04 dB, ss_hot | extraction |
+| gain step at 5.50 GHz | 8 to 12 dB | 10.60 dB | 10.66 dB, ff_cold | extraction |
+| gain step, 20 mismatch samples | 8 to 12 dB | 10.47 to 10.78 dB | | extraction |
+| worst Sdd11 in band, high and low gain | at most -8 dB | -16.6 and -14.9 dB | -14.9 dB, ss_hot | extraction |
+| least K of Sdd, 0.1 to 20 GHz, high and low gain | above 1 | 44.5 and 370 | 43.3, ss_hot | extraction |
 | largest abs(Delta) of Sdd, 0.1 to 20 GHz | below 1 | 0.986 | 0.986, ss_hot | extraction |
-| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 26.2 | 25.8, ss_hot | extraction |
-| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.15 dB and 1.5 degrees at worst | | extraction |
-| power in high gain | at most 12 mW | 10.73 mW | stated at tt | extraction |
-| transient differential gain, high gain | at least 11 dB | 16.07 dB | stated at tt | extraction |
-| transient gain step | 8 to 12 dB | 10.60 dB | 10.49 dB, ss_hot | extraction |
-| settling 100 ns after a toggle | 0.5 dB stretch | 0.003 dB | 0.005 dB, ss_hot | extraction |
-| supply current of the vdd pin in power-down, load coils included | at most 1 uA | 0.020 uA | 0.023 uA, ss_hot | extraction |
-| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.37 us | 0.46 us, ss_cold | extraction |
-| in the chip: least K of Sdd, both modes | above 1 | 25.7 | 25.5, ss_hot | extraction |
-| in the chip: least K of Scc, high and low gain | above 1 | 3.50 and 5.47 | 3.19, ss_cold | extraction |
+| least K of Scc, 0.1 to 20 GHz, both modes | above 1 | 48.0 | 43.7, ff_cold | extraction |
+| output balance at 5.50 GHz, 20 mismatch samples | at most 0.5 dB and 5 degrees | 0.15 dB and 1.05 degrees at worst | | extraction |
+| power in high gain | at most 12 mW | 11.67 mW | stated at tt | extraction |
+| transient differential gain, high gain | at least 11 dB | 13.91 dB | stated at tt | extraction |
+| transient gain step | 8 to 12 dB | 10.57 dB | 10.49 dB, ss_hot | extraction |
+| settling 100 ns after a toggle | 0.5 dB stretch | 0.003 dB | 0.006 dB, ss_cold | extraction |
+| supply current of the vdd pin in power-down, load coils included | at most 1 uA | 0.021 uA | 0.025 uA, ss_hot | extraction |
+| wake-up, en to 2% of the final M1 and pin currents | at most 2 us | 0.38 us | 0.46 us, ss_cold | extraction |
+| in the chip: least K of Sdd, both modes | above 1 | 44.4 | 43.3, ss_hot | extraction |
+| in the chip: least K of Scc, high and low gain | above 1 | 3.52 and 5.43 | 3.23, ss_cold | extraction |
 | in the chip: largest abs(Delta) of Sdd and Scc | below 1 | 0.994 | 0.994, ff_cold | extraction |
-| in the chip: least Sdd21 in band, gain step | at least 11 dB, 8 to 12 dB | 15.43 dB, 10.66 dB | 14.94 dB, ss_hot | extraction |
-| in the chip: worst Sdd11 in band, high and low gain | at most -8 dB | -16.3 and -15.0 dB | -14.9 dB, ss_hot | extraction |
-| IIP3, high gain, on the model | at least -12 dBm | not built | | |
-| model Sdd21 against transistors | within 0.5 dB | not built | | |
+| in the chip: least Sdd21 in band, gain step | at least 11 dB, 8 to 12 dB | 13.39 dB, 10.60 dB | 13.05 dB, ss_hot | extraction |
+| in the chip: worst Sdd11 in band, high and low gain | at most -8 dB | -16.7 and -14.9 dB | -14.9 dB, ss_hot | extraction |
+| differential IIP3, high gain, tones at 5.500 and 5.501 GHz | at least -12 dBm | -9.74 dBm | -11.09 dBm, ss_cold | model fitted to the extraction |
+| model Sdd21 against transistors, 5.15 and 5.85 GHz, both modes | within 0.5 dB | 0.0008 dB | 0.0012 dB, ss_hot | model and extraction |
 
-The abs(Delta) of 0.986 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. The gate bias resistors run from the filtered sink bias, which damps the common mode: without that, the extracted core's common mode in the chip was unstable near 1.2 GHz (doc/failures.rst). Outside CI (doc/ebenor5_design.rst), every binding row holds at the four crossings of the ranges, where C_in runs from 242.8 to 263.9 fF and Sdd11 is at most -14.77 dB. Two cases miss and stand in signoff/pending: on a test chip whose outputs go to instruments on the board's ground, the common mode in high gain is potentially unstable near 7.1 GHz (least K of Scc -0.647 at tt and -0.682 at ff_cold, `make test-chip5`), and at ff and 85 C the power-down current is 1.03 uA at 1.08 V and 1.18 uA at 1.32 V against 1 uA (`make enable-crossings5`). At 1.32 V (ff_cold) the supply draws 12.30 mW; the 12 mW row is stated at tt.
+The model of Ebenor 5 (doc/model.rst) is the subcircuit ebenor5_model, two instances of the one Verilog-A module, one a half, fitted at each corner from the extracted transistors' Sdd, their differential noise and a differential compression record. It stands for differential signals only and carries no mismatch. In low gain its differential IIP3 is -0.40 dBm at tt and -1.80 dBm at ss_cold. The intercept first came out at -13.4 dBm at tt and -14.9 dBm at ss_cold, because each 2.0 mA follower ran out of current into its 50 ohm and 250 fF load. The followers now sink 2.4 mA each and the tank resistor Rq is 342 ohm instead of 503 ohm, which spends 2.0 dB of the surplus gain and 0.94 mW of the power margin (doc/failures.rst).
 
-The Verilog-A model with its two rows (model_s21 and iip3_hg) is not built yet, and stands in signoff/pending.
+The abs(Delta) of 0.986 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. The gate bias resistors run from the filtered sink bias, which damps the common mode: without that, the extracted core's common mode in the chip was unstable near 1.2 GHz (doc/failures.rst). Outside CI (doc/ebenor5_design.rst), every binding row holds at the four crossings of the ranges, with the least Sdd21 at 11.83 dB at ss_hot_fast_passives. Two cases miss and stand in signoff/pending: on a test chip whose outputs go to instruments on the board's ground, the common mode in high gain is potentially unstable (`make test-chip5`), and at ff and 85 C the power-down current exceeds 1 uA (`make enable-crossings5`). At 1.32 V the supply draws more than 12 mW; the 12 mW row is stated at tt.
 
 ## Use
 
@@ -204,7 +204,7 @@ make typical                  # sp, noise, power and mode_tran at tt
 make check                    # signoff run on every configuration in signoff/ (two side by side), the tests, and the pending list
 ```
 
-`make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and its plots in doc/figures/ from the last `signoff run`. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p for every corner and both modes from the extracted sp bench (generated, never committed). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst), and `make crossings5`, `make input-match5`, `make enable-crossings5` and `make test-chip5` are Ebenor 5's runs outside CI (doc/ebenor5_design.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
+`make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png and doc/figures/ebenor5_layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and doc/ebenor5_datasheet.rst with their plots in doc/figures/ from the last `signoff run` of each IP. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p and build/touchstone/ebenor5_lna_CORNER_MODE.s4p for every corner and both modes from the extracted sp benches (generated, never committed). xschem symbols of both tops are in xschem/ (doc/views.rst). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst), and `make crossings5`, `make input-match5`, `make enable-crossings5`, `make test-chip5`, `make twotone5-CORNER` and `make model5-records CORNER=C` (the model bench against its long reference record) are Ebenor 5's runs outside CI (doc/ebenor5_design.rst, doc/model.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
 A whole `.ci/run` on a clean clone with an empty HOME took 1186 s on 8 cores with nothing else running. `make check` runs the four configurations two at a time (SIGNOFF_JOBS=2), longest first, and each one's time below is from that run, beside the other. For Ebenor 2.4, `signoff run signoff/ebenor.toml` took 1130 s, 665 s on its rows and 465 s on its three faults, and `signoff/ebenor_core.toml` (the core, the pad cell and the joined top) 26 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the extraction took 471 s, 456 s on its rows and 14 s on its fault (256 s when it ran alone), and `signoff/ebenor5_core.toml` 28 s. The tests took 28 s.
 
@@ -217,6 +217,7 @@ A whole `.ci/run` on a clean clone with an empty HOME took 1186 s on 8 cores wit
 | IHP SG13G2 PDK under PDK_ROOT | sg13_lv devices, rppd, cap_cmim and the sg13g2_inv_1 standard cell that drives the mode and en pins in the benches |
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest | the measurement package, the model fit, the sizing script and the datasheet |
 | OpenVAF | compiles veriloga/ebenor_lna.va to an OSDI library for ngspice |
+| xschem 3.4 | reads the symbols of both IP tops in a batch netlist test |
 | KLayout 0.30 Python module (klayout on PyPI) with the kit's PCell library | draws the layout, measures the project's two rules and plots the layout |
 
 ## Documents
@@ -226,9 +227,10 @@ A whole `.ci/run` on a clean clone with an empty HOME took 1186 s on 8 cores wit
 | doc/design.rst | devices and their reasons, the application circuit, the operating point and the noise budget |
 | doc/ebenor5_design.rst | Ebenor 5: blocks, devices and their reasons, the application circuit, the layout, the extracted figures at the four corners and over mismatch, the faults, the bench times and the runs outside CI |
 | doc/layout.rst | floorplan, matching, wiring, ports, rule checks and extraction of the drawn core |
-| doc/model.rst | the behavioural model's equations, its fit and the model bench |
+| doc/model.rst | the behavioural model's equations, its fit and the model benches of both IPs |
 | doc/sizing.rst | Lee-Shaeffer sizing of M1 and the ngspice optimum with coil losses, for Ebenor 2.4 and for Ebenor 5 at 5.50 GHz |
-| doc/datasheet.rst | every row at every corner, the ports, the application circuit and the plots, generated from the last sign-off run |
+| doc/datasheet.rst, doc/ebenor5_datasheet.rst | every row at every corner with its source, the ports, the application circuit and the plots, generated from the last sign-off run of each IP |
+| doc/views.rst | the xschem symbols of both tops and the Touchstone files |
 | doc/measurement.rst | the measurement package and the data files that the benches write |
 | doc/outside_ci.rst | crossings of the ranges, the transistor two-tones, power-down at the hot fast crossings, supply wires and the toned wake-up, run once outside CI |
 | doc/design_review.rst | the review of the plan, with the fix and coverage of each finding |
