@@ -525,7 +525,7 @@ The whole ``signoff run signoff/ebenor5.toml`` took 6 min 40 s with its two faul
 Runs outside CI
 ---------------
 
-These runs are made once, not in CI, through ``benches/ebenor5/outside_ci.toml``, which includes ``signoff/ebenor5.toml`` and adds the crossings of the specification's ranges, the test-chip bench, a bench that reads C_in and the model bench's long compression record (doc/model.rst). Every run is on the extraction of the drawn core with its pads unless ``--schematic`` is given. The figures below are from the commands of ``make crossings5``, ``make input-match5``, ``make enable-crossings5`` and ``make test-chip5`` on the changed design, each bench run as ``signoff sim benches/ebenor5/outside_ci.toml BENCH --corner C --samples 0`` on one thread, one after the other, while other runs shared the machine. The four groups took 114 s, 22 s, 43 s and 16 s.
+These runs are made once, not in CI, through ``benches/ebenor5/outside_ci.toml``, which includes ``signoff/ebenor5.toml`` and adds the crossings of the specification's ranges, the test-chip bench, a bench that reads C_in, the model bench's long compression record and a transistor two-tone (doc/model.rst). The transistor two-tone in high gain at tt (``make twotone5-tt``) gives an IIP3 of -9.88 dBm, 0.14 dB under the model's -9.74 dBm. Every run is on the extraction of the drawn core with its pads unless ``--schematic`` is given. The figures below are from the commands of ``make crossings5``, ``make input-match5``, ``make enable-crossings5`` and ``make test-chip5`` on the changed design, each bench run as ``signoff sim benches/ebenor5/outside_ci.toml BENCH --corner C --samples 0`` on one thread, one after the other, while other runs shared the machine. The four groups took 114 s, 22 s, 43 s and 16 s.
 
 Crossings
 ~~~~~~~~~

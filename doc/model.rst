@@ -371,7 +371,7 @@ The figures on the extraction, from ``signoff run signoff/ebenor5.toml``:
      - 0.06
      - 0.276
 
-TWOTONE5_SENTENCE
+To check the half cubic on the transistors, ``make twotone5-tt`` drives the extraction with a differential two-tone of -35 dBm a tone at 5.500 and 5.501 GHz through the bench balun in high gain, for 1.02 us with a 5 ps step (``benches/ebenor5/twotone.spice``), and ``measure.twotone`` reads the last beat period against the 100 ohm source. It gives -9.88 dBm at tt, 0.14 dB under the model's -9.74 dBm, as Ebenor 2.4's model reads 0.16 dB above its transistors (doc/outside_ci.rst). The run took 21 min 33 s on one thread while other runs shared the machine.
 
 With the first follower (2.0 mA a half, Rq 503 ohm) the same bench gave iip3_hg of -13.37, -13.40, -14.86 and -13.04 dBm at tt, ss_hot, ss_cold and ff_cold, below the -12 dBm row. The tank voltage compressed by 0.12 dB at -24 dBm where the output compressed by 0.78 dB, so the followers set the intercept, and they were mended (doc/failures.rst).
 

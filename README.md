@@ -190,7 +190,7 @@ The limits are the project's own (signoff/ebenor5.limits.toml, written from the 
 | differential IIP3, high gain, tones at 5.500 and 5.501 GHz | at least -12 dBm | -9.74 dBm | -11.09 dBm, ss_cold | model fitted to the extraction |
 | model Sdd21 against transistors, 5.15 and 5.85 GHz, both modes | within 0.5 dB | 0.0008 dB | 0.0012 dB, ss_hot | model and extraction |
 
-The model of Ebenor 5 (doc/model.rst) is the subcircuit ebenor5_model, two instances of the one Verilog-A module, one a half, fitted at each corner from the extracted transistors' Sdd, their differential noise and a differential compression record. It stands for differential signals only and carries no mismatch. In low gain its differential IIP3 is -0.40 dBm at tt and -1.80 dBm at ss_cold. The intercept first came out at -13.4 dBm at tt and -14.9 dBm at ss_cold, because each 2.0 mA follower ran out of current into its 50 ohm and 250 fF load. The followers now sink 2.4 mA each and the tank resistor Rq is 342 ohm instead of 503 ohm, which spends 2.0 dB of the surplus gain and 0.94 mW of the power margin (doc/failures.rst).
+The model of Ebenor 5 (doc/model.rst) is the subcircuit ebenor5_model, two instances of the one Verilog-A module, one a half, fitted at each corner from the extracted transistors' Sdd, their differential noise and a differential compression record. It stands for differential signals only and carries no mismatch. In low gain its differential IIP3 is -0.40 dBm at tt and -1.80 dBm at ss_cold. A two-tone on the extracted transistors at tt gives -9.88 dBm in high gain, 0.14 dB under the model (`make twotone5-tt`, outside CI). The intercept first came out at -13.4 dBm at tt and -14.9 dBm at ss_cold, because each 2.0 mA follower ran out of current into its 50 ohm and 250 fF load. The followers now sink 2.4 mA each and the tank resistor Rq is 342 ohm instead of 503 ohm, which spends 2.0 dB of the surplus gain and 0.94 mW of the power margin (doc/failures.rst).
 
 The abs(Delta) of 0.986 is read at the lowest point of the wide sweep (20 MHz), where the output coupling makes S11 and S22 near 1. The gate bias resistors run from the filtered sink bias, which damps the common mode: without that, the extracted core's common mode in the chip was unstable near 1.2 GHz (doc/failures.rst). Outside CI (doc/ebenor5_design.rst), every binding row holds at the four crossings of the ranges, with the least Sdd21 at 11.83 dB at ss_hot_fast_passives. Two cases miss and stand in signoff/pending: on a test chip whose outputs go to instruments on the board's ground, the common mode in high gain is potentially unstable (`make test-chip5`), and at ff and 85 C the power-down current exceeds 1 uA (`make enable-crossings5`). At 1.32 V the supply draws more than 12 mW; the 12 mW row is stated at tt.
 
