@@ -206,7 +206,7 @@ make check                    # signoff run on every configuration in signoff/ (
 
 `make test` runs the tests alone (the measurement package, the layout rule script and the sizing arithmetic). `make layout-plot` redraws doc/figures/layout.png and doc/figures/ebenor5_layout.png from the GDS, `make rules` prints the project's own two rule figures, and `make datasheet` writes doc/datasheet.rst and doc/ebenor5_datasheet.rst with their plots in doc/figures/ from the last `signoff run` of each IP. `make touchstone` writes build/touchstone/ebenor_lna_CORNER_MODE.s2p and build/touchstone/ebenor5_lna_CORNER_MODE.s4p for every corner and both modes from the extracted sp benches (generated, never committed). xschem symbols of both tops are in xschem/ (doc/views.rst). The runs outside CI are `make crossings`, `make input-match`, `make twotone`, `make budget`, `make receiver` and `make sizing` (doc/outside_ci.rst), `make sizing5` sizes the input device of Ebenor 5 at 5.50 GHz (doc/sizing.rst), and `make crossings5`, `make input-match5`, `make enable-crossings5`, `make test-chip5`, `make twotone5-CORNER` and `make model5-records CORNER=C` (the model bench against its long reference record) are Ebenor 5's runs outside CI (doc/ebenor5_design.rst, doc/model.rst). `.ci/run` installs what it needs and then runs `make build` and `make check`.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 1186 s on 8 cores with nothing else running. `make check` runs the four configurations two at a time (SIGNOFF_JOBS=2), longest first, and each one's time below is from that run, beside the other. For Ebenor 2.4, `signoff run signoff/ebenor.toml` took 1130 s, 665 s on its rows and 465 s on its three faults, and `signoff/ebenor_core.toml` (the core, the pad cell and the joined top) 26 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the extraction took 471 s, 456 s on its rows and 14 s on its fault (256 s when it ran alone), and `signoff/ebenor5_core.toml` 28 s. The tests took 28 s.
+A whole `.ci/run` on a clean clone with an empty HOME took 1207 s on 8 cores, with nothing else running but two short Touchstone runs during its first minute. `make check` runs the four configurations two at a time (SIGNOFF_JOBS=2), longest first, and each one's time below is from that run, beside the other. For Ebenor 2.4, `signoff run signoff/ebenor.toml` took 1147 s, 737 s on its rows and 409 s on its three faults, and `signoff/ebenor_core.toml` (the core, the pad cell and the joined top) 31 s. For Ebenor 5, `signoff run signoff/ebenor5.toml` on the extraction took 635 s, 556 s on its rows and 78 s on its two faults (400 s when it ran alone), and `signoff/ebenor5_core.toml` 31 s. The tests (359) took 32 s.
 
 ## Tools
 
